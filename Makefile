@@ -1,0 +1,55 @@
+# Residue stage build and checks
+
+PDK_ROOT ?= /opt/pdk
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(HD_LIB)/spice/sky130_fd_sc_hd.spice
+
+SEQUENCER_BUILD := build/sequencer
+TB_BUILD := build/tb
+
+# abc hangs when TMPDIR is a long path
+YOSYS := TMPDIR=/tmp yosys
+IVERILOG := iverilog -g2012
+
+.PHONY: sequencer logic logic-reset clean
+
+sequencer: $(SEQUENCER_BUILD)/sequencer.spice
+
+# The lpflow power-gating cells are left out, since some carry supply pins
+# that gates_to_spice.py cannot place.
+SEQUENCER_SYNTH := \
+	read_liberty -lib $(LIBERTY); \
+	read_slang rtl/sequencer.sv; \
+	synth -top sequencer; \
+	dfflibmap -dont_use *lpflow* -liberty $(LIBERTY); \
+	abc -dont_use *lpflow* -liberty $(LIBERTY); \
+	hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	opt_clean -purge; \
+	check -assert; \
+	tee -q -o $(SEQUENCER_BUILD)/cells.txt stat -liberty $(LIBERTY); \
+	write_verilog -noattr $(SEQUENCER_BUILD)/sequencer.v; \
+	write_blif -conn -impltf $(SEQUENCER_BUILD)/sequencer.blif
+
+$(SEQUENCER_BUILD)/sequencer.blif: rtl/sequencer.sv
+	mkdir -p $(SEQUENCER_BUILD)
+	$(YOSYS) -q -l $(SEQUENCER_BUILD)/yosys.log -p '$(SEQUENCER_SYNTH)'
+
+$(SEQUENCER_BUILD)/sequencer.spice: $(SEQUENCER_BUILD)/sequencer.blif scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py --kit $(KIT_SPICE) -o $@ $<
+
+# testbenches print one figure line, which must be present
+logic: rtl/sequencer.sv tb/sequencer_tb.sv
+	mkdir -p $(TB_BUILD)
+	$(IVERILOG) -o $(TB_BUILD)/sequencer_tb.vvp tb/sequencer_tb.sv rtl/sequencer.sv
+	vvp -n $(TB_BUILD)/sequencer_tb.vvp > $(TB_BUILD)/sequencer_tb.log
+	grep -E '^failures = [0-9]+$$' $(TB_BUILD)/sequencer_tb.log
+
+logic-reset: rtl/sequencer.sv tb/sequencer_reset_tb.sv
+	mkdir -p $(TB_BUILD)
+	$(IVERILOG) -o $(TB_BUILD)/sequencer_reset_tb.vvp tb/sequencer_reset_tb.sv rtl/sequencer.sv
+	vvp -n $(TB_BUILD)/sequencer_reset_tb.vvp > $(TB_BUILD)/sequencer_reset_tb.log
+	grep -E '^unknown_outputs = [0-9]+$$' $(TB_BUILD)/sequencer_reset_tb.log
+
+clean:
+	rm -rf build
