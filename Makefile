@@ -12,7 +12,17 @@ TB_BUILD := build/tb
 YOSYS := TMPDIR=/tmp yosys
 IVERILOG := iverilog -g2012
 
-.PHONY: sequencer logic logic-reset clean
+.PHONY: residue test deps sequencer logic logic-reset clean
+
+# main job, the residue bench at the typical corner
+residue: deps sequencer
+	signoff sim signoff/residue_stage.toml residue --corner tt --samples 0
+
+test: deps sequencer logic logic-reset
+	python3 -m pytest -q tests
+
+deps:
+	python3 -m pip install -q -r requirements.txt
 
 sequencer: $(SEQUENCER_BUILD)/sequencer.spice
 

@@ -8,7 +8,8 @@ Comparator thresholds of both StrongARMs on one ladder
 
 * supplies and reference
 Vdd vdd 0 {vdd}
-Vref vref 0 0.5
+Vref vref_src 0 0.5
+Rref vref_src vref 2
 
 * ladder, enabled
 XLAD vref 0 vdd tap_hi tap_lo vx ladder
@@ -47,6 +48,7 @@ let low_lower = -0.25
 let low_upper = 0
 let step = 0
 let draw = 0
+let failed = 0
 
 repeat 20
   if step < 10
@@ -66,6 +68,7 @@ repeat 20
   end
   if abs(tap_start - draw) > 1e-6
     echo Error: the mismatch draw changed across reset, tap_hi moved from $&draw to $&tap_start V
+    let failed = 1
   end
 
   * decision 45 ns into the second evaluation
@@ -79,6 +82,7 @@ repeat 20
   end
   if abs(decided_p - decided_n) < 0.5
     echo Error: no clean decision at x = $&middle V
+    let failed = 1
   end
 
   if step < 10
@@ -107,7 +111,11 @@ if error_low > error_high
 end
 echo threshold_high_mv = $&threshold_high
 echo threshold_low_mv = $&threshold_low
-echo threshold_error_mv = $&threshold_error
+if failed
+  echo Error: threshold search not valid, no threshold error given
+else
+  echo threshold_error_mv = $&threshold_error
+end
 .endc
 
 .end

@@ -86,9 +86,11 @@ VNEXT next_quiet 0 0
 XDUT vdd 0 vref vinp vinn voutp voutn clk en ready dhi dlo ph2 load_ph2 residue_stage
 
 * next stage's input network on the inverted clock
+* Its feedback plates sit at its vx, where its amplifiers hold them in reset, and its
+* virtual grounds float once its reset switches open, so it samples on lph1 falling.
 XLCK clk 0 0 vdd_load vdd_load load_clk sky130_fd_sc_hd__inv_2
 XLLAD vref 0 vdd_load load_hi load_lo load_vx ladder
-XLNET voutp voutn load_vx load_vx load_vx load_vx vref 0 lph1 lph1d load_ph2 lpos lneg lgte llte sc_network
+XLNET voutp voutn load_vgp load_vgn load_vx load_vx vref 0 lph1 lph1d load_ph2 lpos lneg lgte llte sc_network
 XLCHI vdd_load 0 voutp voutn load_hi load_lo lcclk ldhi_raw ldhi_bar ldone_hi strongarm
 XLCLO vdd_load 0 voutp voutn load_lo load_hi lcclk ldlo_bar ldlo_raw ldone_lo strongarm
 XLPH load_clk vdd_load ldone_hi ldone_lo ldhi_raw ldlo_raw next_quiet lph1 lph1c lph1d load_ph2 lcclk lpos lneg lgte llte ldhi ldlo vdd_load 0 phases
@@ -142,9 +144,10 @@ alterparam low6 = $&low6
 alterparam low7 = $&low7
 alterparam low8 = $&low8
 alterparam low9 = $&low9
+let tend = 1.315u + low0 + low1 + low2 + low3 + low4 + low5 + low6 + low7 + low8 + low9
 reset
 option reltol=1e-4
-tran 0.05n 1.815u
+tran 0.05n $&tend
 meas tran vdd_current avg i(vdd) from=800n to=1700n
 meas tran vref_current avg i(vref) from=800n to=1700n
 meas tran vref_volts avg v(vref) from=800n to=1700n

@@ -41,7 +41,7 @@ XMO1OFF o1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.
 
 * second stage
 XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=1 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 ; low Vgs sets o1, gm near 3 mS
-XM10 out ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=8 ad=17.4 as=17.4 pd=124.64 ps=124.64 ; 150 uA
+XM10 out ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=16 ad=34.8 as=34.8 pd=249.28 ps=249.28 ; 300 uA, the pull-up sets the rising slew into about 4 pF
 XMPARK out enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation

@@ -6,16 +6,24 @@ XCIN clk amp_en vss vss vdd vdd clk_on sky130_fd_sc_hd__and2_1
 XENN amp_en vss vss vdd vdd amp_off sky130_fd_sc_hd__inv_1
 XCINV clk_on vss vss vdd vdd clk_off sky130_fd_sc_hd__inv_1
 
-* phase-2 timeout after the clock falls, 3 delay gates (2 to 8 ns over the corners)
+* phase-2 timeout after the clock falls, 6 delay gates
+* It runs 2.5 ns at ff_hot, 3.4 ns at ss_hot and 9.0 ns at sf_cold, where the gates' PMOS is
+* slow. At ss_hot a comparator 25 mV from its threshold decides only 0.06 ns ahead of it.
 XTF1 clk_off vss vss vdd vdd tf1 sky130_fd_sc_hd__dlygate4sd3_1
 XTF2 tf1 vss vss vdd vdd tf2 sky130_fd_sc_hd__dlygate4sd3_1
-XTF3 tf2 vss vss vdd vdd timeout_fall sky130_fd_sc_hd__dlygate4sd3_1
+XTF3 tf2 vss vss vdd vdd tf3 sky130_fd_sc_hd__dlygate4sd3_1
+XTF4 tf3 vss vss vdd vdd tf4 sky130_fd_sc_hd__dlygate4sd3_1
+XTF5 tf4 vss vss vdd vdd tf5 sky130_fd_sc_hd__dlygate4sd3_1
+XTF6 tf5 vss vss vdd vdd timeout_fall sky130_fd_sc_hd__dlygate4sd3_1
 
 * phase-2 end timeout after the clock rises, one gate longer than the next stage's own
 XTR1 clk_on vss vss vdd vdd tr1 sky130_fd_sc_hd__dlygate4sd3_1
 XTR2 tr1 vss vss vdd vdd tr2 sky130_fd_sc_hd__dlygate4sd3_1
 XTR3 tr2 vss vss vdd vdd tr3 sky130_fd_sc_hd__dlygate4sd3_1
-XTR4 tr3 vss vss vdd vdd timeout_rise sky130_fd_sc_hd__dlygate4sd3_1
+XTR4 tr3 vss vss vdd vdd tr4 sky130_fd_sc_hd__dlygate4sd3_1
+XTR5 tr4 vss vss vdd vdd tr5 sky130_fd_sc_hd__dlygate4sd3_1
+XTR6 tr5 vss vss vdd vdd tr6 sky130_fd_sc_hd__dlygate4sd3_1
+XTR7 tr6 vss vss vdd vdd timeout_rise sky130_fd_sc_hd__dlygate4sd3_1
 
 * ph2 set: clock low, input switches open, both comparators done or timed out
 XDONE done_hi done_lo vss vss vdd vdd done_both sky130_fd_sc_hd__and2_1
