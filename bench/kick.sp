@@ -1,0 +1,97 @@
+Sampled comparator kickback at x = +-0.49, comparators clocked and held precharged
+.include ../circuit/core.spice
+
+.param vref_level=0.5 rsource=100 cm=0.4 x=0.49
+
+* The two runs differ only in where the input comparators' clock comes from. RCKS and RHOLD
+* are bench wiring, swapped by alterparam in place of a second netlist, so both runs keep one
+* mismatch draw. The decisions always come from a second comparator pair on a copy of the input.
+.param rclk=1 rhold=1T
+
+* supplies
+VDD vdd 0 {vdd}
+VDDL vdd_load 0 {vdd}
+VREF vref_src 0 {vref_level}
+RREF vref_src vref 2
+VMID vmid 0 {vdd/2}
+
+* clock, enable, input: +x sampled at 350 ns and -x at 450 ns
+VCLK clk_src 0 PULSE(0 {vdd} 100n 0.3n 0.3n 49.7n 100n)
+RCLK clk_src clk 50
+VEN en_src 0 PWL(0 0 5n 0 5.3n {vdd})
+REN en_src en 50
+VINP inp_src 0 PWL(0 {cm+x/2} 402n {cm+x/2} 403n {cm-x/2})
+VINN inn_src 0 PWL(0 {cm-x/2} 402n {cm-x/2} 403n {cm+x/2})
+RINP inp_src vinp {rsource}
+RINN inn_src vinn {rsource}
+RINPD inp_src vinp_copy {rsource}
+RINND inn_src vinn_copy {rsource}
+VNEXT next_quiet 0 0
+
+* stage without its sequencer, amplifiers on from the start
+XBIAS vdd 0 en ibias1 ibias2 bias
+XLAD vref 0 en tap_hi tap_lo vx ladder
+XPH clk en done_hi done_lo dhi_raw dlo_raw load_ph2 ph1 ph1c ph1d ph2 cclk pos neg gte lte dhi dlo vdd 0 phases
+XCORE vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 en ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core
+CWCLK cclk 0 20f
+
+* deciding pair on the input copy
+XDHI vdd 0 vinp_copy vinn_copy tap_hi tap_lo cclk dhi_raw dhi_bar done_hi strongarm
+XDLO vdd 0 vinp_copy vinn_copy tap_lo tap_hi cclk dlo_bar dlo_raw done_lo strongarm
+
+* pair on the stage input, clocked or held precharged
+RCKS cclk cclk_input {rclk}
+RHOLD cclk_input 0 {rhold}
+XSHI vdd 0 vinp vinn tap_hi tap_lo cclk_input shi shi_bar sdone_hi strongarm
+XSLO vdd 0 vinp vinn tap_lo tap_hi cclk_input slo_bar slo sdone_lo strongarm
+
+* next stage's input network on the inverted clock, as in the residue bench
+XLCK clk 0 0 vdd_load vdd_load load_clk sky130_fd_sc_hd__inv_2
+XLLAD vref 0 vdd_load load_hi load_lo load_vx ladder
+XLNET voutp voutn load_vgp load_vgn load_vx load_vx vref 0 lph1 lph1d load_ph2 lpos lneg lgte llte sc_network
+XLCHI vdd_load 0 voutp voutn load_hi load_lo lcclk ldhi_raw ldhi_bar ldone_hi strongarm
+XLCLO vdd_load 0 voutp voutn load_lo load_hi lcclk ldlo_bar ldlo_raw ldone_lo strongarm
+XLPH load_clk vdd_load ldone_hi ldone_lo ldhi_raw ldlo_raw next_quiet lph1 lph1c lph1d load_ph2 lcclk lpos lneg lgte llte ldhi ldlo vdd_load 0 phases
+
+.save v(voutp) v(voutn) v(lph1) v(vmid) v(cclk_input) v(dhi) v(dlo)
+
+.control
+option reltol=1e-4
+
+* clocked
+tran 0.05n 510n
+meas tran read_pos when v(lph1)=v(vmid) fall=1 td=395n
+meas tran read_neg when v(lph1)=v(vmid) fall=1 td=495n
+meas tran clocked_pos find v(voutp)-v(voutn) at=read_pos
+meas tran clocked_neg find v(voutp)-v(voutn) at=read_neg
+meas tran dhi_pos find v(dhi) at=read_pos
+meas tran dlo_neg find v(dlo) at=read_neg
+meas tran strobe_swing max v(cclk_input) from=350n to=400n
+
+* held precharged
+alterparam rclk = 1T
+alterparam rhold = 1
+reset
+tran 0.05n 510n
+meas tran held_read_pos when v(lph1)=v(vmid) fall=1 td=395n
+meas tran held_read_neg when v(lph1)=v(vmid) fall=1 td=495n
+meas tran held_pos find v(voutp)-v(voutn) at=held_read_pos
+meas tran held_neg find v(voutp)-v(voutn) at=held_read_neg
+meas tran held_swing max v(cclk_input) from=350n to=400n
+
+* Both runs must take d = +1 then -1, strobe in the first and stay precharged in the second.
+let vdd_level = v(vmid)[0] * 2
+if dhi_pos < vdd_level/2 | dlo_neg < vdd_level/2 | strobe_swing < vdd_level/2 | held_swing > 0.1
+  echo Error: the decisions or the comparator clocks are not as intended
+else
+  let ideal = 2 * 0.49 - 0.5
+  let kick_pos = 100 * abs(clocked_pos - held_pos) / ideal
+  let kick_neg = 100 * abs(clocked_neg - held_neg) / ideal
+  let sampled_kick_pct = kick_pos
+  if kick_neg > kick_pos
+    let sampled_kick_pct = kick_neg
+  end
+  print clocked_pos held_pos clocked_neg held_neg
+  print sampled_kick_pct
+end
+.endc
