@@ -62,11 +62,18 @@ option reltol=1e-4
 tran 0.05n 510n
 meas tran read_pos when v(lph1)=v(vmid) fall=1 td=395n
 meas tran read_neg when v(lph1)=v(vmid) fall=1 td=495n
-meas tran clocked_pos find v(voutp)-v(voutn) at=read_pos
-meas tran clocked_neg find v(voutp)-v(voutn) at=read_neg
+let vdiff = v(voutp) - v(voutn)
+meas tran clocked_pos find vdiff at=read_pos
+meas tran clocked_neg find vdiff at=read_neg
 meas tran dhi_pos find v(dhi) at=read_pos
 meas tran dlo_neg find v(dlo) at=read_neg
 meas tran strobe_swing max v(cclk_input) from=350n to=400n
+* the first run's values are kept as text, since the next run starts a new plot
+set clocked_pos_text = "$&clocked_pos"
+set clocked_neg_text = "$&clocked_neg"
+set dhi_pos_text = "$&dhi_pos"
+set dlo_neg_text = "$&dlo_neg"
+set strobe_swing_text = "$&strobe_swing"
 
 * held precharged
 alterparam rclk = 1T
@@ -75,9 +82,16 @@ reset
 tran 0.05n 510n
 meas tran held_read_pos when v(lph1)=v(vmid) fall=1 td=395n
 meas tran held_read_neg when v(lph1)=v(vmid) fall=1 td=495n
-meas tran held_pos find v(voutp)-v(voutn) at=held_read_pos
-meas tran held_neg find v(voutp)-v(voutn) at=held_read_neg
+let held_vdiff = v(voutp) - v(voutn)
+meas tran held_pos find held_vdiff at=held_read_pos
+meas tran held_neg find held_vdiff at=held_read_neg
 meas tran held_swing max v(cclk_input) from=350n to=400n
+
+let clocked_pos = $clocked_pos_text
+let clocked_neg = $clocked_neg_text
+let dhi_pos = $dhi_pos_text
+let dlo_neg = $dlo_neg_text
+let strobe_swing = $strobe_swing_text
 
 * Both runs must take d = +1 then -1, strobe in the first and stay precharged in the second.
 let vdd_level = v(vmid)[0] * 2

@@ -99,52 +99,24 @@ XLPH load_clk vdd_load ldone_hi ldone_lo ldhi_raw ldlo_raw next_quiet lph1 lph1c
 .save v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.ph1) v(vmid) v(vref) i(vdd) i(vref)
 
 .control
-* first pass finds each conversion's delays with the nominal clock
+* A first, short pass times the first conversion after ready with the nominal clock. Every
+* clock low time is then set so that the load samples 40 ns after our ph2 rises.
 option reltol=1e-3
-tran 0.1n 1.815u
-meas tran tp0 when v(ph2)=v(vmid) rise=1 td=850n
-meas tran tl0 when v(lph1)=v(vmid) fall=1 td=900n
-let low0 = 40n + (tp0 - 850n) - (tl0 - 900n)
-meas tran tp1 when v(ph2)=v(vmid) rise=1 td=950n
-meas tran tl1 when v(lph1)=v(vmid) fall=1 td=1000n
-let low1 = 40n + (tp1 - 950n) - (tl1 - 1000n)
-meas tran tp2 when v(ph2)=v(vmid) rise=1 td=1050n
-meas tran tl2 when v(lph1)=v(vmid) fall=1 td=1100n
-let low2 = 40n + (tp2 - 1050n) - (tl2 - 1100n)
-meas tran tp3 when v(ph2)=v(vmid) rise=1 td=1150n
-meas tran tl3 when v(lph1)=v(vmid) fall=1 td=1200n
-let low3 = 40n + (tp3 - 1150n) - (tl3 - 1200n)
-meas tran tp4 when v(ph2)=v(vmid) rise=1 td=1250n
-meas tran tl4 when v(lph1)=v(vmid) fall=1 td=1300n
-let low4 = 40n + (tp4 - 1250n) - (tl4 - 1300n)
-meas tran tp5 when v(ph2)=v(vmid) rise=1 td=1350n
-meas tran tl5 when v(lph1)=v(vmid) fall=1 td=1400n
-let low5 = 40n + (tp5 - 1350n) - (tl5 - 1400n)
-meas tran tp6 when v(ph2)=v(vmid) rise=1 td=1450n
-meas tran tl6 when v(lph1)=v(vmid) fall=1 td=1500n
-let low6 = 40n + (tp6 - 1450n) - (tl6 - 1500n)
-meas tran tp7 when v(ph2)=v(vmid) rise=1 td=1550n
-meas tran tl7 when v(lph1)=v(vmid) fall=1 td=1600n
-let low7 = 40n + (tp7 - 1550n) - (tl7 - 1600n)
-meas tran tp8 when v(ph2)=v(vmid) rise=1 td=1650n
-meas tran tl8 when v(lph1)=v(vmid) fall=1 td=1700n
-let low8 = 40n + (tp8 - 1650n) - (tl8 - 1700n)
-meas tran tp9 when v(ph2)=v(vmid) rise=1 td=1750n
-meas tran tl9 when v(lph1)=v(vmid) fall=1 td=1800n
-let low9 = 40n + (tp9 - 1750n) - (tl9 - 1800n)
-
-* second pass: each clock low time set so that the load samples 40 ns after ph2 rises
-alterparam low0 = $&low0
-alterparam low1 = $&low1
-alterparam low2 = $&low2
-alterparam low3 = $&low3
-alterparam low4 = $&low4
-alterparam low5 = $&low5
-alterparam low6 = $&low6
-alterparam low7 = $&low7
-alterparam low8 = $&low8
-alterparam low9 = $&low9
-let tend = 1.315u + low0 + low1 + low2 + low3 + low4 + low5 + low6 + low7 + low8 + low9
+tran 0.1n 910n
+meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=850n
+meas tran load_sample when v(lph1)=v(vmid) fall=1 td=900n
+let low = 40n + (ph2_start - 850n) - (load_sample - 900n)
+alterparam low0 = $&low
+alterparam low1 = $&low
+alterparam low2 = $&low
+alterparam low3 = $&low
+alterparam low4 = $&low
+alterparam low5 = $&low
+alterparam low6 = $&low
+alterparam low7 = $&low
+alterparam low8 = $&low
+alterparam low9 = $&low
+let tend = 1.315u + 10 * low
 reset
 option reltol=1e-4
 tran 0.05n $&tend

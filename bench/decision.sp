@@ -1,0 +1,96 @@
+Phase-2 start with both comparators 0.1 mV from a threshold
+.include ../circuit/phases.spice
+.include ../circuit/strongarm.spice
+.include ../circuit/ladder.spice
+
+.param x=0.1251
+
+* supplies and reference
+VDD vdd 0 {vdd}
+VREF vref_src 0 0.5
+RREF vref_src vref 2
+VMID vmid 0 {vdd/2}
+
+* clock and enable through their source resistance
+VCLK clk_src 0 PULSE({vdd} 0 50n 0.3n 0.3n 49.7n 100n)
+RCLK clk_src clk 50
+VEN en_src 0 {vdd}
+REN en_src en 50
+
+* input through the source resistance
+VIP inp_src 0 {0.4 + x/2}
+VIN inn_src 0 {0.4 - x/2}
+RIP inp_src vinp 100
+RIN inn_src vinn 100
+
+* comparators and phases as in the stage, next stage never answering
+XLAD vref 0 en tap_hi tap_lo vx ladder
+XCHI vdd 0 vinp vinn tap_hi tap_lo cclk dhi_raw dhi_bar done_hi strongarm
+XCLO vdd 0 vinp vinn tap_lo tap_hi cclk dlo_bar dlo_raw done_lo strongarm
+XPH clk en done_hi done_lo dhi_raw dlo_raw 0 ph1 ph1c ph1d ph2 cclk pos neg gte lte dhi dlo vdd 0 phases
+
+* switch gate loads of the core
+CPH1 ph1 0 250f
+CPH1D ph1d 0 200f
+CPH1C ph1c 0 100f
+CPH2 ph2 0 150f
+CPOS pos 0 30f
+CNEG neg 0 30f
+CGTE gte 0 30f
+CLTE lte 0 30f
+
+.save v(clk) v(ph2) v(pos) v(neg) v(gte) v(lte) v(vmid) v(xph.timeout_fall)
+
+.control
+let worst_delay = 0
+let worst_timeout = 0
+let failed = 0
+let index = 0
+let inputs = vector(4)
+let inputs[0] = 0.1251
+let inputs[1] = 0.1249
+let inputs[2] = -0.1249
+let inputs[3] = -0.1251
+
+repeat 4
+  let value = inputs[index]
+  alterparam x = $&value
+  reset
+  tran 0.02n 200n
+  meas tran clock_fall when v(clk)=v(vmid) fall=2
+  meas tran ph2_rise when v(ph2)=v(vmid) rise=1 td=150n
+  meas tran timeout_rise when v(xph.timeout_fall)=v(vmid) rise=1 td=150n
+
+  * In phase 2 every bottom plate sees exactly one level: pos and neg never both high,
+  * and gte or lte always high.
+  let middle = v(vmid)[0]
+  let pos_and_neg = v(pos) * v(neg) / (2 * middle)
+  let gte_or_lte = (v(gte) + v(lte)) / 2
+  meas tran both_levels max pos_and_neg from=158n to=195n
+  meas tran no_level min gte_or_lte from=158n to=195n
+  if both_levels > middle/2 | no_level < middle/2
+    echo Error: decision lines hold a bottom plate at two levels or none at x = $&value V
+    let failed = 1
+  end
+
+  let delay = (ph2_rise - clock_fall) * 1e9
+  let timeout = (timeout_rise - clock_fall) * 1e9
+  echo x = $&value V, ph2 after $&delay ns, timeout after $&timeout ns
+  if delay > worst_delay
+    let worst_delay = delay
+  end
+  if timeout > worst_timeout
+    let worst_timeout = timeout
+  end
+  let index = index + 1
+end
+
+if failed
+  echo Error: decision check failed, no figures given
+else
+  echo ph2_delay_ns = $&worst_delay
+  echo timeout_ns = $&worst_timeout
+end
+.endc
+
+.end

@@ -1,0 +1,336 @@
+Input-referred noise of the residue stage at the sampling instant and in amplification
+.include ../circuit/core.spice
+
+* The figure is an estimate. ngspice has no periodic noise analysis, so each phase
+* is analysed as a stationary circuit and the sampled powers are added.
+
+.param vref_level=0.5 rsource=100 common_mode=0.4
+.param reset_phase=0 shift=0
+.param unit_cap=0.25p parasitic_cap=0.3p
+
+* supplies and reference
+VDD vdd 0 {vdd}
+VREF vref_src 0 {vref_level}
+RREF vref_src vref 2
+
+* input through the source resistance
+VINP inp_src 0 {common_mode}
+VINN inn_src 0 {common_mode}
+RINP inp_src vinp {rsource}
+RINN inn_src vinn {rsource}
+
+XBIAS vdd 0 vdd ibias1 ibias2 bias
+XLAD vref 0 vdd tap_hi tap_lo vx ladder
+
+* phase lines held in the reset (reset_phase=1) or amplification state, d = 0
+VPH1 ph1_src 0 {reset_phase*vdd}
+RPH1 ph1_src ph1 50
+RPH1C ph1_src ph1c 50
+RPH1D ph1_src ph1d 50
+VPH2 ph2_src 0 {(1-reset_phase)*vdd}
+RPH2 ph2_src ph2 50
+RGTE ph2_src gte 50
+RLTE ph2_src lte 50
+VLOW low_src 0 0
+RPOS low_src pos 50
+RNEG low_src neg 50
+
+* core, amplifier outputs closed onto the feedback plates
+XC vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 vdd ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core
+
+* DC path for the floating virtual grounds in the amplification state, which gives
+* the reset operating point (outputs at VX). 1 Tohm is too high, because the open
+* reset switch leaks about 1 pA at 70 C and would pull the outputs to 1.2 V. The
+* resistors are noiseless since the stage has none there.
+RDCP voutp vgp 1G noisy=0
+RDCN voutn vgn 1G noisy=0
+
+* capacitance probes
+VUNIT unit_top 0 dc 0 ac 1
+XUNIT unit_top 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+IPROBE 0 vgp dc 0 ac 1u
+
+* simulator temperature, for kT
+BTEMP temperature 0 V = temper
+
+* Charge held on the virtual grounds when ph1 opens, summed over every capacitor on
+* vg and divided by the sampling capacitance, p side minus n side. The sampling
+* units end on their bottom plates, Ccm1 on the own output and Ccm2 on the other.
+BCHARGE charge 0 V = ({unit_cap}*(8*v(vgp) - v(xc.xnet.bp1) - v(xc.xnet.bp2) - v(xc.xnet.bp3) - v(xc.xnet.bp4)
++ - 3*v(voutp) - v(voutn)) + {parasitic_cap}*v(vgp)
++ - {unit_cap}*(8*v(vgn) - v(xc.xnet.bn1) - v(xc.xnet.bn2) - v(xc.xnet.bn3) - v(xc.xnet.bn4)
++ - 3*v(voutn) - v(voutp)) - {parasitic_cap}*v(vgn)) / (4*{unit_cap})
+
+* Referral factor copy. The core ties both amplifiers' reference inputs to vx, so
+* this copy is built from the core's own cells and wire loads with the two
+* references apart, and shift moves them during phase 1 only.
+RCOPYREF vref_src vref_copy 2
+RCOPYINP inp_src vinp_copy {rsource}
+RCOPYINN inn_src vinn_copy {rsource}
+XCOPYBIAS vdd 0 vdd ibias1_copy ibias2_copy bias
+XCOPYLAD vref_copy 0 vdd tap_hi_copy tap_lo_copy vx_copy ladder
+VSHIFTP vxp_copy vx_copy PWL(0 0 40n 0 40.3n {shift/2} 104n {shift/2} 104.3n 0)
+VSHIFTN vxn_copy vx_copy PWL(0 0 40n 0 40.3n {-shift/2} 104n {-shift/2} 104.3n 0)
+XCOPYAP vdd 0 vgp_copy vxp_copy voutp_copy ibias1_copy vdd ph1c_copy ota
+XCOPYAN vdd 0 vgn_copy vxn_copy voutn_copy ibias2_copy vdd ph1c_copy ota
+XCOPYNET vinp_copy vinn_copy vgp_copy vgn_copy voutp_copy voutn_copy vref_copy 0 ph1_copy ph1d_copy ph2_copy
++ pos_copy neg_copy gte_copy lte_copy sc_network
+CCOPYVGP vgp_copy 0 30f
+CCOPYVGN vgn_copy 0 30f
+CCOPYFBP voutp_copy 0 20f
+CCOPYFBN voutn_copy 0 20f
+CCOPYOP voutp_copy 0 50f
+CCOPYON voutn_copy 0 50f
+CCOPYVX vx_copy 0 40f
+
+* one conversion at d = 0: ph1 opens at 100 ns, ph1d and ph1c 1 ns later, ph2 at 104 ns
+VCOPYPH1 ph1_copy_src 0 PWL(0 {vdd} 100n {vdd} 100.3n 0)
+VCOPYPH1D ph1d_copy_src 0 PWL(0 {vdd} 101n {vdd} 101.3n 0)
+VCOPYPH2 ph2_copy_src 0 PWL(0 0 104n 0 104.3n {vdd})
+VCOPYDEC decision_copy_src 0 PWL(0 0 104.2n 0 104.5n {vdd})
+RCOPYPH1 ph1_copy_src ph1_copy 50
+RCOPYPH1D ph1d_copy_src ph1d_copy 50
+RCOPYPH1C ph1d_copy_src ph1c_copy 50
+RCOPYPH2 ph2_copy_src ph2_copy 50
+RCOPYGTE decision_copy_src gte_copy 50
+RCOPYLTE decision_copy_src lte_copy 50
+RCOPYPOS low_src pos_copy 50
+RCOPYNEG low_src neg_copy 50
+
+.control
+set num_threads=1
+set numdgt=10
+set failed = 0
+
+* unit and vg parasitic capacitance at 10 MHz, amplification state
+ac lin 1 10meg 10meg
+set unit_text = 0
+set parasitic_text = 0
+set caps_read = 0
+let unit = -imag(i(vunit)) / (2*pi*real(frequency))
+let held = unit * (8*v(vgp) - v(xc.xnet.bp1) - v(xc.xnet.bp2) - v(xc.xnet.bp3) - v(xc.xnet.bp4) - 3*v(voutp) - v(voutn))
+let parasitic = real((1u / j(2*pi*real(frequency)) - held) / v(vgp))
+if unit > 0.15p
+  if parasitic > 0.05p
+    set unit_text = "$&unit"
+    set parasitic_text = "$&parasitic"
+    set caps_read = 1
+    let unit_cap_ff = unit * 1e15
+    let parasitic_cap_ff = parasitic * 1e15
+    echo unit_cap_ff = $&unit_cap_ff
+    echo parasitic_cap_ff = $&parasitic_cap_ff
+  end
+end
+if $caps_read eq 0
+  echo Error: unit or virtual-ground parasitic capacitance not measured
+  set failed = 1
+end
+
+set temperature_text = -300
+destroy all
+op
+let temperature_c = v(temperature)
+set temperature_text = "$&temperature_c"
+if $temperature_text < -100
+  echo Error: simulator temperature not read
+  set failed = 1
+end
+
+* Integrals start at 10 kHz, since the reset auto-zeroes slower noise and the
+* 1 Gohm path shapes the response below about 1 kHz. The decade above 10 GHz is
+* run apart to show that the integral has converged.
+destroy all
+set amplify_power = 0
+noise v(voutp,voutn) vunit dec 20 10k 10G
+if onoise_total > 0
+  set amplify_power = "$&onoise_total"
+end
+destroy all
+set amplify_tail = 1
+noise v(voutp,voutn) vunit dec 20 10G 100G
+if onoise_total >= 0
+  set amplify_tail = "$&onoise_total"
+end
+
+* thermal noise of every poly resistor, single-ended output
+destroy all
+noise v(voutp) vunit dec 10 10k 10G 1
+set quiet = 0
+foreach resistor xc.xap.xrr xc.xap.xrz xc.xan.xrr xc.xan.xrz xbias.xrs
+  set name = "onoise_total_r.$resistor"
+  let thermal = 0
+  let thermal = {$name}.rbody_thermal
+  if thermal > 1n
+  else
+    echo Error: no thermal noise from $resistor
+    set quiet = 1
+  end
+end
+foreach index 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  set name = "onoise_total_r.xlad.xr$index"
+  let thermal = 0
+  let thermal = {$name}.rbody_thermal
+  if thermal > 1n
+  else
+    echo Error: no thermal noise from xlad.xr$index
+    set quiet = 1
+  end
+end
+if $quiet
+  set failed = 1
+end
+
+* reset state with the measured capacitances
+alterparam reset_phase = 1
+* A zero capacitance would make the charge source divide by zero and stall the
+* transient below, so the defaults stay when the measurement failed.
+if $caps_read
+  alterparam unit_cap = $unit_text
+  alterparam parasitic_cap = $parasitic_text
+end
+reset
+destroy all
+set charge_power = 0
+noise v(charge) vunit dec 20 10k 10G
+if onoise_total > 0
+  set charge_power = "$&onoise_total"
+end
+destroy all
+set charge_tail = 1
+noise v(charge) vunit dec 20 10G 100G
+if onoise_total >= 0
+  set charge_tail = "$&onoise_total"
+end
+destroy all
+set ground_power = 0
+noise v(vgp,vgn) vunit dec 20 10k 10G
+if onoise_total > 0
+  set ground_power = "$&onoise_total"
+end
+
+* referral factor from the output step with the references 1 mV apart
+* The shift is applied at 40 ns, is still there when ph1 opens at 100 ns and is
+* removed as ph2 rises, so it is the offset that the reset leaves on vg.
+save voutp_copy voutn_copy vgp_copy vgn_copy
+alterparam shift = 1m
+reset
+destroy all
+set shifted_out = 1
+set shifted_ground = 1
+tran 0.05n 150n 0 0.05n
+if time[length(time)-1] > 149.9n
+  let out_diff = v(voutp_copy) - v(voutn_copy)
+  let ground_diff = v(vgp_copy) - v(vgn_copy)
+  meas tran shifted_out_v find out_diff at=148n
+  meas tran shifted_ground_v find ground_diff at=99.5n
+  set shifted_out = "$&shifted_out_v"
+  set shifted_ground = "$&shifted_ground_v"
+end
+
+alterparam shift = 0
+reset
+destroy all
+set plain_out = 1
+set plain_ground = 1
+tran 0.05n 150n 0 0.05n
+if time[length(time)-1] > 149.9n
+  let out_diff = v(voutp_copy) - v(voutn_copy)
+  let ground_diff = v(vgp_copy) - v(vgn_copy)
+  meas tran plain_out_v find out_diff at=148n
+  meas tran plain_ground_v find ground_diff at=99.5n
+  set plain_out = "$&plain_out_v"
+  set plain_ground = "$&plain_ground_v"
+end
+
+setplot const
+set referral_read = 0
+let unread = abs($shifted_out) + abs($shifted_ground) + abs($plain_out) + abs($plain_ground)
+if unread > 0.5
+  echo Error: a referral transient did not finish or was not measured
+  set failed = 1
+else
+  let referral_factor = ($plain_out - $shifted_out) / 2m
+  let held_shift_mv = ($shifted_ground - $plain_ground) * 1e3
+  echo held_shift_mv = $&held_shift_mv
+
+  * Half the shift on vg at the sampling instant shows that it was applied in
+  * time. The rest of a shortfall is the amplifier's own reset error.
+  if held_shift_mv < 0.5
+    echo Error: the reference shift was not on the virtual grounds when ph1 opened
+    set failed = 1
+  else
+    if referral_factor < 1
+      echo Error: referral factor below 1
+      set failed = 1
+    else
+      echo referral_factor = $&referral_factor
+      set referral_read = 1
+    end
+  end
+end
+
+* terms in V^2 at the input, each given only when it was measured
+let kt = boltz * ($temperature_text - kelvin)
+let input_power = 0
+if $unit_text > 0
+  if kt > 0
+    let sampling = 2 * kt / (4 * $unit_text)
+    let sampling_uv = 1e6 * sqrt(sampling)
+    echo sampling_uv = $&sampling_uv
+    let input_power = input_power + sampling
+  end
+end
+
+if $amplify_power > 0
+  let amplify = $amplify_power^2 / 4
+  let amplify_uv = 1e6 * sqrt(amplify)
+  let amplify_tail_pct = 100 * $amplify_tail^2 / $amplify_power^2
+  echo amplify_uv = $&amplify_uv
+  echo amplify_tail_pct = $&amplify_tail_pct
+  let input_power = input_power + amplify
+  if amplify_tail_pct > 2
+    echo Error: amplification-phase integral not converged at 10 GHz
+    set failed = 1
+  end
+else
+  echo Error: amplification-phase noise integral missing
+  set failed = 1
+end
+
+if $charge_power > 0
+  if $caps_read
+    let charge = $charge_power^2
+    let phase1_charge_uv = 1e6 * sqrt(charge)
+    let phase1_tail_pct = 100 * $charge_tail^2 / $charge_power^2
+    echo phase1_charge_uv = $&phase1_charge_uv
+    echo phase1_tail_pct = $&phase1_tail_pct
+    let input_power = input_power + charge
+    if phase1_tail_pct > 2
+      echo Error: reset charge integral not converged at 10 GHz
+      set failed = 1
+    end
+  end
+else
+  echo Error: reset charge noise integral missing
+  set failed = 1
+end
+
+if $ground_power > 0
+  if $referral_read
+    let phase1_factor_uv = 1e6 * $ground_power * referral_factor
+    echo phase1_factor_uv = $&phase1_factor_uv
+  end
+else
+  echo Error: virtual-ground noise integral missing
+  set failed = 1
+end
+
+if $failed
+  echo Error: input_uv not given because a noise term failed
+else
+  let input_uv = 1e6 * sqrt(input_power)
+  echo input_uv = $&input_uv
+end
+.endc
+
+.end

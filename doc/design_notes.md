@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from the schematic at the corner named, unless the entry says otherwise.
+
+## Amplifier
+
+**Current mirrors on pfet_01v8 at L = 0.15 um copied badly.** The short plain PMOS has a large output conductance and a high threshold, so the tail and second-stage currents came out far from the diode's. Every PMOS current source is now a pfet_01v8_lvt at L = 1 um on an internal supply (vdda), behind a wide plain pfet_01v8 header that opens in power-down. No lvt device then has the supply across it when the amplifier is off.
+
+**Plain pfet_01v8 at long channel barely conducts.** At L = 2 um and Vsg = 1 V a W = 4 um device carried about 0.17 uA at tt. Analog PMOS devices use the lvt flavour.
+
+**Cascode gain.** The first cut of the telescopic stage had cascodes in moderate inversion with little gm/gds to spare, and the DC gain came out well short. The cascodes were widened into weak inversion (W = 600 um, L = 1 um).
+
+**Phase margin with the nulling resistor.** With Rz near 380 ohm the zero sat below the second pole and the margin was low. Rz was raised to about 640 ohm (res_high_po, W = 2 um, L = 2.5 um).
+
+**Slew-limited second stage.** In the whole-stage run at tt (residue bench) the residue for x = +-0.45 V came out 0.87% low, and the output overshot to 0.94 V before settling. The class-A pull-up (XM10) gave only 150 uA, while a rising output has to charge about 4 pF including Cc, so the output slewed at about 37 V/us and the first stage saturated meanwhile. XM10 was doubled to 300 uA. The same run then gave 0.087% at tt, and active power rose from 1.49 mW to 1.94 mW.
+
+**DC gain at the fast-PMOS corner.** The loop bench's low-frequency loop gain is 78 dB at tt but 57 dB at fs_cold and 63 dB at ff_hot, because the PMOS cascode (XM3, XM4) leaves saturation at fs_cold and the pair (XM1) at ff_hot. This is still open. The fallback in the plan is a higher VX tap.
+
+## Phases
+
+**Phase-2 timeout shorter than the comparators.** With three dlygate4sd3 cells the timeout came 0.19 ns after both comparators were done at tt, and before them at ss_hot, ss_cold and ff_hot (scratch run of the phases block with both comparators and the ladder, input 25 mV past the threshold). Six cells now give 2.5 ns at ff_hot, 4.1 ns at tt, 3.4 ns at ss_hot and 9.0 ns at sf_cold. The kit's delay cells are slow where the PMOS is slow, while the comparators are slowest at ss, so ss_hot keeps only 0.06 ns of margin.
+
+**Phase-2 end timeout shorter than the next stage.** Our ph2 waits for the next stage's ph2, with a timeout from the rising clock. At four cells that timeout was shorter than the next stage's own decision time, so our outputs could be reset while the next stage was still deciding. It is now seven cells, one more than the phase-2 timeout.
+
+## Benches and tools
+
+**Next-stage load sampled at the wrong instant.** The first load in the residue bench had its virtual grounds tied to its vx, so it sampled on ph1d, one gate later than its reset switches, and the kick of its own comparators reached our outputs before that. The load's virtual grounds now float behind its reset switches, as in a real stage.
+
+**ss corner stops in the model check.** At ss some hd cell devices fail BSIM4's parameter check and ngspice aborts. `set ng_nomodcheck` is needed (the signoff header sets it too).
+
+**Whole-stage operating point.** The DC solution of the whole stage needs gmin stepping. ngspice falls back to a transient operating point silently when that fails, so every bench that reads idle current takes it from a transient.
+
+**Loop gain by voltage injection.** A single voltage injection at the break overstated the margins by 6 to 16 degrees and crossed 0 dB more than once, because the feedback plates are not a high impedance next to the amplifier's output. The loop bench uses double injection (voltage and current).
+
+## Sequencer
+
+**Liberty read after synthesis.** Yosys has to read the Liberty file with `-lib` before `synth`, otherwise the cells are unknown to it.
+
+**Power-gating cells.** abc picked sky130_fd_sc_hd lpflow cells, some of which carry extra supply pins. They are excluded with `-dont_use *lpflow*`.
+
+**Unknown start in the testbench.** The first testbench left en unknown at time zero, so the reset test reported unknown outputs that the design never produces. en is driven from time zero.
+
+**abc hangs with a long TMPDIR.** The Makefile runs Yosys with TMPDIR=/tmp.
