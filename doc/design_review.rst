@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan of the residue stage was read against the specification by reviewers who had no part in it, and each fault they could show with a worked case was fixed in the plan before design started. A second reading of the plan added R10 to R12. The table keeps every finding with the bench or run that now covers it. A status of "open" means the bench runs but the row is not met yet, and the row stands on the pending list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R1
+     - high
+     - Amplifier noise left on vg when ph1 opens reaches the input multiplied by about 1.8, not 1, because Ccm2 and the vg parasitics hold charge too. The total came to 217 uV at 70 C with Cc = 2 pF.
+     - Cc stays at 2 pF and Cr (4.4 pF) is switched in parallel in phase 1 by ph1c.
+     - The noise bench measures the factor with a core transient that holds the two amplifiers' references 1 mV apart when ph1 opens (1.70 at tt), and uses the charge sum of R12. Open: the stage gives about 420 to 520 uV, because the amplifier's own noise is about twice the budget (mirror M7, M8 in weak inversion) and the phase-1 noise peaks above the reset crossover.
+   * - R2
+     - high
+     - A fixed 8 ns delay to the start of phase 2 stretches to about 20 ns at the slow corners, and phase 2 then lasts only 25 to 30 ns.
+     - ph2 rises when both comparators are done, with a timeout of six delay cells after the clock falls (2.5 ns at ff_hot, 9.0 ns at sf_cold).
+     - The residue bench prints the phase-2 width and the margin from done to the timeout. The decision bench runs both comparators and phases 0.1 mV from the nominal thresholds and holds the timeout under 10 ns (row phase2_timeout). The comparators' own thresholds sit about 11 mV outside the nominal ones at tt, so those inputs are not 0.1 mV from the real thresholds. At ss_hot a comparator 25 mV from its threshold decides only 0.06 ns before the timeout.
+   * - R3
+     - high
+     - Reference switches that open before the next stage samples inject about 3 mV into its sample at d = +-1.
+     - ph2 falls after the clock rises and after the next stage's ph2, ph1 rises only after ph2 has fallen, and the residue bench reads the residue at the sampling instant of a next-stage network on the inverted clock.
+     - Residue bench at every corner, with the next-stage load and its own phases block.
+   * - R4
+     - high
+     - Sequencer flip-flops toggling on a running clock take 1.6 to 1.8 uA of the 2 uA power-down budget.
+     - A kit clock gate (dlclkp) enabled by en stops the clock ahead of the sequencer and phases.
+     - Power-down bench with the clock running and stopped, every corner at 1.65 V and 70 C. The difference is held under 0.2 uA by an own row (powerdown_clock).
+   * - R5
+     - medium
+     - In phase 1 the Ccm2 units bridge the two sides, so the differential reset load is about 2.4 pF, and the reset switch adds a pole and a zero.
+     - Cr band-limits the reset loop and the reset switch stays under 150 ohm.
+     - Loop bench in the reset state with both sides broken at once, differential and common-mode injection. Open at fs_cold (39 deg against 45), where the first stage leaves saturation.
+   * - R6
+     - medium
+     - At fs (fast PMOS, slow NMOS) and 1.35 V the first stage's output window is about 30 mV.
+     - fs_cold is a locked corner. Pair body on vdd, wide second stage, and the higher VX tap as fallback.
+     - Amplifier operating-point bench at every corner, rows amplifier_headroom (50 mV) and amplifier_gain (80 dB). Open: headroom is negative at fs_cold and ff_hot, and the residue error reaches 0.71% at fs_cold. The VX fallback is not built.
+   * - R7
+     - medium
+     - A comparator strobing while ph1 is still on kicks charge into the sampling units, up to 1.7% of the residue at x = +-0.49 V.
+     - The comparator clock is taken from the ph1 gate net.
+     - Kick bench: x = +-0.49 V with the input comparators clocked and held precharged, the decisions coming from a second pair on a copy of the input. Row sampled_kick (0.1%), 0.068% at tt.
+   * - R8
+     - medium
+     - The run count and RELTOL = 1e-4 put the sign-off near 30 minutes with no margin.
+     - 6 mismatch samples a corner, 2 for the model.
+     - The CPU time of each bench at tt and the wall time of the whole run are recorded in the README.
+   * - R9
+     - not a fault
+     - It was held that alterparam and reset draw new mismatch values.
+     - None needed.
+     - The comparator bench reads the ladder tap after every reset and fails if it moves. The model bench is not built yet.
+   * - R10
+     - high
+     - Our ph2 waited only for the next stage's ph1 to fall, so the reset switches could pull our outputs towards VX while the next stage's comparators were still deciding on them.
+     - New macro port next_ph2. ph2 falls only after the clock has risen and the next stage's ph2 has risen, or after a seven-cell timeout.
+     - The residue bench's load is a real phases block whose ph2 drives next_ph2, and the next stage's decisions are checked against the ideal residue (row next_stage_decisions).
+   * - R11
+     - high
+     - The residue was read after about 45 ns of amplification, not the specified 40 ns.
+     - The residue bench times ph2 and the load's sampling instant in a short first pass, then sets the clock's low time so that the load samples 40 ns after ph2 rises.
+     - Row amplify_time holds the longest amplification in the residue bench under 40.5 ns.
+   * - R12
+     - high
+     - The reset noise held on Ccm1 and Ccm2 is missed when only the vg voltage is taken from .noise.
+     - The phase-1 term is the total charge on vg, summed over every capacitor on it, divided by the sampling capacitance.
+     - Noise bench, phase1_charge_uv next to the factor estimate phase1_factor_uv. Open with R1.
