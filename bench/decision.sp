@@ -61,13 +61,14 @@ repeat 4
   meas tran ph2_rise when v(ph2)=v(vmid) rise=1 td=150n
   meas tran timeout_rise when v(xph.timeout_fall)=v(vmid) rise=1 td=150n
 
-  * In phase 2 every bottom plate sees exactly one level: pos and neg never both high,
+  * From 1 ns after ph2 rises every bottom plate sees exactly one level: pos and neg never both high,
   * and gte or lte always high.
   let middle = v(vmid)[0]
   let pos_and_neg = v(pos) * v(neg) / (2 * middle)
   let gte_or_lte = (v(gte) + v(lte)) / 2
-  meas tran both_levels max pos_and_neg from=158n to=195n
-  meas tran no_level min gte_or_lte from=158n to=195n
+  let settled = ph2_rise + 1n
+  meas tran both_levels max pos_and_neg from=$&settled to=195n
+  meas tran no_level min gte_or_lte from=$&settled to=195n
   if both_levels > middle/2 | no_level < middle/2
     echo Error: decision lines hold a bottom plate at two levels or none at x = $&value V
     let failed = 1

@@ -6,24 +6,26 @@ XCIN clk amp_en vss vss vdd vdd clk_on sky130_fd_sc_hd__and2_1
 XENN amp_en vss vss vdd vdd amp_off sky130_fd_sc_hd__inv_1
 XCINV clk_on vss vss vdd vdd clk_off sky130_fd_sc_hd__inv_1
 
-* phase-2 timeout after the clock falls, 6 delay gates
-* It runs 2.5 ns at ff_hot, 3.4 ns at ss_hot and 9.0 ns at sf_cold, where the gates' PMOS is
-* slow. At ss_hot a comparator 25 mV from its threshold decides only 0.06 ns ahead of it.
-XTF1 clk_off vss vss vdd vdd tf1 sky130_fd_sc_hd__dlygate4sd3_1
-XTF2 tf1 vss vss vdd vdd tf2 sky130_fd_sc_hd__dlygate4sd3_1
-XTF3 tf2 vss vss vdd vdd tf3 sky130_fd_sc_hd__dlygate4sd3_1
-XTF4 tf3 vss vss vdd vdd tf4 sky130_fd_sc_hd__dlygate4sd3_1
-XTF5 tf4 vss vss vdd vdd tf5 sky130_fd_sc_hd__dlygate4sd3_1
-XTF6 tf5 vss vss vdd vdd timeout_fall sky130_fd_sc_hd__dlygate4sd3_1
+* phase-2 timeout after the clock falls, 6 delay buffers
+* It runs 2.6 ns at ff_hot, 4.1 ns at tt, 6.9 ns at ss_hot and 9.1 ns at sf_cold, and a
+* comparator 25 mV past its threshold is done at least 1.1 ns ahead of it at each of them.
+* dlygate4sd3 is avoided, since one of its devices conducts at Vgs = 0 in the ss models
+* and each cell then leaks about 0.37 uA at 1.65 V and 70 C.
+XTF1 clk_off vss vss vdd vdd tf1 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTF2 tf1 vss vss vdd vdd tf2 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTF3 tf2 vss vss vdd vdd tf3 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTF4 tf3 vss vss vdd vdd tf4 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTF5 tf4 vss vss vdd vdd tf5 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTF6 tf5 vss vss vdd vdd timeout_fall sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * phase-2 end timeout after the clock rises, one gate longer than the next stage's own
-XTR1 clk_on vss vss vdd vdd tr1 sky130_fd_sc_hd__dlygate4sd3_1
-XTR2 tr1 vss vss vdd vdd tr2 sky130_fd_sc_hd__dlygate4sd3_1
-XTR3 tr2 vss vss vdd vdd tr3 sky130_fd_sc_hd__dlygate4sd3_1
-XTR4 tr3 vss vss vdd vdd tr4 sky130_fd_sc_hd__dlygate4sd3_1
-XTR5 tr4 vss vss vdd vdd tr5 sky130_fd_sc_hd__dlygate4sd3_1
-XTR6 tr5 vss vss vdd vdd tr6 sky130_fd_sc_hd__dlygate4sd3_1
-XTR7 tr6 vss vss vdd vdd timeout_rise sky130_fd_sc_hd__dlygate4sd3_1
+XTR1 clk_on vss vss vdd vdd tr1 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTR2 tr1 vss vss vdd vdd tr2 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTR3 tr2 vss vss vdd vdd tr3 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTR4 tr3 vss vss vdd vdd tr4 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTR5 tr4 vss vss vdd vdd tr5 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTR6 tr5 vss vss vdd vdd tr6 sky130_fd_sc_hd__clkdlybuf4s50_1
+XTR7 tr6 vss vss vdd vdd timeout_rise sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * ph2 set: clock low, input switches open, both comparators done or timed out
 XDONE done_hi done_lo vss vss vdd vdd done_both sky130_fd_sc_hd__and2_1
@@ -41,7 +43,7 @@ XL2 ph2_set ph2_core vss vss vdd vdd ph2_bar sky130_fd_sc_hd__nor2_1
 * ph1 rises once ph2 has fallen and stays high while disabled
 XP1A clk_on ph2_bar vss vss vdd vdd ph1_wait sky130_fd_sc_hd__nand2_1
 XP1B ph1_wait amp_en vss vss vdd vdd ph1_core sky130_fd_sc_hd__nand2_1
-XP1D ph1 vss vss vdd vdd ph1_late sky130_fd_sc_hd__dlygate4sd3_1
+XP1D ph1 vss vss vdd vdd ph1_late sky130_fd_sc_hd__clkdlybuf4s50_1
 XP1O ph1_core ph1_late vss vss vdd vdd ph1d_core sky130_fd_sc_hd__or2_1
 
 * switch drivers

@@ -14,6 +14,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Slew-limited second stage.** In the whole-stage run at tt (residue bench) the residue for x = +-0.45 V came out 0.87% low, and the output overshot to 0.94 V before settling. The class-A pull-up (XM10) gave only 150 uA, while a rising output has to charge about 4 pF including Cc, so the output slewed at about 37 V/us and the first stage saturated meanwhile. XM10 was doubled to 300 uA. The same run then gave 0.087% at tt, and active power rose from 1.49 mW to 1.94 mW.
 
+**Residue error at the corners, three attempts.** With the stronger pull-up the residue bench (schematic, no mismatch) gave 0.087% at tt, 0.34% at ss_hot, 0.42% at sf_cold, 0.71% at fs_cold and 0.65% at ff_hot. The misses at fs_cold and ff_hot are gain errors, and the residues at ss_hot and sf_cold carry about 0.3% of the previous residue with the opposite sign, which is settling of the next stage's sampling charge. Two further amplifiers were run over the five corners in a scratch copy of the project. A second stage three times wider (XM9, W = 720 um) with the pair at L = 0.75 um raised the DC gain at every corner and gave 0.16%, 0.59%, 0.66%, 0.40% and 0.06%. Adding a 400 uA tail to that gave 0.16%, 0.49%, 0.52%, 1.22% and 0.06%, with 2.21 mW at tt and the reset margin down to 34 degrees at fs_cold. Neither is better at its worst corner, so the stage keeps the first amplifier and the function row stays open at fs_cold and ff_hot.
+
+**Amplifier noise.** The noise bench gives 420 to 520 uV at 70 C against 200 uV. At tt 57% of the amplification-phase noise comes from the NMOS mirror (XM7, XM8), which runs in weak inversion with more gm than the input pair, and 15% from the second stage. The phase-1 term hardly moves with Cr, because most of its power lies between 100 and 200 MHz, above the reset crossover, and it follows Rz, which sits in series with Cr. In scratch copies a long, narrow mirror (W = 50 um, L = 4 um) halved the amplification term but pushed the first stage out of saturation, and Cc = 3 pF gave 205 uV for that term alone. This needs a lower-noise first stage within the headroom and is still open.
+
 **DC gain at the fast-PMOS corner.** The loop bench's low-frequency loop gain is 78 dB at tt but 57 dB at fs_cold and 63 dB at ff_hot, because the PMOS cascode (XM3, XM4) leaves saturation at fs_cold and the pair (XM1) at ff_hot. This is still open. The fallback in the plan is a higher VX tap.
 
 ## Phases
@@ -21,6 +25,12 @@ Each entry is a failure met while building the first cut, with its cause and the
 **Phase-2 timeout shorter than the comparators.** With three dlygate4sd3 cells the timeout came 0.19 ns after both comparators were done at tt, and before them at ss_hot, ss_cold and ff_hot (scratch run of the phases block with both comparators and the ladder, input 25 mV past the threshold). Six cells now give 2.5 ns at ff_hot, 4.1 ns at tt, 3.4 ns at ss_hot and 9.0 ns at sf_cold. The kit's delay cells are slow where the PMOS is slow, while the comparators are slowest at ss, so ss_hot keeps only 0.06 ns of margin.
 
 **Phase-2 end timeout shorter than the next stage.** Our ph2 waits for the next stage's ph2, with a timeout from the rising clock. At four cells that timeout was shorter than the next stage's own decision time, so our outputs could be reset while the next stage was still deciding. It is now seven cells, one more than the phase-2 timeout.
+
+**Leaky delay cell at ss.** The power-down bench gave 5.4 uA at ss_hot, 1.65 V and 70 C. In the kit's ss models one device of sky130_fd_sc_hd__dlygate4sd3_1 conducts at Vgs = 0, so each of the 14 cells leaked about 0.37 uA. The phases block now uses clkdlybuf4s50_1, which leaks a few nA there, and the same run gives 0.16 uA. The new cells are slower at ss, which also gave the ss_hot timeout 3.6 ns of margin over the comparators.
+
+**Clock-running current.** With the clock running in power-down, about 0.1 uA goes into the next stage's ph2 toggling our next_ph2 input, which drives an or2 and an a21o that amp_en does not gate, and about 0.06 uA into the clock gate. The difference to a stopped clock is 0.16 to 0.18 uA against the 0.2 uA row. Gating next_ph2 with amp_en would give margin and is not done yet.
+
+**Comparator latches undefined in power-down.** With en low the StrongARM's output latch has both inputs low, and the operating point leaves it at mid-rail, where each latch draws about 35 uA until something disturbs it. The power-down bench starts the latches in a defined state with .ic. A real stage settles on its own, but dhi and dlo have no defined level in power-down, and a reset input to the latch is still to be added.
 
 ## Benches and tools
 
