@@ -33,7 +33,54 @@ The design is a first cut at transistor level. Every block is a hand-written SPI
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, 6 mismatch samples a corner. Run A is the whole `signoff run signoff/residue_stage.toml` on the tree of commit 4fbad96 with the wake and power-down decks that commit 3e81f72 added. Its phases block still used dlygate4sd3 delay cells. Run B is `signoff sim signoff/residue_stage.toml kick powerdown --corner tt,ss_hot,sf_cold,fs_cold,ff_hot --samples 0` with the delay buffers of commit 3e81f72, and run C is the residue bench at tt on the same commit, the command that `make residue` runs.
+
+| Row | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| Residue error, typical corner (function_tt) | ≤ 0.5% | 0.086% | tt | C | met |
+| Residue error, every corner (function) | ≤ 0.5% | 0.71% | fs_cold | A | missed |
+| Residue error with mismatch (residue) | ≤ 0.5% | 0.84% | fs_cold, sample 3 | A | missed |
+| Output offset | ≤ 110 mV | 3.5 mV | sf_cold, sample 6 | A | met |
+| Comparator threshold error | ≤ 110 mV | 38.2 mV | ff_hot, sample 6 | A | met |
+| Threshold error plus offset (goal) | ≤ 110 mV | 41.8 mV | | A | met |
+| Common-mode gain | 0.8 to 1.2 | 0.999 to 1.005 | | A | met |
+| Wake error | ≤ 0.5% | 0.0003% | tt | A | met |
+| Wake time | ≤ 1000 ns | 800 ns | ss_hot | A | met |
+| Active power | ≤ 2.4 mW | 1.94 mW | tt | C | met |
+| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.43 uA | ff_hot | B | met |
+| Power-down current, clock running less stopped | ≤ 0.2 uA | 0.18 uA | ff_hot | B | met |
+| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 521 uV | ff_hot | A | missed |
+| Phase margin, differential | ≥ 60 deg | 74.6 deg | fs_cold | A | met |
+| Phase margin, common mode | ≥ 45 deg | 63.8 deg | fs_cold | A | met |
+| Phase margin, reset | ≥ 45 deg | 38.8 deg | fs_cold | A | missed |
+| Bias start-up | ≤ 200 ns | 148 ns | fs_cold | A | met |
+| Sequencer bench failures, unknown outputs | 0 | 0, 0 | Icarus | A | met |
+| Next-stage wrong decisions | 0 | 0 | | A | met |
+| Amplification time to the next stage's sample | ≤ 40.5 ns | 40.2 ns | fs_cold | A | met |
+| Phase-2 timeout | ≤ 10 ns | 9.1 ns | sf_cold | A | met |
+| Sampled comparator kick at x = ±0.49 V | ≤ 0.1% | 0.22% | fs_cold | B | missed |
+| Amplifier headroom, output at vx | ≥ 50 mV | −89 mV | fs_cold | A | missed |
+| Amplifier DC gain, output at vx | ≥ 80 dB | 45 dB | fs_cold | A | missed |
+| Model agreement, pipeline SNDR, OpenROAD flow | | | | | not built |
+
+The noise figure is an estimate from .noise in each phase plus kT/C, since ngspice has no periodic noise analysis. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far.
+
+Run A took 60 minutes of wall time on 8 cores and 372 CPU-minutes, well over the 30 minutes that CI aims at. The time of one run of each bench at tt, taken from run A, is below. Each run is one ngspice thread, and 8 of them shared the 8 cores, so these wall times stand for CPU time.
+
+| Bench | Time at tt |
+|---|---|
+| residue | 10.6 min |
+| kick | 3.1 min |
+| wake | 2.8 min |
+| powerdown | 1.8 min |
+| decision | 1.1 min |
+| comparator | 18 s |
+| noise | 8 s |
+| startup | 5 s |
+| loop | 4 s |
+| ota | 1 s |
+
+The residue bench runs 35 times (5 corners, and 6 samples at each), which is most of the sign-off time.
 
 ## Set-up and use
 
