@@ -20,8 +20,8 @@ The plan of the residue stage was read against the specification by reviewers wh
    * - R2
      - high
      - A fixed 8 ns delay to the start of phase 2 stretches to about 20 ns at the slow corners, and phase 2 then lasts only 25 to 30 ns.
-     - ph2 rises when both comparators are done, with a timeout of six delay cells after the clock falls (2.5 ns at ff_hot, 9.0 ns at sf_cold).
-     - The residue bench prints the phase-2 width and the margin from done to the timeout. The decision bench runs both comparators and phases 0.1 mV from the nominal thresholds and holds the timeout under 10 ns (row phase2_timeout). The comparators' own thresholds sit about 11 mV outside the nominal ones at tt, so those inputs are not 0.1 mV from the real thresholds. At ss_hot a comparator 25 mV from its threshold decides only 0.06 ns before the timeout.
+     - ph2 rises when both comparators are done, with a timeout of six delay buffers after the clock falls (2.6 ns at ff_hot, 9.1 ns at sf_cold).
+     - The residue bench prints the phase-2 width and the margin from done to the timeout. The decision bench runs both comparators and phases 0.1 mV from the nominal thresholds and holds the timeout under 10 ns (row phase2_timeout). The comparators' own thresholds sit about 11 mV outside the nominal ones at tt, so those inputs are not 0.1 mV from the real thresholds. A comparator 25 mV past its threshold is done at least 1.1 ns before the timeout at every corner (scratch run of phases, both comparators and the ladder).
    * - R3
      - high
      - Reference switches that open before the next stage samples inject about 3 mV into its sample at d = +-1.
@@ -31,7 +31,7 @@ The plan of the residue stage was read against the specification by reviewers wh
      - high
      - Sequencer flip-flops toggling on a running clock take 1.6 to 1.8 uA of the 2 uA power-down budget.
      - A kit clock gate (dlclkp) enabled by en stops the clock ahead of the sequencer and phases.
-     - Power-down bench with the clock running and stopped, every corner at 1.65 V and 70 C. The difference is held under 0.2 uA by an own row (powerdown_clock).
+     - Power-down bench with the clock running and stopped, every corner at 1.65 V and 70 C. The difference is held under 0.2 uA by an own row (powerdown_clock), 0.18 uA at worst (ff_hot).
    * - R5
      - medium
      - In phase 1 the Ccm2 units bridge the two sides, so the differential reset load is about 2.4 pF, and the reset switch adds a pole and a zero.
@@ -46,7 +46,7 @@ The plan of the residue stage was read against the specification by reviewers wh
      - medium
      - A comparator strobing while ph1 is still on kicks charge into the sampling units, up to 1.7% of the residue at x = +-0.49 V.
      - The comparator clock is taken from the ph1 gate net.
-     - Kick bench: x = +-0.49 V with the input comparators clocked and held precharged, the decisions coming from a second pair on a copy of the input. Row sampled_kick (0.1%), 0.068% at tt.
+     - Kick bench: x = +-0.49 V with the input comparators clocked and held precharged, the decisions coming from a second pair on a copy of the input. Row sampled_kick (0.1%). Open: 0.07% at tt but 0.22% at fs_cold and 0.14% at ff_hot, The cause is not found yet. At fs_cold the comparator clock crosses half supply 0.17 ns after ph1 has fallen to 0.4 V, so the strobe does not come ahead of the reset switches' turn-off.
    * - R8
      - medium
      - The run count and RELTOL = 1e-4 put the sign-off near 30 minutes with no margin.

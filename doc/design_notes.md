@@ -32,6 +32,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Comparator latches undefined in power-down.** With en low the StrongARM's output latch has both inputs low, and the operating point leaves it at mid-rail, where each latch draws about 35 uA until something disturbs it. The power-down bench starts the latches in a defined state with .ic. A real stage settles on its own, but dhi and dlo have no defined level in power-down, and a reset input to the latch is still to be added.
 
+**Sampled kick at fs_cold and ff_hot.** The kick bench moves the residue by 0.22% at fs_cold and 0.14% at ff_hot between comparators clocked and held precharged, against 0.07% at tt. A scratch run of the fs_cold deck shows the comparator clock crossing half supply 0.17 ns after ph1 has fallen to 0.4 V and 1.2 ns before ph1d falls, so the strobe does not come ahead of the reset switches. The charge on the floating virtual grounds should then not depend on the kick, and the path it takes is still to be found.
+
 ## Benches and tools
 
 **Next-stage load sampled at the wrong instant.** The first load in the residue bench had its virtual grounds tied to its vx, so it sampled on ph1d, one gate later than its reset switches, and the kick of its own comparators reached our outputs before that. The load's virtual grounds now float behind its reset switches, as in a real stage.
