@@ -65,7 +65,7 @@ Every figure below comes from the schematic (no layout is drawn yet), worst over
 
 The noise figure is an estimate from .noise in each phase plus kT/C, since ngspice has no periodic noise analysis. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far.
 
-Run A took 60 minutes of wall time on 8 cores and 372 CPU-minutes, well over the 30 minutes that CI aims at. The time of one run of each bench at tt, taken from run A, is below. Each run is one ngspice thread, and 8 of them shared the 8 cores, so these wall times stand for CPU time.
+Run A took 60 minutes of wall time on 8 cores and 372 CPU-minutes, and `.ci/run` on a clean clone of commit dddea99 took 59 minutes and 396 CPU-minutes, so the sign-off is about twice the 30 minutes that CI aims at. That run ended SIGNOFF OPEN, with every failed row on the pending list and the planted Ccm2 fault caught by function_tt. The time of one run of each bench at tt, taken from run A, is below. Each run is one ngspice thread, and 8 of them shared the 8 cores, so these wall times stand for CPU time.
 
 | Bench | Time at tt |
 |---|---|
