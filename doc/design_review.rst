@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the residue stage was read against the specification by reviewers who had no part in it, and each fault they could show with a worked case was fixed in the plan before design started. A second reading of the plan added R10 to R12. The table keeps every finding with the bench or run that now covers it. A status of "open" means the bench runs but the row is not met yet, and the row stands on the pending list with its best figure.
+The plan of the residue stage was read against the specification by reviewers who had no part in it, and each fault they could show with a worked case was fixed in the plan before design started. A second reading of the plan added R10 to R12. The table keeps every finding with the bench or run that now covers it. A status of "open" means the bench runs but the row is not met yet, and the row stands on the pending list with its best figure. Figures are from the schematic, from the `.ci/run` run on a clean clone of commit dddea99 unless a cell names a scratch run (a deck copied and run by hand in ngspice) or a bench run (`signoff sim` of one bench).
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of the residue stage was read against the specification by reviewers wh
      - high
      - Amplifier noise left on vg when ph1 opens reaches the input multiplied by about 1.8, not 1, because Ccm2 and the vg parasitics hold charge too. The total came to 217 uV at 70 C with Cc = 2 pF.
      - Cc stays at 2 pF and Cr (4.4 pF) is switched in parallel in phase 1 by ph1c.
-     - The noise bench measures the factor with a core transient that holds the two amplifiers' references 1 mV apart when ph1 opens (1.70 at tt), and uses the charge sum of R12. Open: the stage gives about 420 to 520 uV, because the amplifier's own noise is about twice the budget (mirror M7, M8 in weak inversion) and the phase-1 noise peaks above the reset crossover.
+     - The noise bench measures the factor with a core transient that holds the two amplifiers' references 1 mV apart when ph1 opens (1.70 at tt), and uses the charge sum of R12. Open: the stage gives 420 to 521 uV, because the amplifier's own noise is about twice the budget (mirror M7, M8 in weak inversion) and the phase-1 noise peaks above the reset crossover.
    * - R2
      - high
      - A fixed 8 ns delay to the start of phase 2 stretches to about 20 ns at the slow corners, and phase 2 then lasts only 25 to 30 ns.
-     - ph2 rises when both comparators are done, with a timeout of six delay buffers after the clock falls (2.6 ns at ff_hot, 9.1 ns at sf_cold).
-     - The residue bench prints the phase-2 width and the margin from done to the timeout. The decision bench runs both comparators and phases 0.1 mV from the nominal thresholds and holds the timeout under 10 ns (row phase2_timeout). The comparators' own thresholds sit about 11 mV outside the nominal ones at tt, so those inputs are not 0.1 mV from the real thresholds. A comparator 25 mV past its threshold is done at least 1.1 ns before the timeout at every corner (scratch run of phases, both comparators and the ladder).
+     - ph2 rises when both comparators are done, with a timeout of six delay buffers after the clock falls (2.6 ns at ff_hot, 9.1 ns at sf_cold, scratch run of the phases block).
+     - The residue bench prints the phase-2 width and the margin from done to the timeout. The decision bench runs both comparators and phases 0.1 mV from the nominal thresholds and holds the timeout under 10 ns (row phase2_timeout). The comparators' own thresholds sit about 11 mV outside the nominal ones at tt (comparator bench), so those inputs are not 0.1 mV from the real thresholds. A comparator 25 mV past its threshold is done at least 1.1 ns before the timeout at every corner (same scratch run).
    * - R3
      - high
      - Reference switches that open before the next stage samples inject about 3 mV into its sample at d = +-1.
@@ -31,7 +31,7 @@ The plan of the residue stage was read against the specification by reviewers wh
      - high
      - Sequencer flip-flops toggling on a running clock take 1.6 to 1.8 uA of the 2 uA power-down budget.
      - A kit clock gate (dlclkp) enabled by en stops the clock ahead of the sequencer and phases.
-     - Power-down bench with the clock running and stopped, every corner at 1.65 V and 70 C. The difference is held under 0.2 uA by an own row (powerdown_clock), 0.18 uA at worst (ff_hot).
+     - Power-down bench with the clock running and stopped, every corner at 1.65 V and 70 C. The difference is held under 0.2 uA by an own row (powerdown_clock), 0.18 uA at worst (ff_hot, bench run with the delay buffers).
    * - R5
      - medium
      - In phase 1 the Ccm2 units bridge the two sides, so the differential reset load is about 2.4 pF, and the reset switch adds a pole and a zero.
@@ -46,7 +46,7 @@ The plan of the residue stage was read against the specification by reviewers wh
      - medium
      - A comparator strobing while ph1 is still on kicks charge into the sampling units, up to 1.7% of the residue at x = +-0.49 V.
      - The comparator clock is taken from the ph1 gate net.
-     - Kick bench: x = +-0.49 V with the input comparators clocked and held precharged, the decisions coming from a second pair on a copy of the input. Row sampled_kick (0.1%). Open: 0.07% at tt but 0.22% at fs_cold and 0.14% at ff_hot, The cause is not found yet. At fs_cold the comparator clock crosses half supply 0.17 ns after ph1 has fallen to 0.4 V, so the strobe does not come ahead of the reset switches' turn-off.
+     - Kick bench: x = +-0.49 V with the input comparators clocked and held precharged, the decisions coming from a second pair on a copy of the input. Row sampled_kick (0.1%). Open: 0.07% at tt but 0.22% at fs_cold and 0.14% at ff_hot, The cause is not found yet. In a scratch run at fs_cold the comparator clock crosses half supply 0.17 ns after ph1 has fallen to 0.4 V, so the strobe does not come ahead of the reset switches' turn-off.
    * - R8
      - medium
      - The run count and RELTOL = 1e-4 put the sign-off near 30 minutes with no margin.
