@@ -7,29 +7,29 @@ XR01 vref r01 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR02 r01 r02 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR03 r02 tap_hi vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 
-* tap_hi to tap_lo, 10 units
+* tap_hi to vx, 7 units
 XR04 tap_hi r04 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR05 r04 r05 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR06 r05 r06 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR07 r06 r07 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR08 r07 r08 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR09 r08 r09 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
-XR10 r09 r10 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
-XR11 r10 r11 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
+XR10 r09 vx vss sky130_fd_pr__res_high_po W=1.41 L=4.22
+
+* vx to tap_lo, 3 units
+XR11 vx r11 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR12 r11 r12 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR13 r12 tap_lo vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 
-* tap_lo to vx, 7 units
+* tap_lo to the foot switch, 26 units and one short unit
 XR14 tap_lo r14 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR15 r14 r15 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR16 r15 r16 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR17 r16 r17 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR18 r17 r18 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR19 r18 r19 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
-XR20 r19 vx vss sky130_fd_pr__res_high_po W=1.41 L=4.22
-
-* vx to the foot switch, 19 units and one short unit
-XR21 vx r21 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
+XR20 r19 r20 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
+XR21 r20 r21 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR22 r21 r22 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR23 r22 r23 vss sky130_fd_pr__res_high_po W=1.41 L=4.22
 XR24 r23 r24 vss sky130_fd_pr__res_high_po W=1.41 L=4.22

@@ -27,7 +27,7 @@ XCN7 vgn fbn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCN8 vgn fbp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 
 * reset switches
-* 12 um keeps Ron near 100 ohm with vg at 0.25 V and the gate at 1.35 V
+* 12 um keeps Ron near 100 ohm with vg at 0.375 V and the gate at 1.35 V
 XMRP fbp ph1 vgp vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMRN fbn ph1 vgn vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -43,14 +43,14 @@ XMIN3 vinn ph1d bn3 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1
 XMIN4 vinn ph1d bn4 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * reference switches, p side
-* u1 to VREF for d >= 0, u2 for d = +1, u3 always, u4 to VSS always
+* u1 to VREF for d >= 0, u2 for d = +1, u3 and u4 always, so the bottom plates average 3*VREF/4
 * the VREF switches see 0.85 V of gate drive at 1.35 V, so 3 um settles in well under 1 ns
 XMP1R bp1 gte vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP1S bp1 neg vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2R bp2 pos vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP2S bp2 lte vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3R bp3 ph2 vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP4S bp4 ph2 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4R bp4 ph2 vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * reference switches, n side, mirrored decision
 XMN1R bn1 lte vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -58,7 +58,7 @@ XMN1S bn1 pos vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.5
 XMN2R bn2 neg vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN2S bn2 gte vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN3R bn3 ph2 vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN4S bn4 ph2 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4R bn4 ph2 vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * bottom-plate wire loads, estimated
 CWBP1 bp1 vss 4f
