@@ -12,7 +12,7 @@ TB_BUILD := build/tb
 YOSYS := TMPDIR=/tmp yosys
 IVERILOG := iverilog -g2012
 
-.PHONY: residue test deps sequencer logic logic-reset clean
+.PHONY: residue test deps sequencer logic logic-reset crossings clean
 
 # main job, the residue bench at the typical corner
 residue: deps sequencer
@@ -60,6 +60,15 @@ logic-reset: rtl/sequencer.sv tb/sequencer_reset_tb.sv
 	$(IVERILOG) -o $(TB_BUILD)/sequencer_reset_tb.vvp tb/sequencer_reset_tb.sv rtl/sequencer.sv
 	vvp -n $(TB_BUILD)/sequencer_reset_tb.vvp > $(TB_BUILD)/sequencer_reset_tb.log
 	grep -E '^unknown_outputs = [0-9]+$$' $(TB_BUILD)/sequencer_reset_tb.log
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold,ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_hot_lowv_phigh,fs_hot,fs_hot_phigh,fs_cold_phigh,sf_hot,sf_hot_plow,ff_cold,ff_cold_phigh
+CROSSING_BENCHES := ota loop startup comparator decision noise residue
+
+crossings: deps sequencer
+	mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
+		--out build/crossings/signoff 2>&1 | tee build/crossings/crossings.log
 
 clean:
 	rm -rf build
