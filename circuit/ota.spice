@@ -8,40 +8,42 @@ XMINVN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 
 * Every PMOS current source is lvt and sits on vdda, so the plain pfet_01v8 header
 * holds the supply in power-down and no lvt device leaks across it.
-XMHDR vdda enb vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; about 10 mV drop at 490 uA
+XMHDR vdda enb vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; about 13 mV drop at 640 uA
 XMPOFF ibias en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ibias to its off rail
 
-* bias diode, 8 um per 20 uA in every mirror
-XMPB ibias ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* bias diode, 32 um per 20 uA in every mirror
+XMPB ibias ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * pmos cascode bias
 * The replica stack runs at the pair's and the cascode's current density, so d1 and d2
-* follow |Vtp|. XRR sets how far the pair sits above its saturation voltage.
-XMRS sr ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA
-XMRP dr inp sr vdd sky130_fd_pr__pfet_01v8_lvt W=13.33 L=0.5 nf=1 ad=3.866 as=3.866 pd=27.24 ps=27.24 ; pair density
+* follow |Vtp|. The native diode under XRR lifts vgc where the NMOS is slow, which is
+* where x and o1 sit high, so the cascodes keep their margin at fs and the pair at ff.
+XMRS sr ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 10 uA
+XMRP dr inp sr vdd sky130_fd_pr__pfet_01v8_lvt W=13.33 L=0.75 nf=1 ad=3.866 as=3.866 pd=27.24 ps=27.24 ; pair density
 XMRC vgc vgc dr vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; cascode density
-XRR vgc vss vss sky130_fd_pr__res_high_po W=0.35 L=1.2 ; about 2 kohm, vgc near 20 mV
+XRR vgc vgn vss sky130_fd_pr__res_high_po W=0.35 L=1.2
+XMRN vgn vgn vss vss sky130_fd_pr__nfet_03v3_nvt W=8 L=0.6 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 ; native, vgc 45 to 160 mV over the corners
 
 * nmos cascode bias
-XMNS vbn ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA
+XMNS vbn ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 10 uA
 XMNB vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 110 mV on the mirror
 XMNBOFF vbn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * first stage
-XMT tail ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7 ; 300 uA
-XM1 d1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; L above 0.35 raises |Vt| for headroom, about 0.25 pF
-XM2 d2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+XMT tail ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, wide for the top margin at sf_cold
+XM1 d1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.75 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; L = 0.75 lifts the tail above the cascodes at fs, about 0.3 pF
+XM2 d2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.75 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 XM3 x vgc d1 vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=1 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8 ; weak inversion, gm/gds near 20
 XM4 o1 vgc d2 vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=1 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8
-XM5 x vbn n5 vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-XM6 o1 vbn n6 vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-XM7 n5 x vss vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; low density keeps x below d1
-XM8 n6 x vss vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+XM5 x vbn n5 vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+XM6 o1 vbn n6 vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+XM7 n5 x vss vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=40 ad=116 as=116 pd=823.2 ps=823.2 ; low density keeps x low at fs
+XM8 n6 x vss vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=40 ad=116 as=116 pd=823.2 ps=823.2
 XMO1OFF o1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage
-XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=1 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 ; low Vgs sets o1, gm near 3 mS
-XM10 out ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=16 ad=34.8 as=34.8 pd=249.28 ps=249.28 ; 300 uA, the pull-up sets the rising slew into about 4 pF
+XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=720 L=1 nf=72 ad=208.8 as=208.8 pd=1481.76 ps=1481.76 ; wide, so its low Vgs keeps o1 under d2 at fs
+XM10 out ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, the pull-up sets the rising slew into about 4 pF
 XMPARK out enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation
