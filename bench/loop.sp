@@ -4,9 +4,9 @@ Loop gain of the residue amplifiers in the amplification and reset configuration
 .param vref_level=0.5 vin_cm=0.4 rsource=100
 
 * The amplification loop has no DC path to vg, so a 1 Gohm resistor per side closes it from fb,
-* inside the broken loop. Its pole sits below 100 Hz. The source in series sets vout 0.15 V above
+* inside the broken loop. Its pole sits below 100 Hz. The source in series sets vout 25 mV above
 * vg, that is near 0.4 V as at the end of a zero residue, instead of at vx.
-.param vout_shift=0.15
+.param vout_shift=0.025
 
 * supplies, reference and control levels
 VDD vdd 0 {vdd}

@@ -42,7 +42,7 @@ XM8 n6 x vss vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=40 ad=116 as=116 pd=82
 XMO1OFF o1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage
-XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=720 L=1 nf=72 ad=208.8 as=208.8 pd=1481.76 ps=1481.76 ; wide, so its low Vgs keeps o1 under d2 at fs
+XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1080 L=1 nf=108 ad=208.8 as=208.8 pd=1481.76 ps=1481.76 ; wide, so its low Vgs keeps o1 under d2 at fs
 XM10 out ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, the pull-up sets the rising slew into about 4 pF
 XMPARK out enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
