@@ -53,6 +53,18 @@ IPROBE 0 vgp dc 0 ac 1u
 * simulator temperature, for kT
 BTEMP temperature 0 V = temper
 
+* known-answer circuit: one unit between a reset-sized and an input-sized switch, both closed
+VKNOWNTOP known_top_src 0 0.375
+VKNOWNBOTTOM known_bottom_src 0 {common_mode}
+XKNOWNTOP known_top_src vdd known_top 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XKNOWNBOTTOM known_bottom_src vdd known_bottom 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XKNOWNCAP known_top known_bottom sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+* the same with plain resistors, which checks the integration apart from the switch model
+RKNOWNTOP known_top_src known_top_r 150
+RKNOWNBOTTOM known_bottom_src known_bottom_r 400
+XKNOWNCAPR known_top_r known_bottom_r sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
 * Charge held on the virtual grounds when ph1 opens, summed over every capacitor on
 * vg and divided by the sampling capacitance, p side minus n side. The sampling
 * units end on their bottom plates, Ccm1 on the own output and Ccm2 on the other.
@@ -140,16 +152,39 @@ end
 * 1 Gohm path shapes the response below about 1 kHz. The decade above 10 GHz is
 * run apart to show that the integral has converged.
 destroy all
+set filetype=ascii
 set amplify_power = 0
-noise v(voutp,voutn) vunit dec 20 10k 10G
+noise v(voutp,voutn) vunit dec 20 10k 10G 1
 if onoise_total > 0
   set amplify_power = "$&onoise_total"
+  write noise_phase2.raw
 end
 destroy all
 set amplify_tail = 1
 noise v(voutp,voutn) vunit dec 20 10G 100G
 if onoise_total >= 0
   set amplify_tail = "$&onoise_total"
+end
+
+* Known answer for the charge method: the noise across the unit, integrated as the
+* charge term is, must give kT/C of the measured unit.
+destroy all
+set known_power = 0
+noise v(known_top,known_bottom) vunit dec 20 10k 10G
+if onoise_total > 0
+  set known_power = "$&onoise_total"
+end
+destroy all
+set known_tail = -1
+noise v(known_top,known_bottom) vunit dec 20 10G 100G
+if onoise_total >= 0
+  set known_tail = "$&onoise_total"
+end
+destroy all
+set resistor_power = 0
+noise v(known_top_r,known_bottom_r) vunit dec 20 10k 100G
+if onoise_total > 0
+  set resistor_power = "$&onoise_total"
 end
 
 * thermal noise of every poly resistor, single-ended output
@@ -191,9 +226,10 @@ end
 reset
 destroy all
 set charge_power = 0
-noise v(charge) vunit dec 20 10k 10G
+noise v(charge) vunit dec 20 10k 10G 1
 if onoise_total > 0
   set charge_power = "$&onoise_total"
+  write noise_phase1.raw
 end
 destroy all
 set charge_tail = 1
@@ -269,16 +305,23 @@ else
   end
 end
 
-* terms in V^2 at the input, each given only when it was measured
+* Terms in V^2 at the input, each given only when it was measured. The switches'
+* sampled noise is already in the phase-1 charge, so no kT/C term is added.
 let kt = boltz * ($temperature_text - kelvin)
 let input_power = 0
-if $unit_text > 0
-  if kt > 0
-    let sampling = 2 * kt / (4 * $unit_text)
-    let sampling_uv = 1e6 * sqrt(sampling)
-    echo sampling_uv = $&sampling_uv
-    let input_power = input_power + sampling
+
+if $known_power > 0
+  if $known_tail >= 0
+    if $caps_read
+      let known_ratio = ($known_power^2 + $known_tail^2) / (kt / $unit_text)
+      echo known_ratio = $&known_ratio
+      let resistor_ratio = $resistor_power^2 / (kt / $unit_text)
+      echo known_resistor_ratio = $&resistor_ratio
+    end
   end
+else
+  echo Error: known-answer noise integral missing
+  set failed = 1
 end
 
 if $amplify_power > 0
@@ -299,7 +342,7 @@ end
 
 if $charge_power > 0
   if $caps_read
-    let charge = $charge_power^2
+    let charge = $charge_power^2 + $charge_tail^2
     let phase1_charge_uv = 1e6 * sqrt(charge)
     let phase1_tail_pct = 100 * $charge_tail^2 / $charge_power^2
     echo phase1_charge_uv = $&phase1_charge_uv
