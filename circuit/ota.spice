@@ -37,8 +37,8 @@ XM3 x vgc d1 vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=1 nf=60 ad=174 as=174 pd=12
 XM4 o1 vgc d2 vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=1 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8
 XM5 x vbn n5 vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 XM6 o1 vbn n6 vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-XM7 n5 x vss vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=40 ad=116 as=116 pd=823.2 ps=823.2 ; low density keeps x low at fs
-XM8 n6 x vss vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=40 ad=116 as=116 pd=823.2 ps=823.2
+XM7 n5 x vss vss sky130_fd_pr__nfet_01v8_lvt W=400 L=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2 ; low density keeps x low at fs, short for the mirror pole
+XM8 n6 x vss vss sky130_fd_pr__nfet_01v8_lvt W=400 L=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2
 XMO1OFF o1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage
@@ -47,9 +47,12 @@ XM10 out ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=
 XMPARK out enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation
+* In reset Cr goes straight onto o1, not behind Rz, so it lowers the reset crossover and
+* keeps M9 diode-connected above it, which band-limits the second stage's noise on the
+* output. The Ron of XMCR (about 150 ohm) stands in for a nulling resistor.
 XRZ o1 nz vss sky130_fd_pr__res_high_po W=2 L=2.5 ; about 640 ohm, zero above crossover
 XCC nz out sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; 2 pF
-XMCR ncr ph1c nz vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMCR ncr ph1c o1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
 XCR ncr out sky130_fd_pr__cap_mim_m3_1 W=47 L=47 ; 4.4 pF, reset-phase band limit
 
 .ends ota
