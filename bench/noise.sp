@@ -149,8 +149,10 @@ if $temperature_text < -100
 end
 
 * Integrals start at 10 kHz, since the reset auto-zeroes slower noise and the
-* 1 Gohm path shapes the response below about 1 kHz. The decade above 10 GHz is
-* run apart to show that the integral has converged.
+* 1 Gohm path shapes the response below about 1 kHz. The decade above each upper
+* limit is run apart to show that the integral has converged. The sampled charge
+* reaches higher than the amplification noise because of the switches, so its
+* integral and the known answer's run to 100 GHz.
 destroy all
 set filetype=ascii
 set amplify_power = 0
@@ -170,13 +172,13 @@ end
 * charge term is, must give kT/C of the measured unit.
 destroy all
 set known_power = 0
-noise v(known_top,known_bottom) vunit dec 20 10k 10G
+noise v(known_top,known_bottom) vunit dec 20 10k 100G
 if onoise_total > 0
   set known_power = "$&onoise_total"
 end
 destroy all
 set known_tail = -1
-noise v(known_top,known_bottom) vunit dec 20 10G 100G
+noise v(known_top,known_bottom) vunit dec 20 100G 1T
 if onoise_total >= 0
   set known_tail = "$&onoise_total"
 end
@@ -226,14 +228,14 @@ end
 reset
 destroy all
 set charge_power = 0
-noise v(charge) vunit dec 20 10k 10G 1
+noise v(charge) vunit dec 20 10k 100G 1
 if onoise_total > 0
   set charge_power = "$&onoise_total"
   write noise_phase1.raw
 end
 destroy all
 set charge_tail = 1
-noise v(charge) vunit dec 20 10G 100G
+noise v(charge) vunit dec 20 100G 1T
 if onoise_total >= 0
   set charge_tail = "$&onoise_total"
 end
@@ -349,7 +351,7 @@ if $charge_power > 0
     echo phase1_tail_pct = $&phase1_tail_pct
     let input_power = input_power + charge
     if phase1_tail_pct > 2
-      echo Error: reset charge integral not converged at 10 GHz
+      echo Error: reset charge integral not converged at 100 GHz
       set failed = 1
     end
   end
