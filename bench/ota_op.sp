@@ -29,11 +29,14 @@ set num_threads=1
 op
 let supply = -i(vdut)*1e6
 
-* margin above saturation of every device in the stack
+* Margin above saturation of every device in the stack and of the bias branches'
+* sources and replica. The native diode XMRN is left out, since a depletion device
+* with its gate on its drain always sits below its own saturation voltage.
 let worst = 10
 let checked = 0
 foreach device xmt.msky130_fd_pr__pfet_01v8_lvt xm1.msky130_fd_pr__pfet_01v8_lvt xm2.msky130_fd_pr__pfet_01v8_lvt
 + xm3.msky130_fd_pr__pfet_01v8_lvt xm4.msky130_fd_pr__pfet_01v8_lvt xm10.msky130_fd_pr__pfet_01v8_lvt
++ xmrs.msky130_fd_pr__pfet_01v8_lvt xmrp.msky130_fd_pr__pfet_01v8_lvt xmns.msky130_fd_pr__pfet_01v8_lvt
 + xm5.msky130_fd_pr__nfet_01v8_lvt xm6.msky130_fd_pr__nfet_01v8_lvt xm7.msky130_fd_pr__nfet_01v8_lvt
 + xm8.msky130_fd_pr__nfet_01v8_lvt xm9.msky130_fd_pr__nfet_01v8_lvt
   set path = "@m.xdut.$device"
@@ -62,8 +65,8 @@ meas ac a0 find gain at=1
 meas ac fu when gain=0
 let gbw = fu/1e6
 
-if $checked_text < 11
-  echo Error: only $&checked of 11 devices measured, no headroom given
+if $checked_text < 14
+  echo Error: only $&checked of 14 devices measured, no headroom given
 else
   echo headroom_mv = $headroom_text
 end

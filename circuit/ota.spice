@@ -26,14 +26,14 @@ XMRN vgn vgn vss vss sky130_fd_pr__nfet_03v3_nvt W=8 L=0.6 nf=8 ad=2.32 as=2.32 
 
 * nmos cascode bias
 XMNS vbn ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 10 uA
-XMNB vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 110 mV on the mirror
+XMNB vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.2 V on the mirror at tt
 XMNBOFF vbn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * first stage
 XMT tail ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, wide for the top margin at sf_cold
 XM1 d1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.75 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; L = 0.75 lifts the tail above the cascodes at fs, about 0.3 pF
 XM2 d2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.75 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-XM3 x vgc d1 vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=1 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8 ; weak inversion, gm/gds near 20
+XM3 x vgc d1 vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=1 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8 ; weak inversion
 XM4 o1 vgc d2 vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=1 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8
 XM5 x vbn n5 vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 XM6 o1 vbn n6 vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=20 ad=58 as=58 pd=411.6 ps=411.6
@@ -42,7 +42,7 @@ XM8 n6 x vss vss sky130_fd_pr__nfet_01v8_lvt W=400 L=0.5 nf=40 ad=116 as=116 pd=
 XMO1OFF o1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage
-XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1080 L=1 nf=108 ad=208.8 as=208.8 pd=1481.76 ps=1481.76 ; wide, so its low Vgs keeps o1 under d2 at fs
+XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1080 L=1 nf=108 ad=313.2 as=313.2 pd=2222.64 ps=2222.64 ; wide, so its low Vgs keeps o1 under d2 at fs
 XM10 out ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, the pull-up sets the rising slew into about 4 pF
 XMPARK out enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
