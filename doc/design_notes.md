@@ -24,7 +24,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Cascode bias from I times R.** With VX at 0.375 V the PMOS cascodes left saturation at fs_cold (-91 mV) and ff_hot (-38 mV), and the tail had 47 mV at sf_cold (ota bench, inputs at 0.375 V, real bias). Raising XRR alone could not serve both fs_cold and ff_hot, because vgc follows the bias current, which is 22 uA at fs_cold and 29 uA at ff_hot. A native diode (XMRN) now sits under XRR, so vgc rises where the NMOS is slow, which is exactly where x and o1 sit high. vgc runs from 45 mV (sf_cold) to 160 mV (fs_cold). The tail and every PMOS source were widened four times for the top margin at sf_cold, the pair went to L = 0.75 um for a higher Vsg at fs, and XM9 to W = 1080 um so that its lower Vgs keeps o1 under d2.
 
-**Gain read through a loaded output.** The ota bench closed its DC loop with a 1 kH inductor and read the gain at 1 Hz, where the inductor is 6.3 kohm across an output of about 7 kohm. The gain read 3.5 dB low (76.4 dB instead of 80.0 dB at fs_cold). The inductor is now 1 GH.
+**Gain read through a loaded output.** The ota bench closed its DC loop with a 1 kH inductor and read the gain at 1 Hz, where the inductor is 6.3 kohm across an output of about 7 kohm. The gain read 3.5 dB low (76.4 dB instead of 80.0 dB at fs_cold, commit d70490c). The inductor is now 1 GH.
 
 **Reset capacitor behind Rz.** With Cr switched in from nz, raising it from 4.4 pF to 6 pF moved the reset crossover at fs_cold from 75 MHz to 77 MHz and the reset margin stayed at 43 to 45 degrees (loop bench runs). Above the Rz zero the compensation looks resistive, so Cr neither set the crossover nor filtered the second stage's noise. XMCR now connects Cr to o1. Its on-resistance (about 150 ohm at W = 8 um) replaces the nulling resistor, since at W = 20 um the right-half-plane zero left 41 degrees at tt and at W = 4 um the margin fell to 21 degrees at fs_cold. The mirror at L = 1 um added a pole that left 43 degrees at ff_hot, and at L = 0.5 um the reset margin is 47 to 58 degrees (loop bench runs of commit c79035a).
 
@@ -34,7 +34,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **fs_hot crossing.** The ota bench at fs, 1.35 V and 70 C (`--corner fs_cold --at temp=70`, commit c79035a) gives a headroom of -21 mV (XM3, XM4) and A0 = 68.4 dB. The first cut gave -167 mV and 34 dB there. Hot lowers the pair's Vsg more than it lowers x and o1, so the window is about 70 mV short. This crossing is not met.
 
-**Known answer of the charge method.** One unit between two closed lvt switches gives 0.81 to 0.86 of kT/C in the noise bench (every corner, commit c79035a), while the same unit between plain resistors gives 0.99. The integration is therefore right and the kit's noise model of an on-switch is low by about 15% in power. The switches' share of the phase-1 term (108 to 135 uV) is then about 8% low in amplitude, and the row noise_known_answer is missed for this reason.
+**Known answer of the charge method.** One unit between two closed lvt switches gives 0.81 to 0.86 of kT/C in the noise bench (every corner, commit c79035a), while the same unit between plain resistors gives 0.99. The integration is therefore right and the kit's noise model of an on-switch is low by about 15% in power. The switches' share of the phase-1 term (110 to 137 uV) is then about 8% low in amplitude, and the row noise_known_answer is missed for this reason.
+
+**Residue with the re-centred amplifier.** The residue bench (commit c79035a) gives 0.116% at tt and 0.445% at fs_cold, against 0.087% and 0.71% for the first cut, and 1.98 mW at tt. A copy of commit 7b62886 gave 0.236% at sf_cold. At fs_cold the differential output is flat to within 0.01% over the last 10 ns of phase 2 and sits 0.12 to 0.19% above the ideal residue, and it then steps by another 0.2 to 0.25% within 2 ns of the load's sampling instant (0.1 to 0.14% at tt). That step comes with the next stage's switches opening, not with the amplifier's settling.
 
 **Amplifier noise, three attempts.** Each figure is the noise bench at tt and 70 C.
 
@@ -45,7 +47,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 | Native mirror | not measured | | | no operating point, see above |
 | Cr onto o1, short mirror, commit c79035a | 418 uV | 237 uV | 344 uV | kept |
 
-Over the corners the kept amplifier gives 368 to 503 uV (fs_cold worst). In phase 2 the pair alone makes about 97 uV at Cc = 2 pF, and the lvt mirror in weak inversion has about twice the pair's gm (3.5 mS against 1.85 mS), so it leads both phases (89 uV a device in phase 2, 105 uV in phase 1), followed by XM9 (111 uV a side in phase 1). The mirror's share can only fall with a lower gm at the same current, which needs strong inversion and about 0.25 V more on x, and a scratch run with W = 60 um and L = 4 um put the headroom at -180 mV at fs_cold. The noise row stays open.
+Over the corners the kept amplifier gives 368 to 503 uV (fs_cold worst). In phase 2 the pair alone makes about 97 uV at Cc = 2 pF, and the lvt mirror in weak inversion has about twice the pair's gm (3.5 mS against 1.85 mS), so it leads both phases (89 uV a device in phase 2, 105 uV in phase 1), followed by XM9 (110 uV a side in phase 1). The mirror's share can only fall with a lower gm at the same current, which needs strong inversion and about 0.25 V more on x, and a scratch run with W = 60 um and L = 4 um put the headroom at -180 mV at fs_cold. The noise row stays open.
 
 ## Phases
 
