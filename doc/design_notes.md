@@ -36,7 +36,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Known answer of the charge method.** One unit between two closed lvt switches gives 0.81 to 0.86 of kT/C in the noise bench (every corner, commit c79035a), while the same unit between plain resistors gives 0.99. The integration is therefore right and the kit's noise model of an on-switch is low by about 15% in power. The switches' share of the phase-1 term (110 to 137 uV) is then about 8% low in amplitude, and the row noise_known_answer is missed for this reason.
 
-**Residue with the re-centred amplifier.** The residue bench (commit c79035a) gives 0.116% at tt and 0.445% at fs_cold, against 0.087% and 0.71% for the first cut, and 1.98 mW at tt. A copy of commit 7b62886 gave 0.236% at sf_cold. At fs_cold the differential output is flat to within 0.01% over the last 10 ns of phase 2 and sits 0.12 to 0.19% above the ideal residue, and it then steps by another 0.2 to 0.25% within 2 ns of the load's sampling instant (0.1 to 0.14% at tt). That step comes with the next stage's switches opening, not with the amplifier's settling.
+**Residue with the re-centred amplifier.** The residue bench (commit c79035a) gives 0.116% at tt and 0.445% at fs_cold, against 0.087% and 0.71% for the first cut, and 1.98 mW at tt. A copy of commit 7b62886 gave 0.236% at sf_cold. At fs_cold the differential output is flat to within 0.01% over the last 10 ns of phase 2 and sits 0.12 to 0.19% above the ideal residue, and it then steps by another 0.2 to 0.25% within 2 ns of the load's sampling instant (0.1 to 0.14% at tt). The step coincides with the next stage's switches opening, so it is not the amplifier's settling, and its cause was not traced further.
 
 **Amplifier noise, three attempts.** Each figure is the noise bench at tt and 70 C.
 
