@@ -25,8 +25,8 @@ Vck ckin 0 PULSE({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 XCK ckin 0 0 vdd vdd cclk sky130_fd_sc_hd__inv_2
 
 * comparators as in the stage
-XCHI vdd 0 vinp vinn tap_hi tap_lo cclk dhi dhi_bar done_hi strongarm
-XCLO vdd 0 vinp vinn tap_lo tap_hi cclk dlo_bar dlo done_lo strongarm
+XCHI vdd 0 vinp vinn tap_hi tap_lo cclk vdd dhi dhi_bar done_hi strongarm
+XCLO vdd 0 vinp vinn tap_lo tap_hi cclk vdd dlo_bar dlo done_lo strongarm
 
 * next-stage gate loads
 XLD1 dhi 0 0 vdd vdd ld1 sky130_fd_sc_hd__inv_1

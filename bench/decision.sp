@@ -1,4 +1,4 @@
-Phase-2 start with both comparators 0.1 mV from a threshold
+Phase-2 start with the input 0.1 mV either side of each comparator's own threshold
 .include ../circuit/phases.spice
 .include ../circuit/strongarm.spice
 .include ../circuit/ladder.spice
@@ -25,8 +25,8 @@ RIN inn_src vinn 100
 
 * comparators and phases as in the stage, next stage never answering
 XLAD vref 0 en tap_hi tap_lo vx ladder
-XCHI vdd 0 vinp vinn tap_hi tap_lo cclk dhi_raw dhi_bar done_hi strongarm
-XCLO vdd 0 vinp vinn tap_lo tap_hi cclk dlo_bar dlo_raw done_lo strongarm
+XCHI vdd 0 vinp vinn tap_hi tap_lo cclk en dhi_raw dhi_bar done_hi strongarm
+XCLO vdd 0 vinp vinn tap_lo tap_hi cclk en dlo_bar dlo_raw done_lo strongarm
 XPH clk en done_hi done_lo dhi_raw dlo_raw 0 ph1 ph1c ph1d ph2 cclk pos neg gte lte dhi dlo vdd 0 phases
 
 * switch gate loads of the core
@@ -39,24 +39,79 @@ CNEG neg 0 30f
 CGTE gte 0 30f
 CLTE lte 0 30f
 
-.save v(clk) v(ph2) v(pos) v(neg) v(gte) v(lte) v(vmid) v(xph.timeout_fall)
+* KLU takes about a quarter off the run time, and this deck runs no .noise
+.option klu
+
+.save v(clk) v(ph2) v(pos) v(neg) v(gte) v(lte) v(vmid) v(xph.timeout_fall) v(dhi_raw) v(dhi_bar) v(dlo_raw) v(dlo_bar)
 
 .control
 let worst_delay = 0
 let worst_timeout = 0
 let failed = 0
+
+* threshold search
+* Each comparator's threshold is bisected on the same second evaluation (clock falling at
+* 150 ns) that the timing runs below use, 13 steps each, which leaves a bracket of 31 uV.
+let side = 0
+repeat 2
+  if side eq 0
+    let lower = 0
+    let upper = 0.25
+  else
+    let lower = -0.25
+    let upper = 0
+  end
+  repeat 13
+    let middle = (lower + upper) / 2
+    alterparam x = $&middle
+    reset
+    tran 0.1n 196n
+    let last = length(v(dhi_raw)) - 1
+    if side eq 0
+      let high = v(dhi_raw)[last]
+      let low = v(dhi_bar)[last]
+    else
+      let high = v(dlo_bar)[last]
+      let low = v(dlo_raw)[last]
+    end
+    if abs(high - low) < v(vmid)[last]
+      echo Error: no clean decision in the threshold search at x = $&middle V
+      let failed = 1
+    end
+    if high > low
+      let upper = middle
+    else
+      let lower = middle
+    end
+  end
+  if upper eq 0.25 | lower eq 0 | upper eq 0 | lower eq -0.25
+    echo Error: a threshold lies outside its search range
+    let failed = 1
+  end
+  if side eq 0
+    let threshold_high = (lower + upper) / 2
+  else
+    let threshold_low = (lower + upper) / 2
+  end
+  let side = side + 1
+end
+let threshold_high_mv = threshold_high * 1e3
+let threshold_low_mv = threshold_low * 1e3
+print threshold_high_mv threshold_low_mv
+
+* timing runs 0.1 mV either side of each threshold
 let index = 0
 let inputs = vector(4)
-let inputs[0] = 0.1251
-let inputs[1] = 0.1249
-let inputs[2] = -0.1249
-let inputs[3] = -0.1251
+let inputs[0] = threshold_high + 1e-4
+let inputs[1] = threshold_high - 1e-4
+let inputs[2] = threshold_low + 1e-4
+let inputs[3] = threshold_low - 1e-4
 
 repeat 4
   let value = inputs[index]
   alterparam x = $&value
   reset
-  tran 0.02n 200n
+  tran 0.1n 200n
   meas tran clock_fall when v(clk)=v(vmid) fall=2
   meas tran ph2_rise when v(ph2)=v(vmid) rise=1 td=150n
   meas tran timeout_rise when v(xph.timeout_fall)=v(vmid) rise=1 td=150n

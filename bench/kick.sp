@@ -1,5 +1,6 @@
 Sampled comparator kickback at x = +-0.49, comparators clocked and held precharged
 .include ../circuit/core.spice
+.include next_stage.spice
 
 .param vref_level=0.5 rsource=100 cm=0.4 x=0.49
 
@@ -26,7 +27,6 @@ RINP inp_src vinp {rsource}
 RINN inn_src vinn {rsource}
 RINPD inp_src vinp_copy {rsource}
 RINND inn_src vinn_copy {rsource}
-VNEXT next_quiet 0 0
 
 * stage without its sequencer, amplifiers on from the start
 XBIAS vdd 0 en ibias1 ibias2 bias
@@ -36,30 +36,36 @@ XCORE vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 en ph1 ph1
 CWCLK cclk 0 20f
 
 * deciding pair on the input copy
-XDHI vdd 0 vinp_copy vinn_copy tap_hi tap_lo cclk dhi_raw dhi_bar done_hi strongarm
-XDLO vdd 0 vinp_copy vinn_copy tap_lo tap_hi cclk dlo_bar dlo_raw done_lo strongarm
+XDHI vdd 0 vinp_copy vinn_copy tap_hi tap_lo cclk en dhi_raw dhi_bar done_hi strongarm
+XDLO vdd 0 vinp_copy vinn_copy tap_lo tap_hi cclk en dlo_bar dlo_raw done_lo strongarm
 
 * pair on the stage input, clocked or held precharged
+* An equal pair on the input copy takes the clock whenever the input pair is held, so
+* cclk, ph1 and the taps carry the same load in both runs. Without it, ph1 fell 17 ps
+* later and vx sat 4.7 mV higher in the held run at fs_cold, and those two made most
+* of the 0.24% that the residue moved there.
 RCKS cclk cclk_input {rclk}
 RHOLD cclk_input 0 {rhold}
-XSHI vdd 0 vinp vinn tap_hi tap_lo cclk_input shi shi_bar sdone_hi strongarm
-XSLO vdd 0 vinp vinn tap_lo tap_hi cclk_input slo_bar slo sdone_lo strongarm
+RCKD cclk cclk_dummy {rhold}
+RHOLDD cclk_dummy 0 {rclk}
+XQHI vdd 0 vinp_copy vinn_copy tap_hi tap_lo cclk_dummy en qhi qhi_bar qdone_hi strongarm
+XQLO vdd 0 vinp_copy vinn_copy tap_lo tap_hi cclk_dummy en qlo_bar qlo qdone_lo strongarm
+XSHI vdd 0 vinp vinn tap_hi tap_lo cclk_input en shi shi_bar sdone_hi strongarm
+XSLO vdd 0 vinp vinn tap_lo tap_hi cclk_input en slo_bar slo sdone_lo strongarm
 
-* next stage's input network on the inverted clock, as in the residue bench
-XLCK clk 0 0 vdd_load vdd_load load_clk sky130_fd_sc_hd__inv_2
-XLLAD vref 0 vdd_load load_hi load_lo load_vx ladder
-XLNET voutp voutn load_vgp load_vgn load_vx load_vx vref 0 lph1 lph1d load_ph2 lpos lneg lgte llte sc_network
-XLCHI vdd_load 0 voutp voutn load_hi load_lo lcclk ldhi_raw ldhi_bar ldone_hi strongarm
-XLCLO vdd_load 0 voutp voutn load_lo load_hi lcclk ldlo_bar ldlo_raw ldone_lo strongarm
-XLPH load_clk vdd_load ldone_hi ldone_lo ldhi_raw ldlo_raw next_quiet lph1 lph1c lph1d load_ph2 lcclk lpos lneg lgte llte ldhi ldlo vdd_load 0 phases
+* next stage's input network, on our reference here
+XLOAD vdd_load 0 vref clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
-.save v(voutp) v(voutn) v(lph1) v(vmid) v(cclk_input) v(dhi) v(dlo)
+* KLU takes about a quarter off the run time, and this deck runs no .noise
+.option klu
+
+.save v(voutp) v(voutn) v(lph1) v(vmid) v(cclk_input) v(cclk_dummy) v(dhi) v(dlo)
 
 .control
 option reltol=1e-4
 
 * clocked
-tran 0.05n 510n
+tran 0.25n 510n
 meas tran read_pos when v(lph1)=v(vmid) fall=1 td=395n
 meas tran read_neg when v(lph1)=v(vmid) fall=1 td=495n
 let vdiff = v(voutp) - v(voutn)
@@ -79,13 +85,14 @@ set strobe_swing_text = "$&strobe_swing"
 alterparam rclk = 1T
 alterparam rhold = 1
 reset
-tran 0.05n 510n
+tran 0.25n 510n
 meas tran held_read_pos when v(lph1)=v(vmid) fall=1 td=395n
 meas tran held_read_neg when v(lph1)=v(vmid) fall=1 td=495n
 let held_vdiff = v(voutp) - v(voutn)
 meas tran held_pos find held_vdiff at=held_read_pos
 meas tran held_neg find held_vdiff at=held_read_neg
 meas tran held_swing max v(cclk_input) from=350n to=400n
+meas tran dummy_swing max v(cclk_dummy) from=350n to=400n
 
 let clocked_pos = $clocked_pos_text
 let clocked_neg = $clocked_neg_text
@@ -95,7 +102,7 @@ let strobe_swing = $strobe_swing_text
 
 * Both runs must take d = +1 then -1, strobe in the first and stay precharged in the second.
 let vdd_level = v(vmid)[0] * 2
-if dhi_pos < vdd_level/2 | dlo_neg < vdd_level/2 | strobe_swing < vdd_level/2 | held_swing > 0.1
+if dhi_pos < vdd_level/2 | dlo_neg < vdd_level/2 | strobe_swing < vdd_level/2 | held_swing > 0.1 | dummy_swing < vdd_level/2
   echo Error: the decisions or the comparator clocks are not as intended
 else
   let ideal = 2 * 0.49 - 0.5

@@ -1,11 +1,12 @@
-Power-down current of the residue stage, clock running and clock stopped
+Power-down current of the residue stage, entered from a running conversion
 .include ../circuit/residue_stage.spice
 .include ../circuit/core.spice
+.include next_stage.spice
 
 .param vref_level=0.5 rsource=100 cm=0.4
 
-* clock swing, zero for the stopped-clock run
-.param clock_high={vdd}
+* x = +0.3 V takes d = +1, so dhi is high when en falls
+.param x=0.3
 
 * supplies
 * The load's ladder and switches draw from a reference of their own, so the
@@ -17,78 +18,80 @@ VDDL vdd_load 0 {vdd}
 VREFL vref_load 0 {vref_level}
 VMID vmid 0 {vdd/2}
 
-* clock running, en held low
-VCLK clk_src 0 PULSE(0 {clock_high} 100n 0.3n 0.3n 49.7n 100n)
-VEN en_src 0 0
-VINP inp_src 0 {cm}
-VINN inn_src 0 {cm}
+* clock, running until 2.51 us and then held low
+* en rises at 1 ns and falls at 720 ns, 20 ns into the amplification phase of the
+* first conversion after ready.
+VCLKF clk_free 0 PULSE(0 {vdd} 50n 0.3n 0.3n 49.7n 100n)
+BCLK clk_src 0 V = v(clk_free) * u(2.51u - time)
+VEN en_src 0 PWL(0 0 1n 0 1.3n {vdd} 720n {vdd} 720.3n 0)
+VINP inp_src 0 {cm+x/2}
+VINN inn_src 0 {cm-x/2}
 
 * sources through real impedances
 RCLK clk_src clk 50
 REN en_src en 50
 RINP inp_src vinp {rsource}
 RINN inn_src vinn {rsource}
-VNEXT next_quiet 0 0
 
 XDUT vdd 0 vref vinp vinn voutp voutn clk en ready dhi dlo ph2 load_ph2 residue_stage
-
-* next stage's input network on the inverted clock, as in the residue bench
-XLCK clk 0 0 vdd_load vdd_load load_clk sky130_fd_sc_hd__inv_2
-XLLAD vref_load 0 vdd_load load_hi load_lo load_vx ladder
-XLNET voutp voutn load_vgp load_vgn load_vx load_vx vref_load 0 lph1 lph1d load_ph2 lpos lneg lgte llte sc_network
-XLCHI vdd_load 0 voutp voutn load_hi load_lo lcclk ldhi_raw ldhi_bar ldone_hi strongarm
-XLCLO vdd_load 0 voutp voutn load_lo load_hi lcclk ldlo_bar ldlo_raw ldone_lo strongarm
-XLPH load_clk vdd_load ldone_hi ldone_lo ldhi_raw ldlo_raw next_quiet lph1 lph1c lph1d load_ph2 lcclk lpos lneg lgte llte ldhi ldlo vdd_load 0 phases
+XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
 * KLU takes a quarter off the run time, and this deck runs no .noise
 .option klu
 
-* The comparators' set-reset latches keep their last decision in power-down, and the
-* operating point leaves them on the metastable point, where each latch draws about
-* 35 uA for as long as nothing disturbs it. We start them in the d = 0 state, as noise
-* would. .nodeset is lost in the gmin stepping, so this takes .ic.
-.ic v(xdut.dhi_raw)=0 v(xdut.dhi_bar)={vdd} v(xdut.dlo_raw)=0 v(xdut.dlo_bar)={vdd}
-.ic v(ldhi_raw)=0 v(ldhi_bar)={vdd} v(ldlo_raw)=0 v(ldlo_bar)={vdd}
-
-.save v(clk) v(vmid) i(vdd) i(vref)
+.save v(clk) v(en) v(ready) v(dhi) v(dlo) v(vmid) i(vdd) i(vref)
 
 .control
-* A failed measure keeps the value it had, so each one starts from 1 and is checked.
+* A failed measure keeps the value it had, so each one starts out of range and is checked.
 let vdd_running = 1
 let vref_running = 1
 let vdd_stopped = 1
 let vref_stopped = 1
+let ready_rise = -1
+let dhi_before = -1
+let dlo_peak = 1e3
 let clock_edges = -1
 let clock_peak = 1e3
+let decision_peak = 1e3
 let mid = 0
 
-* clock running, averaged once the power-down state has settled
-tran 1n 3u
-meas tran vdd_running avg i(vdd) from=2u to=3u
-meas tran vref_running avg i(vref) from=2u to=3u
-meas tran clock_edges when v(clk)=v(vmid) rise=20
+tran 1n 3.1u
 
-alterparam clock_high = 0
-reset
+* Both windows are whole clock periods, over 1.3 us after en fell, so the ladder
+* taps and the bias lines have settled. The clock stops between them.
+meas tran vdd_running avg i(vdd) from=2.0u to=2.5u
+meas tran vref_running avg i(vref) from=2.0u to=2.5u
+meas tran vdd_stopped avg i(vdd) from=2.6u to=3.1u
+meas tran vref_stopped avg i(vref) from=2.6u to=3.1u
 
-* clock stopped low
-tran 1n 3u
-meas tran vdd_stopped avg i(vdd) from=2u to=3u
-meas tran vref_stopped avg i(vref) from=2u to=3u
-meas tran clock_peak max v(clk) from=0 to=3u
+* conversion running when en fell, clock running and then stopped
+meas tran ready_rise when v(ready)=v(vmid) rise=1
+meas tran dhi_before find v(dhi) at=719n
+meas tran clock_edges when v(clk)=v(vmid) rise=24
+meas tran clock_peak max v(clk) from=2.52u to=3.1u
+meas tran decision_peak max v(dhi) from=1.5u to=3.1u
+meas tran dlo_peak max v(dlo) from=1.5u to=3.1u
 meas tran mid find v(vmid) at=1u
 
 let valid = 1
-if clock_edges < 0
-  echo "Error: the clock did not run in the first pass"
+if ready_rise < 0 | ready_rise > 720n
+  echo "Error: ready did not rise before en fell"
+  let valid = 0
+end
+if dhi_before < mid
+  echo "Error: the stage had not taken d = +1 when en fell"
+  let valid = 0
+end
+if clock_edges < 2u
+  echo "Error: the clock did not run after en fell"
   let valid = 0
 end
 if clock_peak > mid
-  echo "Error: the clock did not stop in the second pass"
+  echo "Error: the clock did not stop"
   let valid = 0
 end
-if vdd_running > 0.5 | vref_running > 0.5 | vdd_stopped > 0.5 | vref_stopped > 0.5
-  echo "Error: a supply current could not be averaged"
+if vdd_running > 0.5 | vref_running > 0.5 | vdd_stopped > 0.5 | vref_stopped > 0.5 | decision_peak > 100 | dlo_peak > 100
+  echo "Error: a supply current or a decision level could not be measured"
   let valid = 0
 end
 
@@ -98,7 +101,11 @@ if valid > 0
   let clock_delta_ua = current_ua - clock_stopped_ua
   let vdd_ua = -vdd_running * 1e6
   let vref_ua = -vref_running * 1e6
-  print vdd_ua vref_ua
+  let decision_peak_mv = 1e3 * decision_peak
+  if dlo_peak > decision_peak
+    let decision_peak_mv = 1e3 * dlo_peak
+  end
+  print vdd_ua vref_ua decision_peak_mv
   print current_ua clock_stopped_ua clock_delta_ua
 end
 .endc

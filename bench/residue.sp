@@ -1,6 +1,7 @@
 Residue bench of the residue stage, loaded by the next stage's input network
 .include ../circuit/residue_stage.spice
 .include ../circuit/core.spice
+.include next_stage.spice
 
 .param vref_level=0.5 rsource=100
 
@@ -14,17 +15,23 @@ RREFL vref_load_src vref_load 2
 VMID vmid 0 {vdd/2}
 
 * conversion schedule: input x and common mode, clock low time
+* Each large residue of either sign is followed by a small one, since what the reset
+* leaves of a large residue on vg weighs most on the next, small one.
 .param x0=0 cm0=0.4 low0=50n
 .param x1=0 cm1=0.4 low1=50n
-.param x2=0.1 cm2=0.4 low2=50n
-.param x3=-0.1 cm3=0.4 low3=50n
-.param x4=0.45 cm4=0.4 low4=50n
-.param x5=-0.45 cm5=0.4 low5=50n
-.param x6=0.49 cm6=0.4 low6=50n
-.param x7=-0.49 cm7=0.4 low7=50n
+.param x2=0.49 cm2=0.4 low2=50n
+.param x3=0.1 cm3=0.4 low3=50n
+.param x4=-0.49 cm4=0.4 low4=50n
+.param x5=-0.1 cm5=0.4 low5=50n
+.param x6=0.45 cm6=0.4 low6=50n
+.param x7=-0.45 cm7=0.4 low7=50n
 .param x8=0 cm8=0.45 low8=50n
 .param x9=0 cm9=0.35 low9=50n
-.param r0=800n
+
+* wake-up edges every 50 ns, the seventh (ready) at r0
+* The wake bench covers the wake-up at the real clock. Here the sequencer's six
+* first edges come twice as fast, which saves about 500 ns of simulated time.
+.param r0=320n
 .param r1={r0+50n+low0}
 .param r2={r1+50n+low1}
 .param r3={r2+50n+low2}
@@ -37,13 +44,12 @@ VMID vmid 0 {vdd/2}
 .param r10={r9+50n+low9}
 .param tstop={r10+15n}
 VCLK clk_src 0 PWL(0 0
-+ 100n 0 100.3n {vdd} 150n {vdd} 150.3n 0
-+ 200n 0 200.3n {vdd} 250n {vdd} 250.3n 0
-+ 300n 0 300.3n {vdd} 350n {vdd} 350.3n 0
-+ 400n 0 400.3n {vdd} 450n {vdd} 450.3n 0
-+ 500n 0 500.3n {vdd} 550n {vdd} 550.3n 0
-+ 600n 0 600.3n {vdd} 650n {vdd} 650.3n 0
-+ 700n 0 700.3n {vdd} 750n {vdd} 750.3n 0
++ 20n 0 20.3n {vdd} 45n {vdd} 45.3n 0
++ 70n 0 70.3n {vdd} 95n {vdd} 95.3n 0
++ 120n 0 120.3n {vdd} 145n {vdd} 145.3n 0
++ 170n 0 170.3n {vdd} 195n {vdd} 195.3n 0
++ 220n 0 220.3n {vdd} 245n {vdd} 245.3n 0
++ 270n 0 270.3n {vdd} 295n {vdd} 295.3n 0
 + {r0} 0 {r0+0.3n} {vdd} {r0+50n} {vdd} {r0+50.3n} 0
 + {r1} 0 {r1+0.3n} {vdd} {r1+50n} {vdd} {r1+50.3n} 0
 + {r2} 0 {r2+0.3n} {vdd} {r2+50n} {vdd} {r2+50.3n} 0
@@ -80,34 +86,27 @@ VINN inn_src 0 PWL(0 {cm0-x0/2}
 RCLK clk_src clk 50
 RINP inp_src vinp {rsource}
 RINN inn_src vinn {rsource}
-VEN en_src 0 PWL(0 0 101n 0 101.3n {vdd})
+VEN en_src 0 PWL(0 0 1n 0 1.3n {vdd})
 REN en_src en 50
-VNEXT next_quiet 0 0
 
 * device under test, our ph2 held until the load has decided
 XDUT vdd 0 vref vinp vinn voutp voutn clk en ready dhi dlo ph2 load_ph2 residue_stage
+XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
-* next stage's input network on the inverted clock
-* Its feedback plates sit at its vx, where its amplifiers hold them in reset, and its
-* virtual grounds float once its reset switches open, so it samples on lph1 falling.
-XLCK clk 0 0 vdd_load vdd_load load_clk sky130_fd_sc_hd__inv_2
-XLLAD vref_load 0 vdd_load load_hi load_lo load_vx ladder
-XLNET voutp voutn load_vgp load_vgn load_vx load_vx vref_load 0 lph1 lph1d load_ph2 lpos lneg lgte llte sc_network
-XLCHI vdd_load 0 voutp voutn load_hi load_lo lcclk ldhi_raw ldhi_bar ldone_hi strongarm
-XLCLO vdd_load 0 voutp voutn load_lo load_hi lcclk ldlo_bar ldlo_raw ldone_lo strongarm
-XLPH load_clk vdd_load ldone_hi ldone_lo ldhi_raw ldlo_raw next_quiet lph1 lph1c lph1d load_ph2 lcclk lpos lneg lgte llte ldhi ldlo vdd_load 0 phases
+* KLU takes about a quarter off the run time, and this deck runs no .noise
+.option klu
 
 .save v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready)
-.save v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.ph1) v(vmid) v(vref) i(vdd) i(vref)
+.save v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.ph1) v(xdut.vgp) v(xdut.vgn) v(vmid) v(vref) i(vdd) i(vref)
 
 .control
 * A first, short pass times the first conversion after ready with the nominal clock. Every
 * clock low time is then set so that the load samples 40 ns after our ph2 rises.
 option reltol=1e-3
-tran 0.1n 910n
-meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=850n
-meas tran load_sample when v(lph1)=v(vmid) fall=1 td=900n
-let low = 40n + (ph2_start - 850n) - (load_sample - 900n)
+tran 0.5n 430n
+meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=370n
+meas tran load_sample when v(lph1)=v(vmid) fall=1 td=420n
+let low = 40n + (ph2_start - 370n) - (load_sample - 420n)
 alterparam low0 = $&low
 alterparam low1 = $&low
 alterparam low2 = $&low
@@ -118,17 +117,17 @@ alterparam low6 = $&low
 alterparam low7 = $&low
 alterparam low8 = $&low
 alterparam low9 = $&low
-let tend = 1.315u + 10 * low
+let tend = 320n + 10 * (50n + low) + 15n
 reset
 option reltol=1e-4
-tran 0.05n $&tend
-meas tran vdd_current avg i(vdd) from=800n to=1700n
-meas tran vref_current avg i(vref) from=800n to=1700n
-meas tran vref_volts avg v(vref) from=800n to=1700n
+tran 0.25n $&tend
+meas tran vdd_current avg i(vdd) from=320n to=1220n
+meas tran vref_current avg i(vref) from=320n to=1220n
+meas tran vref_volts avg v(vref) from=320n to=1220n
 meas tran supply find v(vmid) at=10n
 let power_mw = -(2*supply*vdd_current + vref_volts*vref_current)*1e3
 print power_mw
 set wr_singlescale
 set wr_vecnames
-wrdata residue.data v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready) v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(vmid)
+wrdata residue.data v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready) v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.ph1) v(xdut.vgp) v(xdut.vgn) v(vmid)
 .endc

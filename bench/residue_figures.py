@@ -32,6 +32,11 @@ def read_table(path):
     return {name.lower(): column for name, column in zip(names, data)}
 
 
+COLUMNS = ("v(clk)", "v(ph2)", "v(lph1)", "v(voutp)", "v(voutn)", "v(vinp)", "v(vinn)", "v(dhi)", "v(dlo)",
+           "v(ldhi)", "v(ldlo)", "v(ready)", "v(xdut.xph.timeout_fall)", "v(xdut.xph.done_both)", "v(xdut.ph1)",
+           "v(xdut.vgp)", "v(xdut.vgn)", "v(vmid)")
+
+
 def crossings(time, signal, level, rising):
     """Times where the signal crosses level upward (rising) or downward, linearly interpolated."""
     above = signal > level
@@ -69,6 +74,9 @@ def expected_decision(residue, threshold=0.125, guard=0.03):
 
 
 def conversions(table, vref):
+    missing = [name for name in COLUMNS if name not in table]
+    if missing:
+        raise BenchError(f"waveforms missing: {', '.join(missing)}")
     time = table["time"]
     mid = float(np.median(table["v(vmid)"]))
     clock_falls = crossings(time, table["v(clk)"], mid, False)
@@ -77,6 +85,7 @@ def conversions(table, vref):
     reads = crossings(time, table["v(lph1)"], mid, False)
     timeouts = crossings(time, table["v(xdut.xph.timeout_fall)"], mid, True)
     dones = crossings(time, table["v(xdut.xph.done_both)"], mid, True)
+    openings = crossings(time, table["v(xdut.ph1)"], mid, False)
     ready = crossings(time, table["v(ready)"], mid, True)
     if not len(ready):
         raise BenchError("ready never rose")
@@ -93,6 +102,9 @@ def conversions(table, vref):
             raise BenchError(f"conversion sampled at {sample * 1e9:.1f} ns: ph2 never fell or the timeout never rose")
         if done is None:
             raise BenchError(f"conversion sampled at {sample * 1e9:.1f} ns: the comparators never both signalled done")
+        opening = first_after(openings, sample, start)
+        if opening is None:
+            raise BenchError(f"conversion sampled at {sample * 1e9:.1f} ns: ph1 did not fall before ph2 rose")
         x = value_at(time, table["v(vinp)"], sample) - value_at(time, table["v(vinn)"], sample)
         common = (value_at(time, table["v(vinp)"], sample) + value_at(time, table["v(vinn)"], sample)) / 2
         outp, outn = value_at(time, table["v(voutp)"], read), value_at(time, table["v(voutn)"], read)
@@ -104,8 +116,30 @@ def conversions(table, vref):
             "residue": outp - outn, "output_common": (outp + outn) / 2,
             "ideal": 2 * x - taken * vref, "next_d": next_taken,
             "amplify": read - start, "width": stop - start, "margin": timeout - done,
+            "opening": opening,
+            "vg": value_at(time, table["v(xdut.vgp)"], opening) - value_at(time, table["v(xdut.vgn)"], opening),
         })
     return found
+
+
+def zero_inputs(body):
+    """Conversions at zero input and the nominal common mode."""
+    nominal = float(np.median([one["common"] for one in body]))
+    return [one for one in body if abs(one["x"]) < 2e-3 and abs(one["common"] - nominal) < 10e-3]
+
+
+def reset_errors(found, reference):
+    """What the reset leaves on vg when ph1 falls, as a share of the previous conversion's ideal residue.
+
+    The differential vg at the sampling instant of a conversion is taken against that of the
+    reference conversion (zero input after zero input, so nothing is left to settle). Only
+    conversions that follow a residue larger than 50 mV are judged.
+    """
+    shares = []
+    for previous, one in zip(found, found[1:]):
+        if abs(previous["ideal"]) > 0.05:
+            shares.append((one, previous, abs(one["vg"] - reference["vg"]) / abs(previous["ideal"])))
+    return shares
 
 
 def figures(found, vref, expect):
@@ -113,7 +147,7 @@ def figures(found, vref, expect):
         raise BenchError(f"{len(found)} conversions found after ready, not {expect}")
     body = found[1:]  # the first conversion after wake-up is a warm-up
     nominal = float(np.median([one["common"] for one in body]))
-    zeros = [one for one in body if abs(one["x"]) < 2e-3 and abs(one["common"] - nominal) < 10e-3]
+    zeros = zero_inputs(body)
     steps = [one for one in body if abs(one["x"]) < 2e-3 and abs(one["common"] - nominal) > 25e-3]
     signals = [one for one in body if abs(one["ideal"]) > 0.05]
     if not zeros or not signals:
@@ -125,6 +159,9 @@ def figures(found, vref, expect):
     offset = zeros[0]["residue"]
     errors = [abs(one["residue"] - offset - one["ideal"]) / abs(one["ideal"]) for one in signals]
     wrong = sum(1 for one in body if (want := expected_decision(one["ideal"])) is not None and one["next_d"] != want)
+    settling = reset_errors(found, zeros[0])
+    if not settling:
+        raise BenchError("no conversion follows a large residue, so the reset settling is not seen")
     return {
         "error_pct": 100 * max(errors),
         "offset_mv": 1e3 * abs(offset),
@@ -134,6 +171,7 @@ def figures(found, vref, expect):
         "amplify_min_ns": 1e9 * min(one["amplify"] for one in body),
         "amplify_max_ns": 1e9 * max(one["amplify"] for one in body),
         "next_stage_wrong": wrong,
+        "reset_error_pct": 100 * max(share for _, _, share in settling),
     }
 
 
@@ -155,6 +193,10 @@ def main(argv=None):
         for one in found:
             print(f"# x={one['x']:+.4f} cm={one['common']:.4f} d={one['d']:+d} residue={one['residue']:+.5f} "
                   f"ideal={one['ideal']:+.5f} next_d={one['next_d']:+d} amplify={one['amplify'] * 1e9:.2f} ns")
+    reference = zero_inputs(found[1:])[0]
+    for one, previous, share in reset_errors(found, reference):
+        print(f"# reset error on vg at {one['opening'] * 1e9:.1f} ns: {(one['vg'] - reference['vg']) * 1e6:+.1f} uV, "
+              f"{100 * share:.4f}% of the previous residue ({previous['ideal']:+.3f} V)")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

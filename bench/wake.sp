@@ -1,6 +1,7 @@
 Wake-up bench of the residue stage, loaded by the next stage's input network
 .include ../circuit/residue_stage.spice
 .include ../circuit/core.spice
+.include next_stage.spice
 
 .param vref_level=0.5 rsource=100
 
@@ -31,18 +32,11 @@ RCLK clk_src clk 50
 REN en_src en 50
 RINP inp_src vinp {rsource}
 RINN inn_src vinn {rsource}
-VNEXT next_quiet 0 0
 
 * device under test, our ph2 held until the load has decided
 XDUT vdd 0 vref vinp vinn voutp voutn clk en ready dhi dlo ph2 load_ph2 residue_stage
 
-* next stage's input network on the inverted clock, as in the residue bench
-XLCK clk 0 0 vdd_load vdd_load load_clk sky130_fd_sc_hd__inv_2
-XLLAD vref_load 0 vdd_load load_hi load_lo load_vx ladder
-XLNET voutp voutn load_vgp load_vgn load_vx load_vx vref_load 0 lph1 lph1d load_ph2 lpos lneg lgte llte sc_network
-XLCHI vdd_load 0 voutp voutn load_hi load_lo lcclk ldhi_raw ldhi_bar ldone_hi strongarm
-XLCLO vdd_load 0 voutp voutn load_lo load_hi lcclk ldlo_bar ldlo_raw ldone_lo strongarm
-XLPH load_clk vdd_load ldone_hi ldone_lo ldhi_raw ldlo_raw next_quiet lph1 lph1c lph1d load_ph2 lcclk lpos lneg lgte llte ldhi ldlo vdd_load 0 phases
+XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
 * KLU takes a quarter off the run time, and this deck runs no .noise
 .option klu

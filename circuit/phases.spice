@@ -33,7 +33,9 @@ XSETN done_both timeout_fall vss vss vdd vdd set_wait sky130_fd_sc_hd__nor2_1
 XSET clk_on ph1d_core set_wait vss vss vdd vdd ph2_set sky130_fd_sc_hd__nor3_1
 
 * ph2 reset: clock high and the next stage decided or timed out, or disabled
-XRNX next_ph2 timeout_rise vss vss vdd vdd release sky130_fd_sc_hd__or2_1
+* next_ph2 keeps toggling in power-down, so it is gated by amp_en before it reaches the or2.
+XNXG next_ph2 amp_en vss vss vdd vdd next_on sky130_fd_sc_hd__and2_1
+XRNX next_on timeout_rise vss vss vdd vdd release sky130_fd_sc_hd__or2_1
 XRST clk_on release amp_off vss vss vdd vdd ph2_reset sky130_fd_sc_hd__a21o_1
 
 * ph2 latch
@@ -66,8 +68,9 @@ XNG ph2_core minus vss vss vdd vdd neg sky130_fd_sc_hd__and2_1
 XGTE minus ph2_core vss vss vdd vdd gte sky130_fd_sc_hd__and2b_1
 XLTE dhi_held ph2_core vss vss vdd vdd lte sky130_fd_sc_hd__and2b_1
 
-* decision outputs
-XOH dhi_held vss vss vdd vdd dhi sky130_fd_sc_hd__buf_1
-XOL minus vss vss vdd vdd dlo sky130_fd_sc_hd__buf_1
+* decision outputs, low in power-down
+* The comparators' latch reset leaves dlo_raw high while disabled, so minus is high there too.
+XOH dhi_held amp_en vss vss vdd vdd dhi sky130_fd_sc_hd__and2_1
+XOL minus amp_en vss vss vdd vdd dlo sky130_fd_sc_hd__and2_1
 
 .ends phases

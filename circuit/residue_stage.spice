@@ -9,8 +9,8 @@ XBIAS vdd vss bias_en ibias1 ibias2 bias
 XLAD vref vss bias_en tap_hi tap_lo vx ladder
 
 * comparators at +125 mV and -125 mV
-XCHI vdd vss vinp vinn tap_hi tap_lo cclk dhi_raw dhi_bar done_hi strongarm
-XCLO vdd vss vinp vinn tap_lo tap_hi cclk dlo_bar dlo_raw done_lo strongarm
+XCHI vdd vss vinp vinn tap_hi tap_lo cclk amp_en dhi_raw dhi_bar done_hi strongarm
+XCLO vdd vss vinp vinn tap_lo tap_hi cclk amp_en dlo_bar dlo_raw done_lo strongarm
 
 XPH clk_gated amp_en done_hi done_lo dhi_raw dlo_raw next_ph2 ph1 ph1c ph1d ph2 cclk pos neg gte lte dhi dlo vdd vss phases
 

@@ -11,16 +11,26 @@ VDD = 1.5
 STEP = 0.1e-9
 
 
-def synthetic(inputs, gain=2.0, offset=0.0, cm_gain=1.0, vref=0.5, flip_next=False):
-    """A bench record with ideal timing: clk period 100 ns, ph2 from 3 ns after the fall to 2 ns after the rise."""
+def ideal(x, vref=0.5):
+    d = 1 if x > 0.125 else (-1 if x < -0.125 else 0)
+    return 2 * x - d * vref
+
+
+def synthetic(inputs, gain=2.0, offset=0.0, cm_gain=1.0, vref=0.5, flip_next=False, reset_share=None, vg_offset=0.0):
+    """A bench record with ideal timing: clk period 100 ns, ph2 from 3 ns after the fall to 2 ns after the rise.
+
+    ph1 is high from 3 ns after the clock rises to 0.5 ns after it falls. From 40 ns into the cycle until
+    ph1 has fallen, the differential vg holds vg_offset less reset_share(previous x) times the previous
+    ideal residue, and a tenth of the previous residue before that.
+    """
+    share = reset_share or (lambda previous: 0.0)
     count = len(inputs) + 2
     time = np.arange(0, count * 100e-9, STEP)
     phase = np.mod(time, 100e-9)
-    table = {name: np.zeros_like(time) for name in (
-        "v(clk)", "v(ph2)", "v(lph1)", "v(voutp)", "v(voutn)", "v(vinp)", "v(vinn)", "v(dhi)", "v(dlo)",
-        "v(ldhi)", "v(ldlo)", "v(ready)", "v(xdut.xph.timeout_fall)", "v(xdut.xph.done_both)")}
+    table = {name: np.zeros_like(time) for name in rf.COLUMNS}
     table["time"], table["v(vmid)"] = time, np.full_like(time, VDD / 2)
     table["v(clk)"][phase < 50e-9] = VDD
+    table["v(xdut.ph1)"][(phase > 3e-9) & (phase < 50.5e-9)] = VDD
     table["v(ready)"][time > 60e-9] = VDD
     table["v(lph1)"][(phase > 51e-9) | (phase < 1e-9)] = VDD
     for cycle in range(count - 1):
@@ -28,6 +38,12 @@ def synthetic(inputs, gain=2.0, offset=0.0, cm_gain=1.0, vref=0.5, flip_next=Fal
         window = (time >= start) & (time < start + 100e-9)
         x, common = inputs[min(max(cycle - 1, 0), len(inputs) - 1)]
         table["v(vinp)"][window], table["v(vinn)"][window] = common + x / 2, common - x / 2
+        previous = inputs[min(max(cycle - 2, 0), len(inputs) - 1)][0]
+        late = (time >= start + 40e-9) & (time < start + 52e-9)
+        early = window & ~late
+        vg = np.where(late[window], vg_offset - share(previous) * ideal(previous), 0.1 * ideal(previous))
+        table["v(xdut.vgp)"][window], table["v(xdut.vgn)"][window] = 0.375 + vg / 2, 0.375 - vg / 2
+        assert early.any()
         d = 1 if x > 0.125 else (-1 if x < -0.125 else 0)
         amplify = (time >= start + 53e-9) & (time < start + 102e-9)
         table["v(ph2)"][amplify] = VDD
@@ -47,7 +63,7 @@ def synthetic(inputs, gain=2.0, offset=0.0, cm_gain=1.0, vref=0.5, flip_next=Fal
     return table
 
 
-SCHEDULE = [(0, 0.4), (0, 0.4), (0.1, 0.4), (-0.1, 0.4), (0.45, 0.4), (-0.45, 0.4), (0.49, 0.4), (-0.49, 0.4),
+SCHEDULE = [(0, 0.4), (0, 0.4), (0.49, 0.4), (0.1, 0.4), (-0.49, 0.4), (-0.1, 0.4), (0.45, 0.4), (-0.45, 0.4),
             (0, 0.45), (0, 0.35)]
 
 
@@ -105,6 +121,48 @@ def test_decision_sign_matters():
 def test_wrong_count_fails():
     with pytest.raises(rf.BenchError):
         run(synthetic(SCHEDULE), expect=12)
+
+
+def test_reset_error_is_a_share_of_the_previous_residue():
+    # 0.03% left of every previous residue, read on ph1 falling and taken against the zero-input conversion
+    result = run(synthetic(SCHEDULE, reset_share=lambda previous: 3e-4, vg_offset=2e-3))
+    assert result["reset_error_pct"] == pytest.approx(0.03, rel=0.01)
+
+
+def test_reset_error_follows_the_residue_it_comes_from():
+    # only what follows x = -0.49 V (residue -0.48 V) is left on vg: 0.1% of it
+    result = run(synthetic(SCHEDULE, reset_share=lambda previous: 1e-3 if previous < -0.48 else 0.0))
+    assert result["reset_error_pct"] == pytest.approx(0.1, rel=0.01)
+
+
+def test_reset_worst_is_found_in_either_order():
+    # unequal leftovers after +0.49 and -0.49 V, with the two pairs swapped in the schedule
+    shares = {0.49: 5e-4, -0.49: 2e-4}
+    forward = SCHEDULE[:2] + [(0.49, 0.4), (0.1, 0.4), (-0.49, 0.4), (-0.1, 0.4)] + SCHEDULE[6:]
+    backward = SCHEDULE[:2] + [(-0.49, 0.4), (-0.1, 0.4), (0.49, 0.4), (0.1, 0.4)] + SCHEDULE[6:]
+    first = run(synthetic(forward, reset_share=lambda previous: shares.get(previous, 0.0)))["reset_error_pct"]
+    second = run(synthetic(backward, reset_share=lambda previous: shares.get(previous, 0.0)))["reset_error_pct"]
+    assert first == pytest.approx(0.05, rel=0.01)
+    assert second == pytest.approx(first, rel=1e-6)
+
+
+def test_missing_columns_fail():
+    table = synthetic(SCHEDULE)
+    del table["v(xdut.vgp)"]
+    with pytest.raises(rf.BenchError):
+        run(table)
+
+
+def test_reset_switches_that_never_open_fail():
+    table = synthetic(SCHEDULE)
+    table["v(xdut.ph1)"][:] = VDD
+    with pytest.raises(rf.BenchError):
+        run(table)
+
+
+def test_no_large_residue_fails():
+    with pytest.raises(rf.BenchError):
+        run(synthetic([(0, 0.4), (0, 0.4), (0, 0.45), (0, 0.35), (0.1, 0.4)]), expect=5)
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
