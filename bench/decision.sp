@@ -45,14 +45,29 @@ CLTE lte 0 30f
 .save v(clk) v(ph2) v(pos) v(neg) v(gte) v(lte) v(vmid) v(xph.timeout_fall) v(dhi_raw) v(dhi_bar) v(dlo_raw) v(dlo_bar)
 
 .control
+* Vectors made after a tran belong to its plot and are lost at the next one, so every
+* vector that outlives a run is made here first.
 let worst_delay = 0
 let worst_timeout = 0
 let failed = 0
+let side = 0
+let lower = 0
+let upper = 0
+let middle = 0
+let high = 0
+let low = 0
+let last = 0
+let threshold_high = 0
+let threshold_low = 0
+let threshold_high_mv = 0
+let threshold_low_mv = 0
+let index = 0
+let value = 0
+let inputs = vector(4)
 
 * threshold search
 * Each comparator's threshold is bisected on the same second evaluation (clock falling at
 * 150 ns) that the timing runs below use, 13 steps each, which leaves a bracket of 31 uV.
-let side = 0
 repeat 2
   if side eq 0
     let lower = 0
@@ -100,8 +115,6 @@ let threshold_low_mv = threshold_low * 1e3
 print threshold_high_mv threshold_low_mv
 
 * timing runs 0.1 mV either side of each threshold
-let index = 0
-let inputs = vector(4)
 let inputs[0] = threshold_high + 1e-4
 let inputs[1] = threshold_high - 1e-4
 let inputs[2] = threshold_low + 1e-4

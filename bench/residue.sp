@@ -28,10 +28,11 @@ VMID vmid 0 {vdd/2}
 .param x8=0 cm8=0.45 low8=50n
 .param x9=0 cm9=0.35 low9=50n
 
-* wake-up edges every 50 ns, the seventh (ready) at r0
-* The wake bench covers the wake-up at the real clock. Here the sequencer's six
-* first edges come twice as fast, which saves about 500 ns of simulated time.
-.param r0=320n
+* wake-up edges every 30 ns, the seventh (ready) at r0
+* The wake bench covers the wake-up at the real clock. Here the sequencer's six first
+* edges come faster, which saves 600 ns of simulated time, and the bias still has 230 ns
+* to start before the warm-up conversion.
+.param r0=200n
 .param r1={r0+50n+low0}
 .param r2={r1+50n+low1}
 .param r3={r2+50n+low2}
@@ -44,12 +45,12 @@ VMID vmid 0 {vdd/2}
 .param r10={r9+50n+low9}
 .param tstop={r10+15n}
 VCLK clk_src 0 PWL(0 0
-+ 20n 0 20.3n {vdd} 45n {vdd} 45.3n 0
-+ 70n 0 70.3n {vdd} 95n {vdd} 95.3n 0
-+ 120n 0 120.3n {vdd} 145n {vdd} 145.3n 0
-+ 170n 0 170.3n {vdd} 195n {vdd} 195.3n 0
-+ 220n 0 220.3n {vdd} 245n {vdd} 245.3n 0
-+ 270n 0 270.3n {vdd} 295n {vdd} 295.3n 0
++ 20n 0 20.3n {vdd} 35n {vdd} 35.3n 0
++ 50n 0 50.3n {vdd} 65n {vdd} 65.3n 0
++ 80n 0 80.3n {vdd} 95n {vdd} 95.3n 0
++ 110n 0 110.3n {vdd} 125n {vdd} 125.3n 0
++ 140n 0 140.3n {vdd} 155n {vdd} 155.3n 0
++ 170n 0 170.3n {vdd} 185n {vdd} 185.3n 0
 + {r0} 0 {r0+0.3n} {vdd} {r0+50n} {vdd} {r0+50.3n} 0
 + {r1} 0 {r1+0.3n} {vdd} {r1+50n} {vdd} {r1+50.3n} 0
 + {r2} 0 {r2+0.3n} {vdd} {r2+50n} {vdd} {r2+50.3n} 0
@@ -97,16 +98,18 @@ XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 .option klu
 
 .save v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready)
-.save v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.ph1) v(xdut.vgp) v(xdut.vgn) v(vmid) v(vref) i(vdd) i(vref)
+.save v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.vgp) v(xdut.vgn) v(vmid) v(vref) i(vdd) i(vref)
 
 .control
-* A first, short pass times the first conversion after ready with the nominal clock. Every
-* clock low time is then set so that the load samples 40 ns after our ph2 rises.
+* A first, short pass times a wake-up conversion (clock falling at 155 ns and rising at
+* 170 ns). Every clock low time is then set so that the load samples 40 ns after our ph2
+* rises. Both delays are gate delays and a decision at x = 0, which the faster wake-up
+* clock does not change.
 option reltol=1e-3
-tran 0.5n 430n
-meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=370n
-meas tran load_sample when v(lph1)=v(vmid) fall=1 td=420n
-let low = 40n + (ph2_start - 370n) - (load_sample - 420n)
+tran 1n 180n
+meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=155n
+meas tran load_sample when v(lph1)=v(vmid) fall=1 td=170n
+let low = 40n + (ph2_start - 155n) - (load_sample - 170n)
 alterparam low0 = $&low
 alterparam low1 = $&low
 alterparam low2 = $&low
@@ -117,17 +120,17 @@ alterparam low6 = $&low
 alterparam low7 = $&low
 alterparam low8 = $&low
 alterparam low9 = $&low
-let tend = 320n + 10 * (50n + low) + 15n
+let tend = 200n + 10 * (50n + low) + 15n
 reset
 option reltol=1e-4
 tran 0.25n $&tend
-meas tran vdd_current avg i(vdd) from=320n to=1220n
-meas tran vref_current avg i(vref) from=320n to=1220n
-meas tran vref_volts avg v(vref) from=320n to=1220n
+meas tran vdd_current avg i(vdd) from=200n to=1100n
+meas tran vref_current avg i(vref) from=200n to=1100n
+meas tran vref_volts avg v(vref) from=200n to=1100n
 meas tran supply find v(vmid) at=10n
 let power_mw = -(2*supply*vdd_current + vref_volts*vref_current)*1e3
 print power_mw
 set wr_singlescale
 set wr_vecnames
-wrdata residue.data v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready) v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.ph1) v(xdut.vgp) v(xdut.vgn) v(vmid)
+wrdata residue.data v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready) v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.vgp) v(xdut.vgn) v(vmid)
 .endc

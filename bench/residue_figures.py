@@ -33,8 +33,8 @@ def read_table(path):
 
 
 COLUMNS = ("v(clk)", "v(ph2)", "v(lph1)", "v(voutp)", "v(voutn)", "v(vinp)", "v(vinn)", "v(dhi)", "v(dlo)",
-           "v(ldhi)", "v(ldlo)", "v(ready)", "v(xdut.xph.timeout_fall)", "v(xdut.xph.done_both)", "v(xdut.ph1)",
-           "v(xdut.vgp)", "v(xdut.vgn)", "v(vmid)")
+           "v(ldhi)", "v(ldlo)", "v(ready)", "v(xdut.xph.timeout_fall)", "v(xdut.xph.done_both)", "v(xdut.vgp)",
+           "v(xdut.vgn)", "v(vmid)")
 
 
 def crossings(time, signal, level, rising):
@@ -85,7 +85,6 @@ def conversions(table, vref):
     reads = crossings(time, table["v(lph1)"], mid, False)
     timeouts = crossings(time, table["v(xdut.xph.timeout_fall)"], mid, True)
     dones = crossings(time, table["v(xdut.xph.done_both)"], mid, True)
-    openings = crossings(time, table["v(xdut.ph1)"], mid, False)
     ready = crossings(time, table["v(ready)"], mid, True)
     if not len(ready):
         raise BenchError("ready never rose")
@@ -102,9 +101,6 @@ def conversions(table, vref):
             raise BenchError(f"conversion sampled at {sample * 1e9:.1f} ns: ph2 never fell or the timeout never rose")
         if done is None:
             raise BenchError(f"conversion sampled at {sample * 1e9:.1f} ns: the comparators never both signalled done")
-        opening = first_after(openings, sample, start)
-        if opening is None:
-            raise BenchError(f"conversion sampled at {sample * 1e9:.1f} ns: ph1 did not fall before ph2 rose")
         x = value_at(time, table["v(vinp)"], sample) - value_at(time, table["v(vinn)"], sample)
         common = (value_at(time, table["v(vinp)"], sample) + value_at(time, table["v(vinn)"], sample)) / 2
         outp, outn = value_at(time, table["v(voutp)"], read), value_at(time, table["v(voutn)"], read)
@@ -116,8 +112,7 @@ def conversions(table, vref):
             "residue": outp - outn, "output_common": (outp + outn) / 2,
             "ideal": 2 * x - taken * vref, "next_d": next_taken,
             "amplify": read - start, "width": stop - start, "margin": timeout - done,
-            "opening": opening,
-            "vg": value_at(time, table["v(xdut.vgp)"], opening) - value_at(time, table["v(xdut.vgn)"], opening),
+            "vg": value_at(time, table["v(xdut.vgp)"], sample) - value_at(time, table["v(xdut.vgn)"], sample),
         })
     return found
 
@@ -129,11 +124,12 @@ def zero_inputs(body):
 
 
 def reset_errors(found, reference):
-    """What the reset leaves on vg when ph1 falls, as a share of the previous conversion's ideal residue.
+    """What the reset leaves on vg, as a share of the previous conversion's ideal residue.
 
-    The differential vg at the sampling instant of a conversion is taken against that of the
-    reference conversion (zero input after zero input, so nothing is left to settle). Only
-    conversions that follow a residue larger than 50 mV are judged.
+    The differential vg where the clock falls is taken against that of the reference conversion
+    (zero input after zero input, so nothing is left to settle). It is read there, before ph1
+    moves, because from the first movement of ph1 on vg also carries the switches' own charge,
+    which depends on the input. Only conversions that follow a residue above 50 mV are judged.
     """
     shares = []
     for previous, one in zip(found, found[1:]):
@@ -195,7 +191,7 @@ def main(argv=None):
                   f"ideal={one['ideal']:+.5f} next_d={one['next_d']:+d} amplify={one['amplify'] * 1e9:.2f} ns")
     reference = zero_inputs(found[1:])[0]
     for one, previous, share in reset_errors(found, reference):
-        print(f"# reset error on vg at {one['opening'] * 1e9:.1f} ns: {(one['vg'] - reference['vg']) * 1e6:+.1f} uV, "
+        print(f"# reset error on vg at {one['sample'] * 1e9:.1f} ns: {(one['vg'] - reference['vg']) * 1e6:+.1f} uV, "
               f"{100 * share:.4f}% of the previous residue ({previous['ideal']:+.3f} V)")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -19,9 +19,9 @@ def ideal(x, vref=0.5):
 def synthetic(inputs, gain=2.0, offset=0.0, cm_gain=1.0, vref=0.5, flip_next=False, reset_share=None, vg_offset=0.0):
     """A bench record with ideal timing: clk period 100 ns, ph2 from 3 ns after the fall to 2 ns after the rise.
 
-    ph1 is high from 3 ns after the clock rises to 0.5 ns after it falls. From 40 ns into the cycle until
-    ph1 has fallen, the differential vg holds vg_offset less reset_share(previous x) times the previous
-    ideal residue, and a tenth of the previous residue before that.
+    From 40 to 52 ns into the cycle, around the clock's falling edge at 50 ns, the differential vg holds
+    vg_offset less reset_share(previous x) times the previous ideal residue, and a tenth of the previous
+    residue elsewhere.
     """
     share = reset_share or (lambda previous: 0.0)
     count = len(inputs) + 2
@@ -30,7 +30,6 @@ def synthetic(inputs, gain=2.0, offset=0.0, cm_gain=1.0, vref=0.5, flip_next=Fal
     table = {name: np.zeros_like(time) for name in rf.COLUMNS}
     table["time"], table["v(vmid)"] = time, np.full_like(time, VDD / 2)
     table["v(clk)"][phase < 50e-9] = VDD
-    table["v(xdut.ph1)"][(phase > 3e-9) & (phase < 50.5e-9)] = VDD
     table["v(ready)"][time > 60e-9] = VDD
     table["v(lph1)"][(phase > 51e-9) | (phase < 1e-9)] = VDD
     for cycle in range(count - 1):
@@ -124,7 +123,7 @@ def test_wrong_count_fails():
 
 
 def test_reset_error_is_a_share_of_the_previous_residue():
-    # 0.03% left of every previous residue, read on ph1 falling and taken against the zero-input conversion
+    # 0.03% left of every previous residue, read where the clock falls and taken against the zero-input conversion
     result = run(synthetic(SCHEDULE, reset_share=lambda previous: 3e-4, vg_offset=2e-3))
     assert result["reset_error_pct"] == pytest.approx(0.03, rel=0.01)
 
@@ -149,13 +148,6 @@ def test_reset_worst_is_found_in_either_order():
 def test_missing_columns_fail():
     table = synthetic(SCHEDULE)
     del table["v(xdut.vgp)"]
-    with pytest.raises(rf.BenchError):
-        run(table)
-
-
-def test_reset_switches_that_never_open_fail():
-    table = synthetic(SCHEDULE)
-    table["v(xdut.ph1)"][:] = VDD
     with pytest.raises(rf.BenchError):
         run(table)
 

@@ -28,11 +28,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Leaky delay cell at ss.** The power-down bench gave 5.4 uA at ss_hot, 1.65 V and 70 C (run A). In the kit's ss models one device of sky130_fd_sc_hd__dlygate4sd3_1 conducts at Vgs = 0, so each of the 14 cells leaked about 0.37 uA. The phases block now uses clkdlybuf4s50_1, which leaks a few nA there, and the power-down bench run gives 0.16 uA at ss_hot and 0.43 uA at worst (ff_hot). The new cells are slower at ss, which also gave the ss_hot timeout 3.6 ns of margin over the comparators.
 
-**Clock-running current.** With the clock running in power-down, scratch runs of the power-down deck show that about 0.1 uA goes into the next stage's ph2 toggling our next_ph2 input, which drives an or2 and an a21o that amp_en does not gate, and about 0.06 uA into the clock gate. The difference to a stopped clock is 0.16 to 0.18 uA against the 0.2 uA row (power-down bench run, every corner). Gating next_ph2 with amp_en would give margin and is not done yet.
+**Clock-running current.** With the clock running in power-down, scratch runs of the power-down deck showed about 0.1 uA going into the next stage's ph2 toggling our next_ph2 input, which drove an or2 and an a21o that amp_en did not gate, and about 0.06 uA into the clock gate. The difference to a stopped clock was 0.16 to 0.18 uA against the 0.2 uA row. next_ph2 now passes an and2 with amp_en before anything else, and the power-down bench run at ff_hot gives 0.087 uA (commit de3122f).
 
-**Comparator latches undefined in power-down.** With en low the StrongARM's output latch has both inputs low, and in scratch runs the operating point left it at mid-rail, where each latch draws about 35 uA until something disturbs it. The power-down bench starts the latches in a defined state with .ic. A real stage settles on its own, but dhi and dlo have no defined level in power-down, and a reset input to the latch is still to be added.
-
-**Sampled kick at fs_cold and ff_hot.** The kick bench run moves the residue by 0.22% at fs_cold and 0.14% at ff_hot between comparators clocked and held precharged, against 0.07% at tt. A scratch run of the fs_cold deck shows the comparator clock crossing half supply 0.17 ns after ph1 has fallen to 0.4 V and 1.2 ns before ph1d falls, so the strobe does not come ahead of the reset switches. The charge on the floating virtual grounds should then not depend on the kick, and the path it takes is still to be found.
+**Comparator latches undefined in power-down.** With en low the StrongARM's output latch had both inputs low and kept its last state, so dhi stayed high through power-down after d = +1, and after a supply ramp the latch sat at mid-rail drawing about 35 uA. The power-down bench hid this with .ic. Each comparator now takes amp_en, and while it is low a series PMOS opens the outp pull-up and an NMOS pulls outp low, so the latch rests at outp low and outn high. On the low comparator that leaves dlo_raw high, which would decode as d = -1, so dhi and dlo leave phases through and2 gates on amp_en. The power-down bench, now entered from a conversion that took d = +1 with en falling in phase 2 and with no .ic, gives 0.30 uA at ff_hot, and dhi and dlo stay below 2 uV (commit de3122f).
 
 ## Benches and tools
 
@@ -53,6 +51,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 **Amplifier gain with a level shift in the loop.** To read the DC gain with the output at 0.4 V, a 0.15 V source was put in series with the amplifier bench's 1 kH loop inductor. The AC run then gave gains that rose with frequency and a 0.45 MHz crossover, so the change was dropped and the bench reads the gain with the output at vx.
 
 **Noise bench DC path.** A 1 Tohm path for the floating virtual grounds let the open reset switch's leakage (about 1 pA at 70 C) pull the outputs to 1.2 V in the operating point. The path is 1 Gohm and noiseless.
+
+**Sampled kick that came from the kick bench.** The kick bench moved the residue by 0.22% at fs_cold and 0.14% at ff_hot between comparators clocked and held precharged (0.24% at fs_cold with VX at 0.375 V). A scratch copy of the fs_cold deck that wrote vg and the input showed that the strobe came 0.27 ns after ph1 had passed 0.9 V, when the reset switches are already off, and that vg differed between the two runs before the sampling instant. In the held run the two held comparators came off cclk and off the taps, so ph1 fell 17 ps later, vx sat 4.7 mV higher, and the input, which ph1's own edge moves by about 1 mV in 0.1 ns, was sampled at another point of that edge. A delay in front of the comparator clock (a buf_1 ahead of the inv_4) did not help (0.25%). The kick bench now switches the clock between the input pair and an equal pair on the input copy, so both runs load cclk, ph1 and the taps alike. The sampled kick is then 0.037% at fs_cold and 0.017% at ff_hot (kick bench runs), and no change to the circuit was needed.
 
 **Load copied with its old wiring.** The wake and power-down decks took the next-stage load from the residue bench before the load's virtual grounds were freed, and the wake deck also fed the load from our vref. Both now use the residue bench's load wiring and their own reference.
 
