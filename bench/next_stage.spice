@@ -10,29 +10,29 @@ XCHI vdd vss inp inn tap_hi tap_lo cclk vdd dhi_raw dhi_bar done_hi strongarm
 XCLO vdd vss inp inn tap_lo tap_hi cclk vdd dlo_bar dlo_raw done_lo strongarm
 
 * phase logic
-* This is the phases block cut to what our outputs see: the sampling edges, the comparator
-* clock and the ph2 that our next_ph2 waits for. The kit cells of a full phases block took
-* about 40% of the residue bench's run time. The stage after it answers two delay cells after
-* its clock rises, about as fast as a comparator, which keeps its ph1d rising well after our
-* reset switches have opened. It has no timeout chains.
-XP1A clk_bar ph2_bar vss vss vdd vdd ph1_wait sky130_fd_sc_hd__nand2_1
-XP1B ph1_wait vss vss vdd vdd ph1_core sky130_fd_sc_hd__inv_1
-XB1 ph1_core vss vss vdd vdd ph1 sky130_fd_sc_hd__buf_4
+* This is the phases block, gate for gate, without its two timeout chains, whose 13 delay
+* cells cost the residue bench about a fifth of its run time. The stage after it answers two
+* delay cells after its clock rises, about as fast as a comparator.
+XCIN clk_bar vdd vss vss vdd vdd clk_on sky130_fd_sc_hd__and2_1
+XP1A clk_on ph2_bar vss vss vdd vdd ph1_wait sky130_fd_sc_hd__nand2_1
+XP1B ph1_wait vdd vss vss vdd vdd ph1_core sky130_fd_sc_hd__nand2_1
 XP1D ph1 vss vss vdd vdd ph1_late sky130_fd_sc_hd__clkdlybuf4s50_1
 XP1O ph1_core ph1_late vss vss vdd vdd ph1d_core sky130_fd_sc_hd__or2_1
+XB1 ph1_core vss vss vdd vdd ph1 sky130_fd_sc_hd__buf_4
 XB1D ph1d_core vss vss vdd vdd ph1d sky130_fd_sc_hd__buf_4
+XB1C ph1d_core vss vss vdd vdd ph1c sky130_fd_sc_hd__buf_2
+XB2 ph2_core vss vss vdd vdd ph2 sky130_fd_sc_hd__buf_4
 XCKC ph1 vss vss vdd vdd cclk sky130_fd_sc_hd__inv_4
 
 * ph2 set when both comparators are done, reset once the stage after it has answered
 XDONE done_hi done_lo vss vss vdd vdd done_both sky130_fd_sc_hd__and2_1
-XSETN done_both vss vss vdd vdd set_wait sky130_fd_sc_hd__inv_1
-XSET clk_bar ph1d_core set_wait vss vss vdd vdd ph2_set sky130_fd_sc_hd__nor3_1
-XAN1 clk_bar vss vss vdd vdd answer1 sky130_fd_sc_hd__clkdlybuf4s50_1
+XSETN done_both vss vss vss vdd vdd set_wait sky130_fd_sc_hd__nor2_1
+XSET clk_on ph1d_core set_wait vss vss vdd vdd ph2_set sky130_fd_sc_hd__nor3_1
+XAN1 clk_on vss vss vdd vdd answer1 sky130_fd_sc_hd__clkdlybuf4s50_1
 XAN2 answer1 vss vss vdd vdd answer2 sky130_fd_sc_hd__clkdlybuf4s50_1
-XRST clk_bar answer2 vss vss vdd vdd ph2_reset sky130_fd_sc_hd__and2_1
+XRST clk_on answer2 vss vss vss vdd vdd ph2_reset sky130_fd_sc_hd__a21o_1
 XL1 ph2_reset ph2_bar vss vss vdd vdd ph2_core sky130_fd_sc_hd__nor2_1
 XL2 ph2_set ph2_core vss vss vdd vdd ph2_bar sky130_fd_sc_hd__nor2_1
-XB2 ph2_core vss vss vdd vdd ph2 sky130_fd_sc_hd__buf_4
 
 * decision held while ph2 is high, decoded as in the phases block
 XLH dhi_raw ph2_core vss vss vdd vdd dhi_held sky130_fd_sc_hd__dlxtn_1
