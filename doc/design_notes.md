@@ -52,7 +52,17 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Noise bench DC path.** A 1 Tohm path for the floating virtual grounds let the open reset switch's leakage (about 1 pA at 70 C) pull the outputs to 1.2 V in the operating point. The path is 1 Gohm and noiseless.
 
-**Sampled kick that came from the kick bench.** The kick bench moved the residue by 0.22% at fs_cold and 0.14% at ff_hot between comparators clocked and held precharged (0.24% at fs_cold with VX at 0.375 V). A scratch copy of the fs_cold deck that wrote vg and the input showed that the strobe came 0.27 ns after ph1 had passed 0.9 V, when the reset switches are already off, and that vg differed between the two runs before the sampling instant. In the held run the two held comparators came off cclk and off the taps, so ph1 fell 17 ps later, vx sat 4.7 mV higher, and the input, which ph1's own edge moves by about 1 mV in 0.1 ns, was sampled at another point of that edge. A delay in front of the comparator clock (a buf_1 ahead of the inv_4) did not help (0.25%). The kick bench now switches the clock between the input pair and an equal pair on the input copy, so both runs load cclk, ph1 and the taps alike. The sampled kick is then 0.037% at fs_cold and 0.017% at ff_hot (kick bench runs), and no change to the circuit was needed.
+**Residue bench CPU time.** The residue bench took 689 s of CPU at tt (bench run, commit 167fb69), against 3 minutes for CI. ngspice's time there grows with simulated time almost whatever the circuit does, because every kit-cell edge forces short steps. In a scratch run of the deck's first 500 ns at RELTOL 1e-4 it took 105 s with the next-stage load, 35 s without it and 86 s without the load's comparators, so most of it goes into the load's and our own kit cells. The deck now runs with KLU and TSTEP 0.25 ns, starts the sequencer with six edges 30 ns apart (ready at 200 ns instead of 800 ns), times the clock from a wake-up conversion in a 180 ns first pass, and its load drops the two timeout chains of its phases block. A looser RELTOL of 3e-4 would have saved another quarter, but it moved error_pct by 0.007% at tt and 0.025% at fs_cold, and TSTEP 0.5 ns moved fs_cold from 1.25% to 0.40%, so both stay. A first cut of the lighter load, with its own simpler gates in place of the phases logic, moved error_pct at fs_cold by 0.07%, where the residue after a large one is far from settled and follows the load's edges closely. The load is now the phases logic gate for gate without the timeout chains. The residue bench now takes 158 s of CPU at tt on commit d71dbd1, and 150 s to 183 s at the other corners. On the old input order and the circuit of commit 167fb69 it gives error_pct 0.1254% at tt and 1.245% at fs_cold, against 0.1279% and 1.226% from the old deck (bench runs of scratch copies).
+
+**Reset error hidden by the input order.** The residue bench ran its inputs as 0.1, -0.1, 0.45, -0.45, 0.49, -0.49 V, so no small residue followed a large one and what the reset leaves of a large residue never weighed on a small one. The schedule is now 0, 0.49, 0.1, -0.49, -0.1, 0.45, -0.45 V after the warm-up, and the figure script prints the differential vg left at each sampling instant as a share of the previous residue. We first read vg where ph1 crosses half supply. By then the reset switches are off and vg has moved by up to 1 mV with the input switches' own charge, in proportion to the input, which gave 0.48% at tt. vg is now read where the clock falls, before ph1 moves, and the figure is 0.004% at tt (residue bench run, commit c5a67f6). At fs_cold the new order shows what the old one hid: error_pct is 2.12% (1.25% with the old order), the residue of x = 0.1 V after x = 0.49 V comes out 4.2 mV high, and vg keeps up to 0.20% of the previous residue when the clock falls (residue bench run, commit d71dbd1). That is the amplifier's settling at fs_cold, where its first stage leaves saturation.
+
+**Decision bench off the comparators' thresholds.** The decision bench put its inputs 0.1 mV from the nominal thresholds, so at tt both comparators were about 3 mV past their own thresholds and decided long before the timeout, and the timeout path went untested. The deck now bisects each comparator's threshold first, on the same evaluation that the timing runs use, and then steps 0.1 mV either side of it. At tt the thresholds are 128.16 mV and -128.59 mV, and ph2 now comes from the timeout, 4.37 ns after the clock against a timeout of 4.22 ns (decision bench run, commit c5a67f6). Vectors made with let after a tran are lost at the next reset, so the deck makes every vector that outlives a run before the first one. Over the corners the timeout is 4.22 ns at tt, 7.01 ns at ss_hot, 9.41 ns at sf_cold, 5.82 ns at fs_cold and 2.62 ns at ff_hot (decision bench runs, commit d71dbd1).
+
+**Power-down bench started from .ic.** The power-down bench started in power-down with .ic on the comparators' latches, which hid their undefined state and never showed what a conversion leaves behind. It now wakes the stage, takes d = +1 and drops en 20 ns into phase 2, with no .ic, and checks that ready rose and dhi was high before en fell. One transient serves both figures: the clock runs until 2.51 us and then stops, and the current is averaged over whole clock periods from 2.0 to 2.5 us and from 2.6 to 3.1 us. At tt, 1.65 V and 70 C it gives 0.120 uA with the clock running and 0.083 uA for the clock's share, and dhi and dlo stay below 2 uV (power-down bench run, commit 8351598).
+
+**KLU stalls the power-down deck.** With the lighter next-stage load, the power-down deck with .option klu took over 4 minutes for its first 200 ns at tt, against 6 s without KLU and 44 s for 1 us with the full load and KLU (scratch runs of the deck). The residue and wake decks still gain from KLU with the same load (158 s against 176 s and 133 s against 145 s at tt), so only the power-down deck leaves it out.
+
+**Sampled kick that came from the kick bench.** The kick bench moved the residue by 0.22% at fs_cold and 0.14% at ff_hot between comparators clocked and held precharged (0.24% at fs_cold with VX at 0.375 V). A scratch copy of the fs_cold deck that wrote vg and the input showed that the strobe came 0.27 ns after ph1 had passed 0.9 V, when the reset switches are already off, and that vg differed between the two runs before the sampling instant. In the held run the two held comparators came off cclk and off the taps, so ph1 fell 17 ps later, vx sat 4.7 mV higher, and the input, which ph1's own edge moves by about 1 mV in 0.1 ns, was sampled at another point of that edge. A delay in front of the comparator clock (a buf_1 ahead of the inv_4) did not help (0.25%). The kick bench now switches the clock between the input pair and an equal pair on the input copy, so both runs load cclk, ph1 and the taps alike. The sampled kick is then 0.034% at tt, 0.019% at ss_hot, 0.041% at sf_cold, 0.033% at fs_cold and 0.024% at ff_hot (kick bench runs, commit d71dbd1), and no change to the circuit was needed.
 
 **Load copied with its old wiring.** The wake and power-down decks took the next-stage load from the residue bench before the load's virtual grounds were freed, and the wake deck also fed the load from our vref. Both now use the residue bench's load wiring and their own reference.
 
