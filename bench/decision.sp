@@ -39,7 +39,7 @@ CNEG neg 0 30f
 CGTE gte 0 30f
 CLTE lte 0 30f
 
-* KLU takes about a quarter off the run time, and this deck runs no .noise
+* this deck runs no .noise, so it can use KLU
 .option klu
 
 .save v(clk) v(ph2) v(pos) v(neg) v(gte) v(lte) v(vmid) v(xph.timeout_fall) v(dhi_raw) v(dhi_bar) v(dlo_raw) v(dlo_bar)

@@ -56,7 +56,7 @@ XSLO vdd 0 vinp vinn tap_lo tap_hi cclk_input en slo_bar slo sdone_lo strongarm
 * next stage's input network, on our reference here
 XLOAD vdd_load 0 vref clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
-* KLU takes about a quarter off the run time, and this deck runs no .noise
+* this deck runs no .noise, so it can use KLU
 .option klu
 
 .save v(voutp) v(voutn) v(lph1) v(vmid) v(cclk_input) v(cclk_dummy) v(dhi) v(dlo)

@@ -36,7 +36,7 @@ RINN inn_src vinn {rsource}
 XDUT vdd 0 vref vinp vinn voutp voutn clk en ready dhi dlo ph2 load_ph2 residue_stage
 XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
-* No KLU here: with it the first 200 ns took over 4 minutes at tt, against 6 s without.
+* KLU is left out, since with it the first 200 ns took over 4 minutes at tt against 6 s without.
 
 .save v(clk) v(en) v(ready) v(dhi) v(dlo) v(vmid) i(vdd) i(vref)
 

@@ -94,7 +94,7 @@ REN en_src en 50
 XDUT vdd 0 vref vinp vinn voutp voutn clk en ready dhi dlo ph2 load_ph2 residue_stage
 XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
-* KLU takes about a quarter off the run time, and this deck runs no .noise
+* KLU takes about a tenth off the run time, and this deck runs no .noise
 .option klu
 
 .save v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready)
