@@ -50,8 +50,8 @@ RLCKA off_src lcclk_a 50
 XLLADA vref_a 0 on_src load_hi_a load_lo_a load_vx_a ladder
 XLNETA voutp_a voutn_a load_vx_a load_vx_a load_vx_a load_vx_a vref_a 0 lph1_a lph1d_a lph2_a
 + 0 0 0 0 sc_network
-XLCHIA vdd 0 voutp_a voutn_a load_hi_a load_lo_a lcclk_a lhp_a lhn_a lhd_a strongarm
-XLCLOA vdd 0 voutp_a voutn_a load_lo_a load_hi_a lcclk_a llp_a lln_a lld_a strongarm
+XLCHIA vdd 0 voutp_a voutn_a load_hi_a load_lo_a lcclk_a vdd lhp_a lhn_a lhd_a strongarm
+XLCLOA vdd 0 voutp_a voutn_a load_lo_a load_hi_a lcclk_a vdd llp_a lln_a lld_a strongarm
 
 * reset: ph1, ph1c and ph1d high, ph2 low, next stage amplifying
 RREFR vref_src vref_r 2
@@ -80,8 +80,8 @@ RLCKR on_src lcclk_r 50
 XLLADR vref_r 0 on_src load_hi_r load_lo_r load_vx_r ladder
 XLNETR voutp_r voutn_r load_vx_r load_vx_r load_vx_r load_vx_r vref_r 0 lph1_r lph1d_r lph2_r
 + 0 0 lgte_r llte_r sc_network
-XLCHIR vdd 0 voutp_r voutn_r load_hi_r load_lo_r lcclk_r lhp_r lhn_r lhd_r strongarm
-XLCLOR vdd 0 voutp_r voutn_r load_lo_r load_hi_r lcclk_r llp_r lln_r lld_r strongarm
+XLCHIR vdd 0 voutp_r voutn_r load_hi_r load_lo_r lcclk_r vdd lhp_r lhn_r lhd_r strongarm
+XLCLOR vdd 0 voutp_r voutn_r load_lo_r load_hi_r lcclk_r vdd llp_r lln_r lld_r strongarm
 
 * Loop breaks between vout and fb on both sides, Tian's double injection.
 * Each break holds a 0 V probe source for the voltage runs and a current source into the fb side
