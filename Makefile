@@ -12,7 +12,7 @@ TB_BUILD := build/tb
 YOSYS := TMPDIR=/tmp yosys
 IVERILOG := iverilog -g2012
 
-.PHONY: residue test deps sequencer logic logic-reset clean
+.PHONY: residue test deps sequencer logic logic-reset layout clean
 
 # main job, the residue bench at the typical corner
 residue: deps sequencer
@@ -60,6 +60,12 @@ logic-reset: rtl/sequencer.sv tb/sequencer_reset_tb.sv
 	$(IVERILOG) -o $(TB_BUILD)/sequencer_reset_tb.vvp tb/sequencer_reset_tb.sv rtl/sequencer.sv
 	vvp -n $(TB_BUILD)/sequencer_reset_tb.vvp > $(TB_BUILD)/sequencer_reset_tb.log
 	grep -E '^unknown_outputs = [0-9]+$$' $(TB_BUILD)/sequencer_reset_tb.log
+
+# drawn core, for the analog and models configurations
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py circuit/core.spice circuit/ota.spice circuit/sc_network.spice
+	$(PYTHON_EXE) layout/core.py $@
 
 clean:
 	rm -rf build

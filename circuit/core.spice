@@ -5,13 +5,4 @@ XAP vdd vss vgp vx voutp ibias1 amp_en ph1c ota
 XAN vdd vss vgn vx voutn ibias2 amp_en ph1c ota
 XNET vinp vinn vgp vgn fbp fbn vref vss ph1 ph1d ph2 pos neg gte lte sc_network
 
-* wire loads, estimated until the core is drawn
-CWVGP vgp vss 30f
-CWVGN vgn vss 30f
-CWFBP fbp vss 20f
-CWFBN fbn vss 20f
-CWOP voutp vss 50f
-CWON voutn vss 50f
-CWVX vx vss 40f
-
 .ends core

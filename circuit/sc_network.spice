@@ -60,14 +60,4 @@ XMN2S bn2 gte vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.5
 XMN3R bn3 ph2 vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN4R bn4 ph2 vref vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* bottom-plate wire loads, estimated
-CWBP1 bp1 vss 4f
-CWBP2 bp2 vss 4f
-CWBP3 bp3 vss 4f
-CWBP4 bp4 vss 4f
-CWBN1 bn1 vss 4f
-CWBN2 bn2 vss 4f
-CWBN3 bn3 vss 4f
-CWBN4 bn4 vss 4f
-
 .ends sc_network

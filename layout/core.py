@@ -1,0 +1,572 @@
+# Layout of core: MIM array, switches and both amplifiers, drawn with klayout.db
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "hvi": (75, 20), "lvid": (81, 60), "rpm": (86, 20), "boundary": (235, 4),
+}
+LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# column widths and the routing grid
+SD = 0.5            # source/drain column
+GRID = 1.6          # pickup pitch within one row
+TRACK = 1.0         # channel track pitch
+GAP = 2.0           # between devices
+UNIT = 11.03        # MIM unit, 0.25 pF
+PITCH_X = 12.6      # bottom plates 1.2 um apart (capm.2b)
+PITCH_Y = 13.0      # room for a vgp and a vgn line between rows
+
+
+# netlist
+
+def read_subckt(path, name):
+    """Devices of one .subckt as {instance: (model, nets, params)}, with its port list."""
+    text = Path(path).read_text().replace("\n+", " ")
+    ports, devices, inside = [], {}, False
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            params = dict(w.split("=") for w in words if "=" in w)
+            nets = [w for w in words[1:] if "=" not in w]
+            devices[words[0]] = (nets[-1], nets[:-1], params)
+    return ports, devices
+
+
+def core_devices():
+    """Every device of core, flattened, with core-level net names."""
+    core_ports, core = read_subckt(ROOT / "circuit/core.spice", "core")
+    cells = {
+        "ota": read_subckt(ROOT / "circuit/ota.spice", "ota"),
+        "sc_network": read_subckt(ROOT / "circuit/sc_network.spice", "sc_network"),
+    }
+    flat = {}
+    for inst, (model, nets, _) in core.items():
+        if model not in cells:
+            sys.exit(f"core.py: {inst} is a {model}, which core cannot draw")
+        ports, devices = cells[model]
+        bind = dict(zip(ports, nets))
+        for name, (dmodel, dnets, params) in devices.items():
+            # the network's inner nets (bp1 ... bn4) keep their names, which core does not use
+            mapped = [bind.get(n, n if model == "sc_network" else f"{inst}.{n}") for n in dnets]
+            flat[f"{inst}.{name}"] = (dmodel, mapped, params)
+    return core_ports, flat
+
+
+def um(value):
+    return float(re.sub(r"u$", "", str(value)))
+
+
+# drawing
+
+class Canvas:
+    """Flat drawing into the top cell. A row maps its own (x, y) so that local y grows away from the channel."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.index = {k: layout.layer(*v) for k, v in LAYERS.items()}
+        self.label_index = {k: layout.layer(*v) for k, v in LABELS.items()}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, db.DTrans(x, y)))
+
+
+class Row:
+    def __init__(self, canvas, y0, flip):
+        self.canvas, self.y0, self.flip = canvas, y0, flip
+        self.pickups = []
+        self.used = set()
+        self.parity = 1 if flip else 0
+
+    def gy(self, y):
+        return self.y0 - y if self.flip else self.y0 + y
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.canvas.rect(layer, x0, self.gy(y0), x1, self.gy(y1))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, margin):
+        """A centred array of square cuts inside a box."""
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - 2 * margin + space) // pitch))
+        ny = max(1, int((y1 - y0 - 2 * margin + space) // pitch))
+        sx = (x0 + x1 - nx * pitch + space) / 2
+        sy = (y0 + y1 - ny * pitch + space) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+    def grid_points(self, x0, x1):
+        first = int(x0 // GRID) - 1
+        for k in range(first, first + int((x1 - x0) // GRID) + 4):
+            x = round(k * GRID + self.parity * GRID / 2, 3)
+            if x0 <= x <= x1 and x not in self.used:
+                yield x
+
+    def pickup(self, net, kind, x0, x1, y):
+        """Claim a free grid column over a strap (x0..x1 at local y) and stack vias down to met3."""
+        for x in self.grid_points(x0 + 0.3, x1 - 0.3):
+            self.used.add(x)
+            if kind == "met1":
+                self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+                self.rect("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            if kind in ("met1", "met2"):
+                self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.rect("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            self.pickups.append((net, x, self.gy(y)))
+            return x
+        sys.exit(f"core.py: no free column for {net} between {x0:.2f} and {x1:.2f}")
+
+
+def mos(row, x, model, nets, params, pair=None):
+    """A multi-finger MOS at x. pair=(nets_b) interleaves a second device in units of two fingers."""
+    drain, gate, source, _ = nets
+    length = um(params["L"])
+    fingers = int(params.get("nf", 1))
+    width = um(params["W"]) / fingers
+    pmos = "pfet" in model
+    step = SD + length
+    if pair:
+        columns = 2 * fingers + 1
+    else:
+        columns = fingers + 1
+    gates = columns - 1
+    right = columns * SD + gates * length
+    span = max(right, 3 * GRID + 0.6 + (2 * GRID if pair else 0))
+    impl = "psdm" if pmos else "nsdm"
+
+    row.rect("diff", x, 0, x + right, width)
+    row.rect(impl, x - 0.125, -0.125, x + right + 0.125, width + 0.125)
+    if "lvt" in model:
+        row.rect("lvtn", x - 0.18, -0.18, x + right + 0.18, width + 0.18)
+
+    # source and drain columns
+    ymid = width / 2
+    y_source = width * 0.3 if pair else ymid
+    y_drain_b = width * 0.7
+    nlicon = max(1, int((width - 0.12 + 0.17) // 0.34))
+    nmcon = max(1, int((width - 0.2 + 0.19) // 0.36))
+    for i in range(columns):
+        cx = x + i * step + SD / 2
+        for j in range(nlicon):
+            ly = ymid + (j - (nlicon - 1) / 2) * 0.34
+            row.rect("licon", cx - 0.085, ly - 0.085, cx + 0.085, ly + 0.085)
+        row.rect("li", cx - 0.165, 0, cx + 0.165, width)
+        for j in range(nmcon):
+            my = ymid + (j - (nmcon - 1) / 2) * 0.36
+            row.rect("mcon", cx - 0.085, my - 0.085, cx + 0.085, my + 0.085)
+        if i % 2 == 0:
+            role = "s"
+        elif pair and (i // 2) % 2 == 1:
+            role = "db"
+        else:
+            role = "d"
+        if role == "d":
+            row.rect("met1", cx - 0.16, 0, cx + 0.16, width + 0.8)
+        else:
+            row.rect("met1", cx - 0.16, 0, cx + 0.16, width)
+            yv = y_source if role == "s" else y_drain_b
+            row.rect("via1", cx - 0.075, yv - 0.075, cx + 0.075, yv + 0.075)
+
+    # straps
+    row.rect("met1", x, width + 0.3, x + span, width + 0.8)
+    row.rect("met2", x, y_source - 0.16, x + span, y_source + 0.16)
+    if pair:
+        row.rect("met2", x, y_drain_b - 0.16, x + span, y_drain_b + 0.16)
+
+    # gates, a near bar for all fingers or only device a
+    far_bar = width + 1.05
+    for k in range(gates):
+        gx = x + SD + k * step
+        is_b = pair and (k // 2) % 2 == 1
+        if is_b:
+            row.rect("poly", gx, -0.13, gx + length, far_bar + 0.45)
+        else:
+            row.rect("poly", gx, -0.4, gx + length, width + 0.13)
+    bars = [(-0.85, gate)]
+    if pair:
+        bars.append((far_bar, pair[1]))
+    for y_bar, _ in bars:
+        row.rect("poly", x, y_bar, x + right, y_bar + 0.45)
+        row.rect("npc", x, y_bar + 0.04, x + right, y_bar + 0.41)
+        ly = y_bar + 0.14
+        n = max(1, int((right - 0.3) // 0.5))
+        for j in range(n):
+            lx = x + right / 2 + (j - (n - 1) / 2) * 0.5
+            row.rect("licon", lx - 0.085, ly, lx + 0.085, ly + 0.17)
+            row.rect("mcon", lx - 0.085, ly, lx + 0.085, ly + 0.17)
+        row.rect("li", x + 0.03, y_bar + 0.06, x + right - 0.03, y_bar + 0.39)
+        row.rect("met1", x, y_bar + 0.05, x + span, y_bar + 0.4)
+
+    # pickups, one per terminal
+    row.pickup(gate, "met1", x, x + span, -0.625)
+    row.pickup(source, "met2", x, x + span, y_source)
+    row.pickup(drain, "met1", x, x + span, width + 0.55)
+    if pair:
+        row.pickup(pair[0], "met2", x, x + span, y_drain_b)
+        row.pickup(pair[1], "met1", x, x + span, far_bar + 0.225)
+        far = far_bar + 0.45
+    else:
+        far = width + 0.8
+    return x + span, far
+
+
+def resistor(row, x, nets, params):
+    """res_high_po, body along y between two contact heads."""
+    top, bottom, _ = nets
+    width, length = um(params["W"]), um(params["L"])
+    head = 2.2
+    total = 2 * head + length
+    span = 2 * GRID + 1.2
+    px = x + span / 2 - width / 2
+    y0 = 0.8
+    row.rect("poly", px, y0, px + width, y0 + total)
+    row.rect("polyres", px, y0 + head, px + width, y0 + head + length)
+    grow = max(0.2, (1.27 - width) / 2 + 0.01)
+    row.rect("rpm", px - grow, y0 - 0.2, px + width + grow, y0 + total + 0.2)
+    row.rect("psdm", px - grow, y0 - 0.2, px + width + grow, y0 + total + 0.2)
+    row.rect("npc", px - 0.1, y0 - 0.1, px + width + 0.1, y0 + total + 0.1)
+
+    # heads take 0.19 x 2.0 um contact slots, as the kit's resistors do
+    slots = max(1, int((width - 0.35) // 0.5) + 1)
+    y_far = y0 + total + 0.3
+    for y_head in (y0 + 0.1, y0 + total - 2.1):
+        for j in range(slots):
+            cx = px + width / 2 + (j - (slots - 1) / 2) * 0.5
+            row.rect("licon", cx - 0.095, y_head, cx + 0.095, y_head + 2.0)
+            for k in range(5):
+                my = y_head + 0.15 + k * 0.36
+                row.rect("mcon", cx - 0.085, my, cx + 0.085, my + 0.17)
+        row.rect("li", px, y_head - 0.08, px + width, y_head + 2.08)
+
+    # heads strapped out on met1, one pickup each
+    row.rect("met1", px, -0.8, px + width, y0 + 2.1)
+    row.rect("met1", x, -0.8, x + span, -0.45)
+    row.rect("met1", px, y0 + total - 2.1, px + width, y_far + 0.35)
+    row.rect("met1", x, y_far, x + span, y_far + 0.35)
+    row.pickup(bottom, "met1", x, x + span, -0.625)
+    row.pickup(top, "met1", x, x + span, y_far + 0.175)
+    return x + span, y_far + 0.35
+
+
+def mim(row, x, y, size, top_net, bottom_net, plate_pickup=True):
+    """One cap_mim_m3_1 with its top plate on met4. Returns the capm box in local coordinates."""
+    row.rect("capm", x, y, x + size, y + size)
+    row.rect("met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
+    row.cuts("via3", x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3, 0.2, 0.6, 0.1)
+    row.rect("met4", x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
+    return x, y, x + size, y + size
+
+
+def big_cap(row, x, nets, params):
+    """Compensation capacitor of an amplifier, with both plates picked up on the near side."""
+    top, bottom = nets
+    size = um(params["W"])
+    y = 2.2
+    mim(row, x + 0.14, y, size, top, bottom)
+    # top plate: met4 tab past the plate to a met3 landing 1.6 um away (capm.2b_a)
+    tab = x + 0.14 + 0.3
+    row.rect("met4", tab, -0.2, tab + 2 * GRID + 0.4, y + 1.0)
+    land = row.pickup(top, "met3", tab, tab + 2 * GRID + 0.4, 0.2)
+    row.rect("via3", land - 0.1, 0.1, land + 0.1, 0.3)
+    row.rect("met3", land - 0.2, -0.1, land + 0.2, 0.4)
+    row.rect("met4", land - 0.2, -0.2, land + 0.2, 0.4)
+    # bottom plate: met3 straight down from the plate edge
+    x_plate = tab + 2 * GRID + 1.6
+    col = row.pickup(bottom, "met3", x_plate, x + 0.14 + size, 0.2)
+    row.rect("met3", col - 0.2, 0.2, col + 0.2, y - 0.1)
+    return x + size + 0.28, y + size + 0.14
+
+
+def tap_strip(row, x0, x1, y, net, pmos):
+    row.rect("tap", x0, y, x1, y + 0.5)
+    row.rect("nsdm" if pmos else "psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.625)
+    n = int((x1 - x0 - 0.3) // 0.5)
+    for j in range(n):
+        cx = (x0 + x1) / 2 + (j - (n - 1) / 2) * 0.5
+        row.rect("licon", cx - 0.085, y + 0.165, cx + 0.085, y + 0.335)
+        row.rect("mcon", cx - 0.085, y + 0.165, cx + 0.085, y + 0.335)
+    row.rect("li", x0, y + 0.085, x1, y + 0.415)
+    row.rect("met1", x0, y + 0.05, x1, y + 0.45)
+    row.pickup(net, "met1", x0, x1, y + 0.25)
+
+
+def place_group(row, x, devices, names, pmos):
+    """Devices of one well type side by side, with their body tap along the far edge."""
+    start, far = x, 0.0
+    for name in names:
+        model, nets, params = devices[name]
+        if isinstance(nets, tuple):
+            end, top = mos(row, x, model, nets[0], params, pair=nets[1])
+        else:
+            end, top = mos(row, x, model, nets, params)
+        x, far = end + GAP, max(far, top)
+    y_tap = far + 0.6
+    tap_strip(row, start, x - GAP, y_tap, "vdd" if pmos else "vss", pmos)
+    if pmos:
+        row.rect("nwell", start - 0.6, -0.4, x - GAP + 0.6, y_tap + 0.8)
+    return x + 1.0
+
+
+# capacitor array
+
+# active units, row 0 farthest from the channel: (top plate, bottom plate)
+ARRAY = [
+    [("vgp", "bp1"), ("vgn", "bn4"), ("vgn", "bn2"), ("vgp", "bp3")],
+    [("vgp", "fbp"), ("vgn", "fbn"), ("vgn", "fbp"), ("vgp", "fbp")],
+    [("vgn", "fbn"), ("vgp", "fbn"), ("vgp", "fbp"), ("vgn", "fbn")],
+    [("vgn", "bn3"), ("vgp", "bp2"), ("vgp", "bp4"), ("vgn", "bn1")],
+]
+
+
+def cap_array(row, x):
+    """4 by 4 units in a ring of dummies. p and n units are point symmetric about the centre."""
+    x0 = x + 2.6 + 2.14
+    y_base = 2.0 + 2.0 + 0.14
+    rows = cols = 6
+
+    def capm_box(r, c):
+        cx = x0 + c * PITCH_X
+        cy = y_base + (rows - 1 - r) * PITCH_Y
+        return cx, cy, cx + UNIT, cy + UNIT
+
+    lanes = {}
+    for r in range(rows):
+        for c in range(cols):
+            bx0, by0, bx1, by1 = mim(row, *capm_box(r, c)[:2], UNIT, None, None)
+            active = 1 <= r <= 4 and 1 <= c <= 4
+            if not active:
+                # dummy: top plate shorted to its own bottom plate through an outward extension
+                if c == 0 or c == 5:
+                    sx = -1 if c == 0 else 1
+                    edge = bx0 if c == 0 else bx1
+                    row.rect("met3", edge, by0 - 0.14, edge + sx * 2.14, by1 + 0.14)
+                    vx = edge + sx * 1.2
+                    row.rect("via3", vx - 0.1, by0 + 1, vx + 0.1, by0 + 1.2)
+                    row.rect("met4", bx0 + 0.3 if c == 5 else vx - 0.165, by0 + 0.3,
+                             vx + 0.165 if c == 5 else bx0 + 0.3, by1 - 0.3)
+                else:
+                    sy = 1 if r == 0 else -1
+                    edge = by1 if r == 0 else by0
+                    row.rect("met3", bx0 - 0.14, edge, bx1 + 0.14, edge + sy * 2.14)
+                    vy = edge + sy * 1.2
+                    row.rect("via3", bx0 + 1, vy - 0.1, bx0 + 1.2, vy + 0.1)
+                    row.rect("met4", bx0 + 0.3, by0 + 0.3 if r == 0 else vy - 0.165,
+                             bx1 - 0.3, vy + 0.165 if r == 0 else by1 - 0.3)
+                continue
+            top, bottom = ARRAY[r - 1][c - 1]
+            lanes.setdefault((c, bottom), []).append((r, bx0, by0, by1))
+            row.rect("met3", bx0 - 0.14, by0 - 0.5, bx1 + 0.14, by0)
+            # top plate to its line: vgp up, vgn down
+            if top == "vgp":
+                row.rect("met4", bx0 + 0.3, by1 - 0.3, bx1 - 0.3, by1 - 0.3 + 0.9)
+            else:
+                row.rect("met4", bx0 + 0.3, by0 + 0.3 - 0.9, bx1 - 0.3, by0 + 0.3)
+
+    # dummy ring joined on met3 and tied to vss
+    for r in range(rows):
+        for c in range(cols):
+            if 1 <= r <= 4 and 1 <= c <= 4:
+                continue
+            bx0, by0, bx1, by1 = capm_box(r, c)
+            if c + 1 < cols and (r in (0, rows - 1)):
+                row.rect("met3", bx1, by0 + 3, bx1 + PITCH_X - UNIT, by0 + 5)
+            if r + 1 < rows and c in (0, cols - 1):
+                row.rect("met3", bx0 + 3, by0 - (PITCH_Y - UNIT), bx0 + 5, by0)
+    bx0, by0, _, _ = capm_box(rows - 1, 0)
+    col = row.pickup("vss", "met3", bx0, bx0 + UNIT, by0 - 2.14)
+    row.rect("met3", col - 0.2, by0 - 2.14, col + 0.2, by0)
+
+    # vg lines between rows, and spines at both sides
+    x_left = x
+    x_right = capm_box(0, cols - 1)[2] + 2.14 + 0.5
+    lines = {"vgp": [], "vgn": []}
+    for r in range(rows - 1):
+        _, lower_y0, _, lower_y1 = capm_box(r + 1, 0)
+        upper_y0 = capm_box(r, 0)[1]
+        a, b = lower_y1 - 0.3, upper_y0 + 0.3
+        if 1 <= r + 1 <= 4 and any(t == "vgp" for t, _ in ARRAY[r]):
+            xs = [capm_box(r + 1, c + 1)[2] for c in range(4) if ARRAY[r][c][0] == "vgp"]
+            row.rect("met4", x_left, a + 0.4, max(xs) - 0.3, a + 0.9)
+            lines["vgp"].append(a + 0.65)
+        if 1 <= r <= 4 and any(t == "vgn" for t, _ in ARRAY[r - 1]):
+            xs = [capm_box(r, c + 1)[0] for c in range(4) if ARRAY[r - 1][c][0] == "vgn"]
+            row.rect("met4", min(xs) + 0.3, b - 0.9, x_right + 0.7, b - 0.4)
+            lines["vgn"].append(b - 0.65)
+    for net, xs in (("vgp", x_left), ("vgn", x_right)):
+        row.rect("met4", xs, 0.0, xs + 0.7, max(lines[net]) + 0.25)
+        land = row.pickup(net, "met3", xs - GRID + 0.35, xs + GRID + 0.35, 0.3)
+        row.rect("met4", min(xs, land - 0.2), 0.0, max(xs + 0.7, land + 0.2), 0.6)
+        row.rect("via3", land - 0.1, 0.2, land + 0.1, 0.4)
+        row.rect("met3", land - 0.2, 0.1, land + 0.2, 0.5)
+
+    # bottom plates on met2 lanes under each column
+    for (c, net), units in sorted(lanes.items()):
+        bx0 = capm_box(1, c)[0]
+        lane = row.pickup(net, "met2", bx0 + 0.5, bx0 + UNIT - 0.5, 0.3)
+        top_y = max(by0 for _, _, by0, _ in units) + 0.1
+        row.rect("met2", lane - 0.2, 0.1, lane + 0.2, top_y)
+        for _, _, by0, by1 in units:
+            row.rect("via2", lane - 0.1, by0 - 0.4, lane + 0.1, by0 - 0.2)
+    return x_right + 0.7 + 3.0, capm_box(0, 0)[3] + 2.14
+
+
+# channel
+
+def route(canvas, rows, y_top, labels):
+    """One met2 track per net in the channel, met3 verticals from every pickup to its track."""
+    nets = {}
+    for row in rows:
+        for net, x, y in row.pickups:
+            nets.setdefault(net, []).append((x, y))
+    spans = sorted((min(x for x, _ in p) - 0.5, max(x for x, _ in p) + 0.5, net) for net, p in nets.items())
+    ends, track_of = [], {}
+    for x0, x1, net in spans:
+        for t, end in enumerate(ends):
+            if end + 1.0 < x0:
+                ends[t] = x1
+                break
+        else:
+            t = len(ends)
+            ends.append(x1)
+        track_of[net] = t
+    for x0, x1, net in spans:
+        y = y_top - (track_of[net] + 0.5) * TRACK
+        canvas.rect("met2", x0, y - 0.2, x1, y + 0.2)
+        if net in labels:
+            canvas.label("met2", x0 + 0.2, y, net)
+        for x, yp in nets[net]:
+            canvas.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            canvas.rect("met3", x - 0.2, min(y, yp) - 0.2, x + 0.2, max(y, yp) + 0.2)
+    return len(ends) * TRACK
+
+
+def split_groups(devices, names):
+    groups = {"p": [], "n": [], "r": [], "c": []}
+    for name in names:
+        model = devices[name][0]
+        kind = "p" if "pfet" in model else "n" if "nfet" in model else "r" if "res" in model else "c"
+        groups[kind].append(name)
+    return groups
+
+
+def draw_row(row, x, devices, names, pairs):
+    groups = split_groups(devices, names)
+    far = 0.0
+    for kind in ("n", "p"):
+        if groups[kind]:
+            x = place_group(row, x, devices, groups[kind], kind == "p")
+    for name in groups["r"]:
+        model, nets, params = devices[name]
+        x, top = resistor(row, x + 1.0, nets, params)
+        x += GAP + 1.0
+    for name in groups["c"]:
+        model, nets, params = devices[name]
+        x, top = big_cap(row, x + 1.0, nets, params)
+        x += GAP + 1.0
+    return x
+
+
+# amplifier devices in row order; the input pair is one interleaved device
+OTA_ORDER = ["XMINVP", "XMPOFF", "XMPB", "XMRS", "XMRP", "XMRC", "XMNS", "XMT", "XM1", "XM3", "XM4", "XMHDR",
+             "XM10", "XMINVN", "XMNB", "XMNBOFF", "XM5", "XM6", "XM7", "XM8", "XMO1OFF", "XM9", "XMPARK",
+             "XMCR", "XRR", "XRZ", "XCC", "XCR"]
+SWITCH_ORDER = ["XMR{s}", "XMI{s}1", "XMI{s}2", "XMI{s}3", "XMI{s}4", "XM{s}1R", "XM{s}1S", "XM{s}2R",
+                "XM{s}2S", "XM{s}3R", "XM{s}4R"]
+
+
+def side_devices(flat, inst, side):
+    """Devices of one amplifier and its switches, with the input pair merged into one entry."""
+    ota = {k.split(".", 1)[1]: v for k, v in flat.items() if k.startswith(inst + ".")}
+    names = [n for n in OTA_ORDER if n in ota] + sorted(n for n in ota if n not in OTA_ORDER)
+    devices = {}
+    for name in names:
+        if name == "XM2":
+            continue
+        model, nets, params = ota[name]
+        if name == "XM1":
+            b = ota["XM2"][1]
+            if b[2] != nets[2] or ota["XM2"][2] != params:
+                sys.exit("core.py: XM1 and XM2 no longer share source and size")
+            devices[name] = (model, (nets, (b[0], b[1])), params)
+        else:
+            devices[name] = ota[name]
+    switches = {}
+    for pattern in SWITCH_ORDER:
+        key = "XNET." + pattern.format(s=side)
+        switches[key] = flat[key]
+    names = [n for n in names if n != "XM2"]
+    return switches, devices, names
+
+
+def build(channel):
+    """Both rows and the channel between them. The row n side is placed below a channel of the given height."""
+    ports, flat = core_devices()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    canvas = Canvas(layout, top)
+    row_p = Row(canvas, 2.0, flip=False)
+    row_n = Row(canvas, -channel - 2.0, flip=True)
+
+    sw_p, ota_p, names_p = side_devices(flat, "XAP", "P")
+    sw_n, ota_n, names_n = side_devices(flat, "XAN", "N")
+
+    # array and p switches above, n switches below, then the amplifiers face to face
+    x_array_end, _ = cap_array(row_p, 0.0)
+    x_p = draw_row(row_p, x_array_end, sw_p, list(sw_p), None)
+    x_n = draw_row(row_n, 0.0, sw_n, list(sw_n), None)
+    x_ota = max(x_p, x_n) + 4.0
+    draw_row(row_p, x_ota, ota_p, names_p, None)
+    draw_row(row_n, x_ota, ota_n, names_n, None)
+
+    # the array is drawn from its own table, which must hold exactly the network's units
+    units = {k: v for k, v in flat.items() if k.startswith("XNET.XC")}
+    wanted = sorted(tuple(nets) for _, nets, _ in units.values())
+    if wanted != sorted(unit for line in ARRAY for unit in line):
+        sys.exit("core.py: the array table no longer matches circuit/sc_network.spice")
+    if any(um(params["W"]) != UNIT or um(params["L"]) != UNIT for _, _, params in units.values()):
+        sys.exit("core.py: MIM unit size changed")
+
+    drawn = set(sw_p) | set(sw_n) | set(units) | {"XAP.XM2", "XAN.XM2"}
+    drawn |= {f"XAP.{n}" for n in names_p} | {f"XAN.{n}" for n in names_n}
+    missing = sorted(set(flat) - drawn)
+    if missing:
+        sys.exit("core.py: not placed: " + " ".join(missing))
+    height = route(canvas, (row_p, row_n), 0.0, ports)
+    return layout, height
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/gds/core.gds")
+    channel = 60.0
+    layout, height = build(channel)
+    if height != channel:
+        layout, height = build(height)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = layout.top_cell().dbbox()
+    print(f"core: {box.width():.1f} x {box.height():.1f} um, channel {height:.0f} tracks -> {out}")
+
+
+if __name__ == "__main__":
+    main()
