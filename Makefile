@@ -1,6 +1,7 @@
 # Residue stage build and checks
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD_LIB)/spice/sky130_fd_sc_hd.spice
