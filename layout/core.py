@@ -13,7 +13,7 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "hvi": (75, 20), "lvid": (81, 60), "rpm": (86, 20), "boundary": (235, 4),
+    "hvi": (75, 20), "lvid": (81, 60), "hvntm": (125, 20), "rpm": (86, 20),
 }
 LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -156,8 +156,13 @@ def mos(row, x, model, nets, params, pair=None):
 
     row.rect("diff", x, 0, x + right, width)
     row.rect(impl, x - 0.125, -0.125, x + right + 0.125, width + 0.125)
-    if "lvt" in model:
+    if "lvt" in model or "nvt" in model:
         row.rect("lvtn", x - 0.18, -0.18, x + right + 0.18, width + 0.18)
+    if "nvt" in model:
+        # native device: thick oxide over the whole device, native and tip-implant markers over the diffusion
+        row.rect("hvi", x - 0.6, -1.2, x + span + 0.6, width + 1.0)
+        row.rect("lvid", x - 0.1, -0.1, x + right + 0.1, width + 0.1)
+        row.rect("hvntm", x - 0.185, -0.185, x + right + 0.185, width + 0.185)
 
     # source and drain columns
     ymid = width / 2
@@ -487,7 +492,7 @@ def draw_row(row, x, devices, names, pairs):
 
 
 # amplifier devices in row order; the input pair is one interleaved device
-OTA_ORDER = ["XMINVP", "XMPOFF", "XMPB", "XMRS", "XMRP", "XMRC", "XMNS", "XMT", "XM1", "XM3", "XM4", "XMHDR",
+OTA_ORDER = ["XMINVP", "XMPOFF", "XMPB", "XMRS", "XMRP", "XMRC", "XMNS", "XMRN", "XMT", "XM1", "XM3", "XM4", "XMHDR",
              "XM10", "XMINVN", "XMNB", "XMNBOFF", "XM5", "XM6", "XM7", "XM8", "XMO1OFF", "XM9", "XMPARK",
              "XMCR", "XRR", "XRZ", "XCC", "XCR"]
 SWITCH_ORDER = ["XMR{s}", "XMI{s}1", "XMI{s}2", "XMI{s}3", "XMI{s}4", "XM{s}1R", "XM{s}1S", "XM{s}2R",
