@@ -23,6 +23,9 @@ GRID = 1.6          # pickup pitch within one row
 TRACK = 1.0         # channel track pitch
 GAP = 2.0           # between devices
 UNIT = 11.03        # MIM unit, 0.25 pF
+# The virtual grounds stay out of the channel, where every crossing would couple them to a
+# switching net. Each runs on met4 along the far side of its own row.
+RAIL_NETS = ("vgp", "vgn")
 PITCH_X = 12.6      # bottom plates 1.2 um apart (capm.2b)
 PITCH_Y = 13.0      # room for a vgp and a vgn line between rows
 
@@ -97,6 +100,8 @@ class Row:
         self.pickups = []
         self.used = set()
         self.parity = 1 if flip else 0
+        self.far = 0.0
+        self.rail_drops = []
 
     def gy(self, y):
         return self.y0 - y if self.flip else self.y0 + y
@@ -132,7 +137,13 @@ class Row:
             if kind in ("met1", "met2"):
                 self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             self.rect("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-            self.pickups.append((net, x, self.gy(y)))
+            if net in RAIL_NETS:
+                self.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+                self.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+                self.rect("met4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+                self.rail_drops.append((net, x, y))
+            else:
+                self.pickups.append((net, x, self.gy(y)))
             return x
         sys.exit(f"core.py: no free column for {net} between {x0:.2f} and {x1:.2f}")
 
@@ -270,6 +281,7 @@ def resistor(row, x, nets, params):
     row.rect("met1", x, y_far, x + span, y_far + 0.35)
     row.pickup(bottom, "met1", x, x + span, -0.625)
     row.pickup(top, "met1", x, x + span, y_far + 0.175)
+    row.far = max(row.far, y_far + 0.35)
     return x + span, y_far + 0.35
 
 
@@ -326,6 +338,7 @@ def place_group(row, x, devices, names, pmos):
             end, top = mos(row, x, model, nets, params)
         x, far = end + GAP, max(far, top)
     y_tap = far + 0.6
+    row.far = max(row.far, y_tap + 0.5)
     tap_strip(row, start, x - GAP, y_tap, "vdd" if pmos else "vss", pmos)
     if pmos:
         row.rect("nwell", start - 0.6, -0.4, x - GAP + 0.6, y_tap + 0.8)
@@ -410,19 +423,17 @@ def cap_array(row, x):
         upper_y0 = capm_box(r, 0)[1]
         a, b = lower_y1 - 0.3, upper_y0 + 0.3
         if 1 <= r + 1 <= 4 and any(t == "vgp" for t, _ in ARRAY[r]):
-            xs = [capm_box(r + 1, c + 1)[2] for c in range(4) if ARRAY[r][c][0] == "vgp"]
-            row.rect("met4", x_left, a + 0.4, max(xs) - 0.3, a + 0.9)
+            xs = [capm_box(r + 1, c + 1)[0] for c in range(4) if ARRAY[r][c][0] == "vgp"]
+            row.rect("met4", min(xs) + 0.3, a + 0.4, x_right + 0.7, a + 0.9)
             lines["vgp"].append(a + 0.65)
         if 1 <= r <= 4 and any(t == "vgn" for t, _ in ARRAY[r - 1]):
-            xs = [capm_box(r, c + 1)[0] for c in range(4) if ARRAY[r - 1][c][0] == "vgn"]
-            row.rect("met4", min(xs) + 0.3, b - 0.9, x_right + 0.7, b - 0.4)
+            xs = [capm_box(r, c + 1)[2] for c in range(4) if ARRAY[r - 1][c][0] == "vgn"]
+            row.rect("met4", x_left, b - 0.9, max(xs) - 0.3, b - 0.4)
             lines["vgn"].append(b - 0.65)
-    for net, xs in (("vgp", x_left), ("vgn", x_right)):
-        row.rect("met4", xs, 0.0, xs + 0.7, max(lines[net]) + 0.25)
-        land = row.pickup(net, "met3", xs - GRID + 0.35, xs + GRID + 0.35, 0.3)
-        row.rect("met4", min(xs, land - 0.2), 0.0, max(xs + 0.7, land + 0.2), 0.6)
-        row.rect("via3", land - 0.1, 0.2, land + 0.1, 0.4)
-        row.rect("met3", land - 0.2, 0.1, land + 0.2, 0.5)
+    row.rect("met4", x_right, 0.0, x_right + 0.7, max(lines["vgp"]) + 0.25)
+    row.rail_drops.append(("vgp", x_right + 0.35, 0.3))
+    row.rect("met4", x_left, 0.0, x_left + 0.7, max(lines["vgn"]) + 0.25)
+    row.crossing = ("vgn", x_left + 0.4)
 
     # bottom plates on met2 lanes under each column
     for (c, net), units in sorted(lanes.items()):
@@ -477,7 +488,7 @@ def split_groups(devices, names):
 def draw_row(row, x, devices, names, pairs):
     groups = split_groups(devices, names)
     far = 0.0
-    for kind in ("n", "p"):
+    for kind in ("p", "n"):
         if groups[kind]:
             x = place_group(row, x, devices, groups[kind], kind == "p")
     for name in groups["r"]:
@@ -492,7 +503,7 @@ def draw_row(row, x, devices, names, pairs):
 
 
 # amplifier devices in row order; the input pair is one interleaved device
-OTA_ORDER = ["XMINVP", "XMPOFF", "XMPB", "XMRS", "XMRP", "XMRC", "XMNS", "XMRN", "XMT", "XM1", "XM3", "XM4", "XMHDR",
+OTA_ORDER = ["XM1", "XMT", "XMINVP", "XMPOFF", "XMPB", "XMRS", "XMRP", "XMRC", "XMNS", "XMRN", "XM3", "XM4", "XMHDR",
              "XM10", "XMINVN", "XMNB", "XMNBOFF", "XM5", "XM6", "XM7", "XM8", "XMO1OFF", "XM9", "XMPARK",
              "XMCR", "XRR", "XRZ", "XCC", "XCR"]
 SWITCH_ORDER = ["XMR{s}", "XMI{s}1", "XMI{s}2", "XMI{s}3", "XMI{s}4", "XM{s}1R", "XM{s}1S", "XM{s}2R",
@@ -558,7 +569,27 @@ def build(channel):
     if missing:
         sys.exit("core.py: not placed: " + " ".join(missing))
     height = route(canvas, (row_p, row_n), 0.0, ports)
+
+    net, x_cross = row_p.crossing
+    rail_n = row_n.far + 1.0
+    canvas.rect("met4", x_cross - 0.15, row_p.gy(0.3), x_cross + 0.15, row_n.gy(rail_n))
+    row_n.rail_drops.append((net, x_cross, rail_n))
+    for row in (row_p, row_n):
+        rails(row, row.far + 1.0)
     return layout, height
+
+
+def rails(row, y_rail):
+    """Straight met4 drops from the rail to each virtual-ground pickup of a row."""
+    for net in RAIL_NETS:
+        drops = [(x, y) for n, x, y in row.rail_drops if n == net]
+        if not drops:
+            continue
+        for x, y in drops:
+            row.rect("met4", x - 0.15, y, x + 0.15, y_rail)
+        xs = [x for x, _ in drops]
+        row.rect("met4", min(xs) - 0.3, y_rail - 0.3, max(xs) + 0.3, y_rail + 0.3)
+        row.canvas.label("met4", (min(xs) + max(xs)) / 2, row.gy(y_rail), net)
 
 
 def main():
