@@ -27,7 +27,7 @@ UNIT = 11.03        # MIM unit, 0.25 pF
 # switching net. Each runs on met4 along the far side of its own row.
 RAIL_NETS = ("vgp", "vgn")
 PITCH_X = 12.6      # bottom plates 1.2 um apart (capm.2b)
-PITCH_Y = 13.0      # room for a vgp and a vgn line between rows
+PITCH_Y = 14.0      # a vgp and a vgn line between rows, clear of the bottom-plate strips
 
 
 # netlist
@@ -395,10 +395,11 @@ def cap_array(row, x):
             lanes.setdefault((c, bottom), []).append((r, bx0, by0, by1))
             row.rect("met3", bx0 - 0.14, by0 - 0.5, bx1 + 0.14, by0)
             # top plate to its line: vgp up, vgn down
+            gap = PITCH_Y - UNIT
             if top == "vgp":
-                row.rect("met4", bx0 + 0.3, by1 - 0.3, bx1 - 0.3, by1 - 0.3 + 0.9)
+                row.rect("met4", bx0 + 0.3, by1 - 0.3, bx1 - 0.3, by1 + 1.14)
             else:
-                row.rect("met4", bx0 + 0.3, by0 + 0.3 - 0.9, bx1 - 0.3, by0 + 0.3)
+                row.rect("met4", bx0 + 0.3, by0 - gap + 1.54, bx1 - 0.3, by0 + 0.3)
 
     # dummy ring joined on met3 and tied to vss
     for r in range(rows):
@@ -419,17 +420,16 @@ def cap_array(row, x):
     x_right = capm_box(0, cols - 1)[2] + 2.14 + 0.5
     lines = {"vgp": [], "vgn": []}
     for r in range(rows - 1):
-        _, lower_y0, _, lower_y1 = capm_box(r + 1, 0)
-        upper_y0 = capm_box(r, 0)[1]
-        a, b = lower_y1 - 0.3, upper_y0 + 0.3
+        a = capm_box(r + 1, 0)[3]
+        b = capm_box(r, 0)[1]
         if 1 <= r + 1 <= 4 and any(t == "vgp" for t, _ in ARRAY[r]):
             xs = [capm_box(r + 1, c + 1)[0] for c in range(4) if ARRAY[r][c][0] == "vgp"]
-            row.rect("met4", min(xs) + 0.3, a + 0.4, x_right + 0.7, a + 0.9)
-            lines["vgp"].append(a + 0.65)
+            row.rect("met4", min(xs) + 0.3, a + 0.64, x_right + 0.7, a + 1.14)
+            lines["vgp"].append(a + 0.89)
         if 1 <= r <= 4 and any(t == "vgn" for t, _ in ARRAY[r - 1]):
             xs = [capm_box(r, c + 1)[2] for c in range(4) if ARRAY[r - 1][c][0] == "vgn"]
-            row.rect("met4", x_left, b - 0.9, max(xs) - 0.3, b - 0.4)
-            lines["vgn"].append(b - 0.65)
+            row.rect("met4", x_left, a + 1.54, max(xs) - 0.3, a + 2.04)
+            lines["vgn"].append(a + 1.79)
     row.rect("met4", x_right, 0.0, x_right + 0.7, max(lines["vgp"]) + 0.25)
     row.rail_drops.append(("vgp", x_right + 0.35, 0.3))
     row.rect("met4", x_left, 0.0, x_left + 0.7, max(lines["vgn"]) + 0.25)
