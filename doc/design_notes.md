@@ -65,3 +65,48 @@ Each entry is a failure met while building the first cut, with its cause and the
 **Unknown start in the testbench.** The first testbench left en unknown at time zero, so the reset test reported unknown outputs that the design never produces. en is driven from time zero.
 
 **abc hangs with a long TMPDIR.** The Makefile runs Yosys with TMPDIR=/tmp.
+
+## Layout
+
+layout/core.py draws core with klayout.db (`make layout` writes build/gds/core.gds, and layout/plot_core.py draws doc/core_layout.png from it). It reads the device sizes and nets from circuit/core.spice, circuit/ota.spice and circuit/sc_network.spice, so a resized amplifier needs no edit. A device that is not in its placement lists is still placed at the end of its row, and the script stops if a device is missing or if the array table no longer holds the network's units.
+
+The 16 MIM units sit in a 4 by 4 array inside a ring of 20 dummies, at a pitch of 12.6 by 14 um. Each p unit has its n partner at the point reflection about the centre, and the sampling units and the feedback units of each side have their centroid there too:
+
+| Row | Column 1 | Column 2 | Column 3 | Column 4 |
+|---|---|---|---|---|
+| 1 | bp1 (vgp) | bn4 (vgn) | bn2 (vgn) | bp3 (vgp) |
+| 2 | fbp (vgp) | fbn (vgn) | fbp (vgn) | fbp (vgp) |
+| 3 | fbn (vgn) | fbn (vgp) | fbp (vgp) | fbn (vgn) |
+| 4 | bn3 (vgn) | bp2 (vgp) | bp4 (vgp) | bn1 (vgn) |
+
+Each entry gives the bottom plate and, in parentheses, the top plate. The bottom plates go down to met2 lanes under each column through a 0.5 um met3 strip below the capm, because Magic's rules keep via2 out from under the capm. The top plates join met4 lines between the rows, vgp lines to a spine on the right and vgn lines to one on the left. The dummies have their top plate shorted to their bottom plate, and the ring is tied to vss.
+
+The switches of the p side follow the array in the upper row, those of the n side start the lower row, and the two amplifiers face each other across a routing channel at the same x, mirrored. The input pair of each amplifier is one interleaved device (XM1 and XM2 alternating every two fingers, with a shared source), placed first so that the virtual ground route is short. Every other net runs in the channel on a met2 track, reached by a straight met3 line from each terminal. The rows use alternate columns, so lines from the two rows never meet. The virtual grounds stay out of the channel. Each runs on met4 along the far side of its own row and drops straight to its reset switch and its input pair, and vgn crosses the channel once, beside the array.
+
+| Check | Result | Run |
+|---|---|---|
+| DRC, KLayout deck and Magic full rules | no violation | `signoff run signoff/core.toml --only drc,lvs`, commit c6061a0 |
+| LVS | 98 devices and 23 ports match | same run |
+| Size | 1176 x 159 um | same run |
+
+The core bench (bench/core.sp) drives the phase and decision lines through 300 ohm, feeds 20 uA bias sinks built like the bias block's outputs, and loads the outputs with an sc_network and two comparators. The error is taken from conversions at x = 0.45, -0.45 and 0.2 V against x = 0, 40 ns into ph2.
+
+| Corner | Extracted core | Schematic |
+|---|---|---|
+| tt | 0.352% | 0.052% |
+| ss_hot | 0.373% | 0.717% |
+| sf_cold | 0.668% | 0.260% |
+| fs_cold | 0.379% | not run |
+| ff_hot | 0.501% | not run |
+
+These are `signoff sim signoff/core.toml core --samples 0` at commit c6061a0 with the amplifier of branch amp at 0e4a112 (the row allows 0.5%). A run takes about 85 CPU-seconds on the extracted core.
+
+**Bench reads an old extraction.** build/extracted/core.spice is written only by `signoff extract`, so after a layout change it still holds the old netlist. `signoff sim` extracts again on its own, and its own cells.spice is the one to read.
+
+**Via2 under the capm.** The first array had its bottom-plate vias under the capm, which Magic rejects (capm.8, 420 errors). A strip of bottom plate below each capm now carries them. A 0.94 um strip came within 1.34 um of the next row's capm (capm.11), so the strip is 0.5 um.
+
+**Poly resistor heads.** Square contacts on the res_high_po heads failed Magic's licon.1c. The heads now carry 0.19 by 2.0 um contact slots and are 2.2 um long, as the kit's resistors are.
+
+**Virtual grounds in the channel.** With vgp and vgn on channel tracks, the extracted core at tt gave 1.08% with 12 mV of offset (commit fe39fe2). Each vg track lay beside other tracks for hundreds of microns and crossed every line on its way, 5 to 13 fF to ph1, amp_en and fb. Moving both to met4 rails beside their rows gave 0.41% and 2.4 mV (commit 39094b9).
+
+**vg lines over the bottom-plate strips.** The vgn line between two rows lay over the strips of the row above, which coupled each unit's bottom plate to the other side's virtual ground, about 1 fF a unit. With the rows 14 um apart the lines clear the strips, and tt went from 0.41% to 0.35% (commit c6061a0). The feedback units still see about 0.8 fF more than the sampling units, which is not found yet.
