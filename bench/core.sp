@@ -98,7 +98,9 @@ XLCLO vdd 0 voutp voutn load_lo load_hi 0 llo_p llo_n llo_done strongarm
 
 .control
 * .control sees no parameters: the times below are t(k) + 94.5n, just before the load samples
-option reltol=1e-4
+* Keep the 0.2 ns step: 0.5 ns moved error_pct by 0.2% at sf_cold. reltol 1e-3 moves it by
+* under 0.01% against 1e-4 and takes a third of the time.
+option reltol=1e-3
 tran 0.2n 520n
 let vdiff = v(voutp) - v(voutn)
 meas tran vref_volts avg v(vref) from=200n to=500n

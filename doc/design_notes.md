@@ -99,7 +99,7 @@ The core bench (bench/core.sp) drives the phase and decision lines through 300 o
 | fs_cold | 0.379% | not run |
 | ff_hot | 0.501% | not run |
 
-These are `signoff sim signoff/core.toml core --samples 0` at commit c6061a0 with the amplifier of branch amp at 0e4a112 (the row allows 0.5%). A run takes about 85 CPU-seconds on the extracted core.
+These are `signoff sim signoff/core.toml core --samples 0` at commit c6061a0 with the amplifier of branch amp at 0e4a112 (the row allows 0.5%), with reltol 1e-4. The bench now uses reltol 1e-3, which gave 0.354% at tt and 0.662% at sf_cold on the same extracted netlists in about 34 CPU-seconds a corner, against 85.
 
 **Bench reads an old extraction.** build/extracted/core.spice is written only by `signoff extract`, so after a layout change it still holds the old netlist. `signoff sim` extracts again on its own, and its own cells.spice is the one to read.
 
