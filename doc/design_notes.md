@@ -93,13 +93,15 @@ The core bench (bench/core.sp) drives the phase and decision lines through 300 o
 
 | Corner | Extracted core | Schematic |
 |---|---|---|
-| tt | 0.352% | 0.052% |
+| tt | 0.350% | 0.052% |
 | ss_hot | 0.373% | 0.717% |
-| sf_cold | 0.668% | 0.260% |
-| fs_cold | 0.379% | not run |
-| ff_hot | 0.501% | not run |
+| sf_cold | 0.669% | 0.260% |
+| fs_cold | 0.381% | not run |
+| ff_hot | 0.498% | not run |
 
-These are `signoff sim signoff/core.toml core --samples 0` at commit c6061a0 with the amplifier of branch amp at 0e4a112 (the row allows 0.5%), with reltol 1e-4. The bench now uses reltol 1e-3, which gave 0.354% at tt and 0.662% at sf_cold on the same extracted netlists in about 34 CPU-seconds a corner, against 85.
+The extracted figures come from `signoff run signoff/core.toml -j 1` at commit 2a1b5bb, the schematic ones from `signoff sim signoff/core.toml core --schematic --samples 0` at commit c6061a0 (same bench at reltol 1e-4), both with the amplifier of branch amp at 0e4a112. The row allows 0.5%, so sf_cold misses it on the extracted core and ss_hot on the schematic. In both the error is largest for x = +0.45 V, where voutp is highest, and the amplifier's gain loss there is the first suspect. A run takes about 34 CPU-seconds a corner. Going from reltol 1e-4 to 1e-3 moved the figure by under 0.01% at tt and sf_cold, while a 0.5 ns step moved it by 0.2%, so the step stays at 0.2 ns.
+
+With core extracted in the models configuration, the residue bench at tt gave error_pct 0.375%, offset 2.37 mV, cm_gain 0.9996 and 1.98 mW (`signoff sim` of the residue bench at tt, no mismatch, commit be4c281, with sc_network included in the deck for the next-stage load, since it is no longer a listed cell).
 
 **Bench reads an old extraction.** build/extracted/core.spice is written only by `signoff extract`, so after a layout change it still holds the old netlist. `signoff sim` extracts again on its own, and its own cells.spice is the one to read.
 
