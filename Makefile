@@ -1,6 +1,7 @@
 # Residue stage build and checks
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD_LIB)/spice/sky130_fd_sc_hd.spice
@@ -12,13 +13,13 @@ TB_BUILD := build/tb
 YOSYS := TMPDIR=/tmp yosys
 IVERILOG := iverilog -g2012
 
-.PHONY: residue test deps sequencer logic logic-reset crossings clean
+.PHONY: residue test deps sequencer logic logic-reset layout crossings clean
 
 # main job, the residue bench at the typical corner
-residue: deps sequencer
+residue: deps sequencer layout
 	signoff sim signoff/residue_stage.toml residue --corner tt --samples 0
 
-test: deps sequencer logic logic-reset
+test: deps sequencer layout logic logic-reset
 	python3 -m pytest -q tests
 
 deps:
@@ -61,11 +62,17 @@ logic-reset: rtl/sequencer.sv tb/sequencer_reset_tb.sv
 	vvp -n $(TB_BUILD)/sequencer_reset_tb.vvp > $(TB_BUILD)/sequencer_reset_tb.log
 	grep -E '^unknown_outputs = [0-9]+$$' $(TB_BUILD)/sequencer_reset_tb.log
 
+# drawn core, for the analog and models configurations
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py circuit/core.spice circuit/ota.spice circuit/sc_network.spice
+	$(PYTHON_EXE) layout/core.py $@
+
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold,ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_hot_lowv_phigh,fs_hot,fs_hot_phigh,fs_cold_phigh,sf_hot,sf_hot_plow,ff_cold,ff_cold_phigh
 CROSSING_BENCHES := ota loop startup comparator decision noise residue
 
-crossings: deps sequencer
+crossings: deps sequencer layout
 	mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
 		--out build/crossings/signoff 2>&1 | tee build/crossings/crossings.log

@@ -1,5 +1,6 @@
 Sampled comparator kickback at x = +-0.49, comparators clocked and held precharged
 .include ../circuit/core.spice
+.include ../circuit/sc_network.spice
 .include next_stage.spice
 
 .param vref_level=0.5 rsource=100 cm=0.4 x=0.49

@@ -1,5 +1,6 @@
 Loop gain of the residue amplifiers in the amplification and reset configurations
 .include ../circuit/core.spice
+.include ../circuit/sc_network.spice
 
 .param vref_level=0.5 vin_cm=0.4 rsource=100
 

@@ -1,5 +1,7 @@
 Input-referred noise of the residue stage at the sampling instant and in amplification
 .include ../circuit/core.spice
+.include ../circuit/ota.spice
+.include ../circuit/sc_network.spice
 
 * The figure is an estimate. ngspice has no periodic noise analysis, so each phase
 * is analysed as a stationary circuit and the sampled powers are added.

@@ -1,6 +1,7 @@
 Power-down current of the residue stage, entered from a running conversion
 .include ../circuit/residue_stage.spice
 .include ../circuit/core.spice
+.include ../circuit/sc_network.spice
 .include next_stage.spice
 
 .param vref_level=0.5 rsource=100 cm=0.4

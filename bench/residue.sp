@@ -1,6 +1,7 @@
 Residue bench of the residue stage, loaded by the next stage's input network
 .include ../circuit/residue_stage.spice
 .include ../circuit/core.spice
+.include ../circuit/sc_network.spice
 .include next_stage.spice
 
 .param vref_level=0.5 rsource=100
