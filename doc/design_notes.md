@@ -49,6 +49,18 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 Over the corners the kept amplifier gives 368 to 503 uV (fs_cold worst). In phase 2 the pair alone makes about 97 uV at Cc = 2 pF, and the lvt mirror in weak inversion has about twice the pair's gm (3.5 mS against 1.85 mS), so it leads both phases (89 uV a device in phase 2, 105 uV in phase 1), followed by XM9 (110 uV a side in phase 1). The mirror's share can only fall with a lower gm at the same current, which needs strong inversion and about 0.25 V more on x, and a scratch run with W = 60 um and L = 4 um put the headroom at -180 mV at fs_cold. The noise row stays open.
 
+**Reset ringing at sf_cold, three attempts.** The residue bench on commit a017c49 gives the figures below. At sf_cold the reset loop rings at about 33 MHz and decays only about fivefold every half period, so 50 ns after a 0.48 V residue vg still swings by about 1 mV and the clock falls at whatever point of the ring it has reached (-328 uV there). The following x = 0.1 conversion then reads 0.8% high, because the phase-2 loop (15.6 MHz) also has not finished and both errors add. At fs_cold the reset is faster (62 MHz) but rings at 83 MHz and decays only 2.5-fold every half period, since XMCR, a slow NMOS there, leaves Cr partly off o1. Each attempt below ran on a copy of commit a017c49 with only the change named.
+
+| Attempt | Loop bench, worst margins | Residue bench: error_pct and reset_error_pct at sf_cold, fs_cold, tt |
+|---|---|---|
+| Kept (commit a017c49) | diff 68.5, cm 53.9, reset 46.8 deg | 0.796 / 0.069, 0.461 / 0.058, 0.136 / 0.012 |
+| Bias core resized (ota bench only) | not run | not run |
+| Cc = 1.5 pF, Rz about 640 or 870 ohm | cm 42.4 to 43.7, reset 41.3 to 42.8 deg | not run |
+| Cc = 1.75 pF, Rz about 1.1 kohm | diff 67.1, cm 51.0, reset 46.4 deg | 0.907 / 0.095, 0.405 / 0.031, 0.186 / 0.006 |
+| As above with XMCR W = 10 um and XRS L = 11.6 um | diff 67.6, cm 51.6, reset 45.5 deg | 1.183 / 0.141, 0.377 / 0.004, 0.229 / 0.012 |
+
+The bias attempt tried to move current toward sf_cold. With the core and output devices of the beta multiplier at W/L = 10 the current at sf_cold fell to 0.60 of tt, against 0.68 now, and at W/L = 1/8 (W = 0.5 um, L = 4 um) sf_cold rose to 0.80 of tt but ss_hot fell to 0.57 and fs_cold to 0.75. The spread only moves between corners. Below 1.5 pF for Cc the common-mode loop, which crosses at about twice the differential one, loses its margin first. A larger Rz brings back 1 to 2 degrees. Widening XMCR pulls Cr back in at fs_cold (reset margin 57 degrees there) but takes the reset margin at ff_hot under 45 degrees at W = 10 um in the stage without the bias change. Every faster variant fixed fs_cold and made sf_cold worse, because the end of phase 1 moved to a worse point of the reset ring, so the amplifier is kept as on commit a017c49. Meeting both rows at sf_cold needs the reset loop about 1.5 times faster there with the ff_hot margin kept, which asks for a bias current that tracks the PMOS pair over the corners rather than a compensation change.
+
 ## Phases
 
 **Phase-2 timeout shorter than the comparators.** With three dlygate4sd3 cells the timeout came 0.19 ns after both comparators were done at tt, and before them at ss_hot, ss_cold and ff_hot (scratch run of the phases block with both comparators and the ladder, input 25 mV past the threshold). Six such cells gave 2.5 ns at ff_hot, 4.1 ns at tt, 3.4 ns at ss_hot and 9.0 ns at sf_cold in the same scratch run, which left ss_hot only 0.06 ns of margin, because the kit's delay cells are slow where the PMOS is slow while the comparators are slowest at ss. The six cells are now clkdlybuf4s50 (see the leaky delay cell below), giving 2.6 ns at ff_hot, 4.1 ns at tt, 6.9 ns at ss_hot and 9.1 ns at sf_cold, at least 1.1 ns behind the comparators at each.
