@@ -13,13 +13,13 @@ TB_BUILD := build/tb
 YOSYS := TMPDIR=/tmp yosys
 IVERILOG := iverilog -g2012
 
-.PHONY: residue test deps sequencer logic logic-reset layout crossings clean
+.PHONY: residue test deps sequencer logic logic-reset layout extracted crossings clean
 
 # main job, the residue bench at the typical corner
-residue: deps sequencer layout
+residue: deps sequencer extracted
 	signoff sim signoff/residue_stage.toml residue --corner tt --samples 0
 
-test: deps sequencer layout logic logic-reset
+test: deps sequencer extracted logic logic-reset
 	python3 -m pytest -q tests
 
 deps:
@@ -68,11 +68,18 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py circuit/core.spice circuit/ota.spice circuit/sc_network.spice
 	$(PYTHON_EXE) layout/core.py $@
 
+# extracted core with each device's fingers merged, for the residue stage's benches
+extracted: build/extracted/core_fingers.spice
+
+build/extracted/core_fingers.spice: build/gds/core.gds scripts/merge_fingers.py
+	signoff extract signoff/core.toml core
+	python3 scripts/merge_fingers.py build/extracted/core.spice -o $@
+
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold,ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_hot_lowv_phigh,fs_hot,fs_hot_phigh,fs_cold_phigh,sf_hot,sf_hot_plow,ff_cold,ff_cold_phigh
 CROSSING_BENCHES := ota loop startup comparator decision noise residue
 
-crossings: deps sequencer layout
+crossings: deps sequencer extracted
 	mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
 		--out build/crossings/signoff 2>&1 | tee build/crossings/crossings.log

@@ -91,8 +91,8 @@ VLVX load_vx 0 {0.75*vref_level}
 VLHI load_hi 0 0.4625
 VLLO load_lo 0 0.3375
 XLNET voutp voutn load_vgp load_vgn load_vx load_vx vref 0 lph1 lph1d 0 0 0 0 0 sc_network
-XLCHI vdd 0 voutp voutn load_hi load_lo 0 lhi_p lhi_n lhi_done strongarm
-XLCLO vdd 0 voutp voutn load_lo load_hi 0 llo_p llo_n llo_done strongarm
+XLCHI vdd 0 voutp voutn load_hi load_lo 0 vdd lhi_p lhi_n lhi_done strongarm
+XLCLO vdd 0 voutp voutn load_lo load_hi 0 vdd llo_p llo_n llo_done strongarm
 
 .save v(voutp) v(voutn) v(vref) v(ph2) v(vgp) v(vgn)
 

@@ -1,5 +1,4 @@
 Input-referred noise of the residue stage at the sampling instant and in amplification
-.include ../circuit/core.spice
 .include ../circuit/ota.spice
 .include ../circuit/sc_network.spice
 
@@ -37,8 +36,15 @@ VLOW low_src 0 0
 RPOS low_src pos 50
 RNEG low_src neg 50
 
-* core, amplifier outputs closed onto the feedback plates
-XC vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 vdd ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core
+* core schematic, amplifier outputs closed onto the feedback plates
+* The extracted core leaves some unit bottom plates unnamed, which the charge sum below reads,
+* and its operating point fails in this deck, so the noise is taken on the schematic blocks.
+.subckt core_schematic vinp vinn voutp voutn fbp fbn vgp vgn vref vx ibias1 ibias2 amp_en ph1 ph1c ph1d ph2 pos neg gte lte vdd vss
+XAP vdd vss vgp vx voutp ibias1 amp_en ph1c ota
+XAN vdd vss vgn vx voutn ibias2 amp_en ph1c ota
+XNET vinp vinn vgp vgn fbp fbn vref vss ph1 ph1d ph2 pos neg gte lte sc_network
+.ends core_schematic
+XC vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 vdd ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core_schematic
 
 * DC path for the floating virtual grounds in the amplification state, which gives
 * the reset operating point (outputs at VX). 1 Tohm is too high, because the open
