@@ -16,10 +16,10 @@ IVERILOG := iverilog -g2012
 .PHONY: residue test deps sequencer logic logic-reset layout extracted crossings clean
 
 # main job, the residue bench at the typical corner
-residue: deps sequencer extracted
+residue: deps sequencer layout
 	signoff sim signoff/residue_stage.toml residue --corner tt --samples 0
 
-test: deps sequencer extracted logic logic-reset
+test: deps sequencer layout extracted logic logic-reset
 	python3 -m pytest -q tests
 
 deps:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the residue stage was read against the specification by reviewers who had no part in it, and each fault they could show with a worked case was fixed in the plan before design started. A second reading of the plan added R10 to R12. The table keeps every finding with the bench or run that now covers it. A status of "open" means the bench runs but the row is not met yet, and the row stands on the pending list with its best figure. Figures are from the schematic, from the `.ci/run` run on a clean clone of commit dddea99 unless a cell names a scratch run (a deck copied and run by hand in ngspice) or a bench run (`signoff sim` of one bench).
+The plan of the residue stage was read against the specification by reviewers who had no part in it, and each fault they could show with a worked case was fixed in the plan before design started. A second reading of the plan added R10 to R12, and a review of the first cut R13 to R23. The table keeps every finding with the bench or run that now covers it. A status of "open" means the bench runs but the row is not met yet, and the row stands on the pending list with its best figure. Figures of R1 to R12 are from the schematic, from the `.ci/run` run on a clean clone of commit dddea99 unless a cell names a scratch run (a deck copied and run by hand in ngspice) or a bench run (`signoff sim` of one bench). Figures of R13 to R23 name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,58 @@ The plan of the residue stage was read against the specification by reviewers wh
      - The reset noise held on Ccm1 and Ccm2 is missed when only the vg voltage is taken from .noise.
      - The phase-1 term is the total charge on vg, summed over every capacitor on it, divided by the sampling capacitance.
      - Noise bench, phase1_charge_uv next to the factor estimate phase1_factor_uv. Open with R1.
+   * - R13
+     - high
+     - At fs_cold the mirror's diode sits at 0.57 V and the PMOS cascode has 64 mV across it against 126 mV of saturation voltage, so A0 falls to 45 dB and the residue error to 0.71%.
+     - VX = 3·VREF/4 = 0.375 V (ladder tap, u3 and u4 on VREF in phase 2). The tail and every PMOS source were widened, the pair went to L = 0.75 um, and a native diode under the cascode bias resistor lifts vgc where the NMOS is slow.
+     - Rows amplifier_headroom and amplifier_gain, met at the five corners (64.8 mV and 81.5 dB worst, both fs_cold, ota bench runs at commit c79035a). Open at the crossings fs, 1.35 V, 70 C (-21 mV, 68.4 dB) and ff, 1.35 V, 70 C (42 mV, 79.0 dB), listed as pending.
+   * - R14
+     - high
+     - The noise bench gave 476 uV at tt and 70 C, led by the mirror in phase 2 and by XM9, the mirror and Rz in phase 1.
+     - Cr is switched onto o1 instead of behind Rz, so it band-limits the second stage too, and the mirror is wide and short.
+     - Noise bench, which prints each term and the three largest devices of each phase. Open: 368 to 503 uV (noise bench runs at commit c79035a). The lvt mirror in weak inversion has about twice the pair's gm, and a lower-gm mirror needs about 0.25 V more on x than fs_cold leaves.
+   * - R15
+     - high
+     - The whole sign-off took 396 CPU-minutes, about 200 minutes on a 2-core machine.
+     - TSTEP 0.25 ns, KLU, a faster wake-up clock and a shorter first pass in the residue bench, the next-stage load written once with lighter logic, and the extracted core's fingers merged back into multi-finger devices.
+     - The residue bench takes 2.6 CPU-minutes at tt on the schematic and 4.7 on the extracted core. Open: the whole run is over its 150 CPU-minute budget (README), listed as pending.
+   * - R16
+     - high
+     - With en low the comparators' output latches hold their last state, and after a supply ramp they sit at mid-rail and draw about 35 uA each.
+     - Each StrongARM takes amp_en, which opens the outp pull-up and pulls outp low, and dhi and dlo leave phases through and2 gates on amp_en.
+     - Power-down bench entered from a running conversion (en falling in phase 2, d = +1 held), with no .ic. Row powerdown_decisions holds dhi and dlo under 100 mV (0.002 mV worst), and powerdown_current is 0.085 to 0.291 uA (bench runs at commit 8351598).
+   * - R17
+     - medium
+     - The residue moved by 0.22% at fs_cold between comparators clocked and held precharged.
+     - None in the circuit. The held run moved the comparator clock's load and the vx tap, which shifted ph1's edge. The kick bench now keeps the same clock load in both runs.
+     - Row sampled_kick, 0.019 to 0.041% over the five corners (kick bench runs at commit d71dbd1).
+   * - R18
+     - low
+     - next_ph2 toggled cells that amp_en did not gate, 0.1 uA of the 0.2 uA clock budget in power-down.
+     - next_ph2 passes an and2 with amp_en ahead of any other cell.
+     - Row powerdown_clock, 0.069 to 0.083 uA (bench runs at commit 8351598).
+   * - R19
+     - low
+     - The decision bench's inputs were about 3 to 11 mV inside the comparators' own thresholds, so the timeout path was never reached.
+     - The deck bisects each comparator's threshold first and then steps 0.1 mV either side of it.
+     - Row phase2_timeout, 2.6 to 9.4 ns (decision bench runs at commit d71dbd1).
+   * - R20
+     - high
+     - A larger Cc at the same closed-loop bandwidth needs 1.5 to 2 times the tail current, which breaks the power row.
+     - Cc stays at 2 pF, and each amplifier is held to 700 uA at tt by an own row (amplifier_current).
+     - Row amplifier_current, 638 uA at tt, and active_power, 1.97 mW on the extracted core at tt (residue bench run at commit aa21d21).
+   * - R21
+     - high
+     - An lvt mirror at half the pair's gm/Id raises the diode by 0.14 to 0.34 V, which fs_cold cannot take.
+     - A native mirror was tried and dropped. nfet_03v3_nvt is a depletion device in this kit (Vth -0.09 to -0.29 V), and in the low-voltage cascode mirror its gates would sit above its drains, so it cannot be saturated. The only native device is the diode under the cascode bias resistor.
+     - Ota bench run with a native mirror on a copy of commit 0e4a112 (x at 0 V at four corners). The noise row stays open (R14).
+   * - R22
+     - high, in part wrong
+     - The first cut's noise bench added an analytic kT/C on top of the charge term, which already holds the switches' sampled noise.
+     - No analytic term. The charge method gets a known-answer circuit, one unit between two closed switches, and a copy with resistors.
+     - Row noise_known_answer. Open: 0.83 to 0.87 with the switches and 0.99 with resistors, so the kit's on-switch noise model reads low and the switches' share is about 8% low in amplitude.
+   * - R23
+     - high
+     - What the reset leaves of a large residue on vg is sampled into the next, smaller residue.
+     - The residue bench orders its inputs 0, +0.49, +0.1, -0.49, -0.1, +0.45, -0.45 V and prints the differential vg at each clock falling edge as a share of the previous residue.
+     - Row reset_settling. Open: 0.069% at sf_cold and 0.058% at fs_cold on the schematic (residue bench runs at commit a017c49), where the reset loop rings, three recorded attempts in the design notes.

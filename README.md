@@ -2,7 +2,7 @@
 
 This is a hard macro for SKY130: the pseudo-differential 1.5-bit front residue stage of a low-voltage pipelined ADC. It samples a 1 V peak-to-peak differential input at 10 MS/s and hands 2·Vin − d·Vref to the next stage, from a single 1.35 to 1.65 V supply over 0 to 70 C. Every switch is an NMOS, and the two single-ended halves are tied together by cross-coupled feedback capacitors. Each side samples on 4 units of 0.25 pF, Ccm1 (3 units) runs from each output to its own virtual ground and Ccm2 (1 unit) from the opposite output. The differential gain is then 2 and the common-mode gain 1, with no common-mode feedback circuit, as in "Efficient common-mode feedback circuits for pseudo-differential switched-capacitor stages", Section 3.
 
-The design is a first cut at transistor level. Every block is a hand-written SPICE subcircuit, the wake-up sequencer is synthesised from SystemVerilog into kit cells and simulated at transistor level, and the core is not drawn yet.
+Every block is a hand-written SPICE subcircuit, and the wake-up sequencer is synthesised from SystemVerilog into kit cells and simulated at transistor level. The core (both amplifiers, the capacitor array and its switches) is drawn by a klayout.db script, layout/core.py, and the stage's benches simulate its extracted netlist. The other blocks are simulated as schematics.
 
 ```
           vinp, vinn ─┬───────────────────────────────────────────────┐
@@ -84,12 +84,13 @@ The residue bench runs 35 times (5 corners, and 6 samples at each), which is mos
 
 ## Set-up and use
 
-The sign-off tool `signoff` must be installed; it is the project's sign-off and only its last line SIGNOFF PASS means signed off. The kit (sky130A under $PDK_ROOT), ngspice, Yosys with read_slang, Icarus Verilog and Python 3 with pip are needed too. On a fresh machine two commands do all the set-up and work:
+The sign-off tool `signoff` must be installed. It is the project's sign-off, and only its last line SIGNOFF PASS means signed off. The kit (sky130A under $PDK_ROOT), ngspice, Yosys with read_slang, Icarus Verilog, Magic, netgen, KLayout with its Python module ($PYTHON_EXE) and Python 3 with pip are needed too. On a fresh machine two commands do all the set-up and work:
 
     make residue    # the main job: the residue bench at the typical corner
-    make test       # installs the Python packages, builds the sequencer, runs every own test
+    make test       # installs the Python packages, builds the sequencer and the core's layout
+                    # and extraction, runs every own test
 
-`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending, the list of rows and parts not met or not built yet.
+`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/ (residue_stage.toml for the whole stage, core.toml for the drawn core with its DRC, LVS and extracted bench), prints each run's wall and CPU time, and prints signoff/pending, the list of rows and parts not met or not built yet. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
 
 ## Layout of the project
 
@@ -97,8 +98,10 @@ The sign-off tool `signoff` must be installed; it is the project's sign-off and 
 |---|---|
 | circuit/ | one SPICE subcircuit a file, with the reasons for the sizes beside the devices |
 | rtl/, tb/ | sequencer and its Icarus testbenches |
-| scripts/ | gate netlist to SPICE, with the kit's pin order |
+| scripts/ | gate netlist to SPICE with the kit's pin order, and the finger merge of the extracted core |
+| layout/ | klayout.db script that draws core, and the script for its picture |
+| sweeps/ | the crossings configuration, run outside CI |
 | bench/ | ngspice decks, one per bench, and the residue bench's figure script |
 | signoff/ | configuration, the copied limits and the pending list |
 | tests/ | own tests, and tests/faults/ with the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout picture |

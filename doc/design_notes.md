@@ -107,6 +107,12 @@ The bias attempt tried to move current toward sf_cold. With the core and output 
 
 **Load copied with its old wiring.** The wake and power-down decks took the next-stage load from the residue bench before the load's virtual grounds were freed, and the wake deck also fed the load from our vref. Both now use the residue bench's load wiring and their own reference.
 
+**Every finger a device in the extraction.** Magic extracts each finger of the amplifier as its own transistor, 1182 devices against about 100 in the schematic, and the residue bench on that netlist took 8.2 minutes at tt against about 2.6 on the schematic (bench runs at commit 5953181, four at once on 8 cores). scripts/merge_fingers.py merges the fingers that share all four nets, the model and the length back into one device with nf, summing W and the junction areas and perimeters, and the stage's configuration names its output as core's extracted netlist. Every wiring capacitance stays. The residue bench then takes 4.7 CPU-minutes at tt and gives 0.197% against 0.219% on the unmerged netlist (same runs). A merged device takes one mismatch draw where the fingers would take one each, which is how the schematic draws it too.
+
+**Noise bench on the extracted core.** With core extracted, the noise deck's operating point failed at tt and fell back to a transient one that had not finished after 16 CPU-minutes (bench run at commit 5953181), and one unit's bottom plate, which the charge sum reads, has no name of its own in the extraction. The noise deck now builds the core from the ota and sc_network schematics in a local subcircuit, so its figure stays a schematic estimate (414 uV at tt, against 418 uV with the estimated wire loads).
+
+**Ccm2 fault after the core was drawn.** The planted Ccm2 fault patches circuit/sc_network.spice, which the stage's benches no longer simulate once core is extracted from its layout, so function_tt could not catch it. It now runs in the core's configuration, where LVS finds the schematic and the layout apart.
+
 ## Sequencer
 
 **Liberty read after synthesis.** Yosys has to read the Liberty file with `-lib` before `synth`, otherwise the cells are unknown to it.
@@ -142,15 +148,15 @@ The switches of the p side follow the array in the upper row, those of the n sid
 
 The core bench (bench/core.sp) drives the phase and decision lines through 300 ohm, feeds 20 uA bias sinks built like the bias block's outputs, and loads the outputs with an sc_network and two comparators. The error is taken from conversions at x = 0.45, -0.45 and 0.2 V against x = 0, 40 ns into ph2.
 
-| Corner | Extracted core | Schematic |
-|---|---|---|
-| tt | 0.350% | 0.052% |
-| ss_hot | 0.373% | 0.717% |
-| sf_cold | 0.669% | 0.260% |
-| fs_cold | 0.381% | not run |
-| ff_hot | 0.498% | not run |
+| Corner | Extracted core, commit aa21d21 | Extracted core, commit 2a1b5bb | Schematic, commit c6061a0 |
+|---|---|---|---|
+| tt | 0.337% | 0.350% | 0.052% |
+| ss_hot | 0.436% | 0.373% | 0.717% |
+| sf_cold | 0.468% | 0.669% | 0.260% |
+| fs_cold | 0.365% | 0.381% | not run |
+| ff_hot | 0.459% | 0.498% | not run |
 
-The extracted figures come from `signoff run signoff/core.toml -j 1` at commit 2a1b5bb, the schematic ones from `signoff sim signoff/core.toml core --schematic --samples 0` at commit c6061a0 (same bench at reltol 1e-4), both with the amplifier of branch amp at 0e4a112. The row allows 0.5%, so sf_cold misses it on the extracted core and ss_hot on the schematic. In both the error is largest for x = +0.45 V, where voutp is highest, and the amplifier's gain loss there is the first suspect. A run takes about 34 CPU-seconds a corner. Going from reltol 1e-4 to 1e-3 moved the figure by under 0.01% at tt and sf_cold, while a 0.5 ns step moved it by 0.2%, so the step stays at 0.2 ns.
+The first column comes from `signoff run signoff/core.toml --only spec` at commit aa21d21, with the amplifier of commit c79035a, where the row is met at every corner. The other extracted figures come from `signoff run signoff/core.toml -j 1` at commit 2a1b5bb, the schematic ones from `signoff sim signoff/core.toml core --schematic --samples 0` at commit c6061a0 (same bench at reltol 1e-4), both with the amplifier of branch amp at 0e4a112. The row allows 0.5%, so sf_cold misses it on the extracted core and ss_hot on the schematic. In both the error is largest for x = +0.45 V, where voutp is highest, and the amplifier's gain loss there is the first suspect. A run takes about 34 CPU-seconds a corner. Going from reltol 1e-4 to 1e-3 moved the figure by under 0.01% at tt and sf_cold, while a 0.5 ns step moved it by 0.2%, so the step stays at 0.2 ns.
 
 With core extracted in the models configuration, the residue bench at tt gave error_pct 0.375%, offset 2.37 mV, cm_gain 0.9996 and 1.98 mW (`signoff sim` of the residue bench at tt, no mismatch, commit be4c281, with sc_network included in the deck for the next-stage load, since it is no longer a listed cell).
 
@@ -163,3 +169,24 @@ With core extracted in the models configuration, the residue bench at tt gave er
 **Virtual grounds in the channel.** With vgp and vgn on channel tracks, the extracted core at tt gave 1.08% with 12 mV of offset (commit fe39fe2). Each vg track lay beside other tracks for hundreds of microns and crossed every line on its way, 5 to 13 fF to ph1, amp_en and fb. Moving both to met4 rails beside their rows gave 0.41% and 2.4 mV (commit 39094b9).
 
 **vg lines over the bottom-plate strips.** The vgn line between two rows lay over the strips of the row above, which coupled each unit's bottom plate to the other side's virtual ground, about 1 fF a unit. With the rows 14 um apart the lines clear the strips, and tt went from 0.41% to 0.35% (commit c6061a0). The feedback units still see about 0.8 fF more than the sampling units, which is not found yet.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges with `signoff sim sweeps/crossings.toml BENCH --corner ... --samples 0` (the corners are defined in sweeps/crossings.toml, and `make crossings` runs the whole set). The amplifier, loop, start-up and noise benches ran on commit 65bc8de, which holds the amplifier that is kept, and the comparator and decision benches on commit a017c49, which holds the comparators' enable. The noise bench sets 70 C itself, so its figure at a cold crossing is that of the hot one. Every figure is from the schematic.
+
+| Crossing | Process, supply, temperature, passives | Headroom (mV) | A0 (dB) | Margins diff, cm, reset (deg) | Start-up (ns) | Noise at 70 C (uV) | Threshold error (mV) | Phase-2 timeout (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.35 V, 0 C, high | 108.9 | 91.4 | 71.0, 57.6, 62.8 | 118.5 | 374.1 | 1.8 | 9.3 |
+| ss_cold_plow | ss, 1.35 V, 0 C, low | 50.4 | 91.0 | 68.3, 52.8, 54.8 | 113.5 | 487.0 | 0.1 | 9.3 |
+| ss_hot_plow | ss, 1.35 V, 70 C, low | 84.2 | 87.4 | 68.0, 52.8, 54.7 | 97.5 | 487.0 | 2.6 | 7.0 |
+| ff_hot_lowv | ff, 1.35 V, 70 C, low | 41.9 | 79.0 | 68.0, 53.1, 49.1 | 95.0 | 470.1 | 8.2 | 4.6 |
+| ff_hot_lowv_phigh | ff, 1.35 V, 70 C, high | 39.1 | 80.3 | 70.6, 57.2, 52.1 | 106.5 | 372.2 | 10.6 | 4.6 |
+| fs_hot | fs, 1.35 V, 70 C, low | -21.3 | 68.4 | 69.3, 55.0, 57.3 | 101.5 | 503.0 | 8.4 | 5.0 |
+| fs_hot_phigh | fs, 1.35 V, 70 C, high | -28.3 | 70.0 | 71.4, 58.4, 59.8 | 118.0 | 379.8 | 11.1 | 5.0 |
+| fs_cold_phigh | fs, 1.35 V, 0 C, high | 69.6 | 83.1 | 71.7, 58.8, 65.4 | 154.5 | 379.8 | 11.4 | 5.8 |
+| sf_hot | sf, 1.35 V, 70 C, high | 119.8 | 90.1 | 70.4, 56.9, 52.0 | 95.5 | 367.7 | 2.8 | 6.5 |
+| sf_hot_plow | sf, 1.35 V, 70 C, low | 62.9 | 88.9 | 67.3, 51.9, 48.4 | 98.0 | 458.8 | 0.9 | 6.5 |
+| ff_cold | ff, 1.65 V, 0 C, low | 134.2 | 89.9 | 67.9, 52.4, 45.7 | 73.5 | 477.3 | 20.9 | 2.7 |
+| ff_cold_phigh | ff, 1.65 V, 0 C, high | 124.2 | 90.2 | 70.8, 57.3, 49.9 | 70.0 | 377.8 | 23.8 | 2.7 |
+
+The limits are 50 mV of headroom, 80 dB of gain, 60, 45 and 45 degrees of margin, 200 ns of start-up, 200 uV of noise, 110 mV for the threshold error and 10 ns for the timeout. Two crossings miss the amplifier's rows and stand on the pending list. At fs, 1.35 V and 70 C the PMOS cascodes are 21 to 28 mV out of saturation and A0 falls to 68 to 70 dB, because the hot pair's Vsg falls more than x and o1 do. At ff, 1.35 V and 70 C the headroom is 39 to 42 mV and A0 79.0 dB with the passives low. The noise misses everywhere, as it does at the locked corners. The residue bench has not been run at the crossings.
