@@ -34,7 +34,7 @@ def test_shares_by_prefix():
 
 
 def test_main_prints_both_phases(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "noise_phase1_integrated.txt", tmp_path / "noise_phase1_integrated.txt")
+    shutil.copy(CASES / "noise_phase1_integrated.txt", tmp_path / "noise_phase1.raw")
     shutil.copy(CASES / "noise_phase1_integrated.txt", tmp_path / "noise_phase2.raw")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert nd.main() == 0
@@ -44,7 +44,7 @@ def test_main_prints_both_phases(tmp_path, monkeypatch, capsys):
 
 
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "noise_phase1_integrated.txt", tmp_path / "noise_phase1_integrated.txt")
+    shutil.copy(CASES / "noise_phase1_integrated.txt", tmp_path / "noise_phase1.raw")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert nd.main() == 1
     assert "Error" in capsys.readouterr().out
