@@ -16,7 +16,7 @@ IVERILOG := iverilog -g2012
 .PHONY: residue test deps sequencer logic logic-reset layout extracted crossings clean
 
 # main job, the residue bench at the typical corner
-residue: deps sequencer layout
+residue: deps sequencer layout extracted
 	signoff sim signoff/residue_stage.toml residue --corner tt --samples 0
 
 test: deps sequencer layout extracted logic logic-reset

@@ -17,13 +17,17 @@ VREF vref_src 0 {vref_level}
 RREF vref_src vref 2
 VMID vmid 0 {vdd/2}
 
-* clock, enable, input: +x sampled at 350 ns and -x at 450 ns
-VCLK clk_src 0 PULSE(0 {vdd} 100n 0.3n 0.3n 49.7n 100n)
+* clock, enable, input: +x sampled at 450 ns (warm-up) and 550 ns, -x at 650 ns
+* The clock stays high, the amplifiers in reset, for the first 450 ns: at sf_cold their
+* bias line and cascode line vbn take about 300 ns to come up, and a conversion run before
+* that rang on into the measured ones (3.3% at sf_cold).
+VCLK clk_src 0 PWL(0 {vdd} 450n {vdd} 450.3n 0 500n 0 500.3n {vdd} 550n {vdd} 550.3n 0
++ 600n 0 600.3n {vdd} 650n {vdd} 650.3n 0 700n 0 700.3n {vdd})
 RCLK clk_src clk 50
 VEN en_src 0 PWL(0 0 5n 0 5.3n {vdd})
 REN en_src en 50
-VINP inp_src 0 PWL(0 {cm+x/2} 402n {cm+x/2} 403n {cm-x/2})
-VINN inn_src 0 PWL(0 {cm-x/2} 402n {cm-x/2} 403n {cm+x/2})
+VINP inp_src 0 PWL(0 {cm+x/2} 602n {cm+x/2} 603n {cm-x/2})
+VINN inn_src 0 PWL(0 {cm-x/2} 602n {cm-x/2} 603n {cm+x/2})
 RINP inp_src vinp {rsource}
 RINN inn_src vinn {rsource}
 RINPD inp_src vinp_copy {rsource}
@@ -66,15 +70,15 @@ XLOAD vdd_load 0 vref clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 option reltol=1e-4
 
 * clocked
-tran 0.25n 510n
-meas tran read_pos when v(lph1)=v(vmid) fall=1 td=395n
-meas tran read_neg when v(lph1)=v(vmid) fall=1 td=495n
+tran 0.25n 710n
+meas tran read_pos when v(lph1)=v(vmid) fall=1 td=595n
+meas tran read_neg when v(lph1)=v(vmid) fall=1 td=695n
 let vdiff = v(voutp) - v(voutn)
 meas tran clocked_pos find vdiff at=read_pos
 meas tran clocked_neg find vdiff at=read_neg
 meas tran dhi_pos find v(dhi) at=read_pos
 meas tran dlo_neg find v(dlo) at=read_neg
-meas tran strobe_swing max v(cclk_input) from=350n to=400n
+meas tran strobe_swing max v(cclk_input) from=550n to=600n
 * the first run's values are kept as text, since the next run starts a new plot
 set clocked_pos_text = "$&clocked_pos"
 set clocked_neg_text = "$&clocked_neg"
@@ -86,14 +90,14 @@ set strobe_swing_text = "$&strobe_swing"
 alterparam rclk = 1T
 alterparam rhold = 1
 reset
-tran 0.25n 510n
-meas tran held_read_pos when v(lph1)=v(vmid) fall=1 td=395n
-meas tran held_read_neg when v(lph1)=v(vmid) fall=1 td=495n
+tran 0.25n 710n
+meas tran held_read_pos when v(lph1)=v(vmid) fall=1 td=595n
+meas tran held_read_neg when v(lph1)=v(vmid) fall=1 td=695n
 let held_vdiff = v(voutp) - v(voutn)
 meas tran held_pos find held_vdiff at=held_read_pos
 meas tran held_neg find held_vdiff at=held_read_neg
-meas tran held_swing max v(cclk_input) from=350n to=400n
-meas tran dummy_swing max v(cclk_dummy) from=350n to=400n
+meas tran held_swing max v(cclk_input) from=550n to=600n
+meas tran dummy_swing max v(cclk_dummy) from=550n to=600n
 
 let clocked_pos = $clocked_pos_text
 let clocked_neg = $clocked_neg_text

@@ -141,7 +141,7 @@ def reset_errors(found, reference):
 def figures(found, vref, expect):
     if len(found) != expect:
         raise BenchError(f"{len(found)} conversions found after ready, not {expect}")
-    body = found[1:]  # the first conversion after wake-up is a warm-up
+    body = found  # the first conversion after ready counts, as the specification's wake row asks
     nominal = float(np.median([one["common"] for one in body]))
     zeros = zero_inputs(body)
     steps = [one for one in body if abs(one["x"]) < 2e-3 and abs(one["common"] - nominal) > 25e-3]
@@ -175,7 +175,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help="wrdata file (default: residue.data in $SIGNOFF_DIR)")
     parser.add_argument("--vref", type=float, default=0.5)
-    parser.add_argument("--expect", type=int, default=10, help="conversions after ready")
+    parser.add_argument("--expect", type=int, default=7, help="conversions after ready")
     parser.add_argument("--list", action="store_true", help="print every conversion too")
     arguments = parser.parse_args(argv)
     path = arguments.data or (Path(os.environ.get("SIGNOFF_DIR", ".")) / "residue.data")
@@ -189,7 +189,7 @@ def main(argv=None):
         for one in found:
             print(f"# x={one['x']:+.4f} cm={one['common']:.4f} d={one['d']:+d} residue={one['residue']:+.5f} "
                   f"ideal={one['ideal']:+.5f} next_d={one['next_d']:+d} amplify={one['amplify'] * 1e9:.2f} ns")
-    reference = zero_inputs(found[1:])[0]
+    reference = zero_inputs(found)[0]
     for one, previous, share in reset_errors(found, reference):
         print(f"# reset error on vg at {one['sample'] * 1e9:.1f} ns: {(one['vg'] - reference['vg']) * 1e6:+.1f} uV, "
               f"{100 * share:.4f}% of the previous residue ({previous['ideal']:+.3f} V)")

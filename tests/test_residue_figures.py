@@ -62,11 +62,10 @@ def synthetic(inputs, gain=2.0, offset=0.0, cm_gain=1.0, vref=0.5, flip_next=Fal
     return table
 
 
-SCHEDULE = [(0, 0.4), (0, 0.4), (0.49, 0.4), (0.1, 0.4), (-0.49, 0.4), (-0.1, 0.4), (0.45, 0.4), (-0.45, 0.4),
-            (0, 0.45), (0, 0.35)]
+SCHEDULE = [(0, 0.4), (0.49, 0.4), (0.1, 0.4), (-0.49, 0.4), (-0.1, 0.4), (0, 0.45), (0, 0.35)]
 
 
-def run(table, expect=10):
+def run(table, expect=7):
     return rf.figures(rf.conversions(table, 0.5), 0.5, expect)
 
 
@@ -82,9 +81,9 @@ def test_ideal_stage_has_no_error():
 
 
 def test_gain_error_is_relative_to_the_ideal_residue():
-    # 0.3% low gain: x = 0.45 is 2.7 mV short of a 0.4 V residue, the worst at 0.675%
+    # 0.3% low gain: x = 0.49 is 2.94 mV short of a 0.48 V residue, the worst at 0.6125%
     result = run(synthetic(SCHEDULE, gain=2.0 * 0.997))
-    assert result["error_pct"] == pytest.approx(0.675, rel=0.02)
+    assert result["error_pct"] == pytest.approx(0.6125, rel=0.02)
 
 
 def test_offset_is_removed_and_reported():
@@ -99,8 +98,8 @@ def test_common_mode_gain_known():
 
 def test_worst_is_found_in_either_order():
     # the same two bad points swapped in order give the same worst error
-    forward = SCHEDULE[:2] + [(0.1, 0.4), (0.45, 0.4)] + SCHEDULE[4:]
-    backward = SCHEDULE[:2] + [(0.45, 0.4), (0.1, 0.4)] + SCHEDULE[4:]
+    forward = SCHEDULE[:1] + [(0.1, 0.4), (0.45, 0.4)] + SCHEDULE[3:]
+    backward = SCHEDULE[:1] + [(0.45, 0.4), (0.1, 0.4)] + SCHEDULE[3:]
     first = run(synthetic(forward, gain=1.99))["error_pct"]
     second = run(synthetic(backward, gain=1.99))["error_pct"]
     assert first == pytest.approx(second)
@@ -137,8 +136,8 @@ def test_reset_error_follows_the_residue_it_comes_from():
 def test_reset_worst_is_found_in_either_order():
     # unequal leftovers after +0.49 and -0.49 V, with the two pairs swapped in the schedule
     shares = {0.49: 5e-4, -0.49: 2e-4}
-    forward = SCHEDULE[:2] + [(0.49, 0.4), (0.1, 0.4), (-0.49, 0.4), (-0.1, 0.4)] + SCHEDULE[6:]
-    backward = SCHEDULE[:2] + [(-0.49, 0.4), (-0.1, 0.4), (0.49, 0.4), (0.1, 0.4)] + SCHEDULE[6:]
+    forward = SCHEDULE[:1] + [(0.49, 0.4), (0.1, 0.4), (-0.49, 0.4), (-0.1, 0.4)] + SCHEDULE[5:]
+    backward = SCHEDULE[:1] + [(-0.49, 0.4), (-0.1, 0.4), (0.49, 0.4), (0.1, 0.4)] + SCHEDULE[5:]
     first = run(synthetic(forward, reset_share=lambda previous: shares.get(previous, 0.0)))["reset_error_pct"]
     second = run(synthetic(backward, reset_share=lambda previous: shares.get(previous, 0.0)))["reset_error_pct"]
     assert first == pytest.approx(0.05, rel=0.01)

@@ -109,7 +109,7 @@ The bias attempt tried to move current toward sf_cold. With the core and output 
 
 **Every finger a device in the extraction.** Magic extracts each finger of the amplifier as its own transistor, 1182 devices against about 100 in the schematic, and the residue bench on that netlist took 8.2 minutes at tt against about 2.6 on the schematic (bench runs at commit 5953181, four at once on 8 cores). scripts/merge_fingers.py merges the fingers that share all four nets, the model and the length back into one device with nf, summing W and the junction areas and perimeters, and the stage's configuration names its output as core's extracted netlist. Every wiring capacitance stays. The residue bench then takes 4.7 CPU-minutes at tt and gives 0.197% against 0.219% on the unmerged netlist (same runs). A merged device takes one mismatch draw where the fingers would take one each, which is how the schematic draws it too.
 
-**Stage on the extracted core breaks at the cold corners.** In the clean-clone CI run of commit aa21d21, where the stage's benches used the extracted core with its fingers merged, the runs at sf_cold went wrong: the residue bench gave an offset of 101 mV, 22 mV of differential vg at every sampling instant and a residue error of 51.7% (7 to 277% over the mismatch draws, one draw with no usable conversion), and the kick bench 2.66%. fs_cold gave 2.23% (0.38 to 5.0% over the draws) with 0.68% of reset error. tt, ss_hot and ff_hot gave 0.20, 0.42 and 0.29% without mismatch, and the loop and wake benches at sf_cold were normal. The core alone on Magic's own extraction meets its row at sf_cold (0.47%), with its phases driven by the bench and 20 uA bias sinks, while the stage's bias block gives only 13.2 uA there. The cause was not found in the time left, so the stage's configuration simulates the core's schematic again and the extracted stage stands on the pending list. That run also took 254 CPU-minutes for the stage, 33 minutes on 8 cores, with the residue bench at 4.7 to 8 CPU-minutes a run.
+**Stage on the extracted core breaks at the cold corners.** In the clean-clone CI run of commit aa21d21, where the stage's benches used the extracted core with its fingers merged, the runs at sf_cold went wrong: the residue bench gave an offset of 101 mV, 22 mV of differential vg at every sampling instant and a residue error of 51.7%, and the kick bench 2.66%. fs_cold gave 2.23%. The CI run of commit 72364d2, on the core's schematic, then gave 3.32% of sampled kick at sf_cold and one mismatch draw at sf_cold with no usable zero-input conversion. The residue bench at sf_cold on the merged extraction listed conversion by conversion showed that only the zero-input conversion was wrong (0.101 V where the others were within 0.3%), and Magic's unmerged extraction gave the same fault, smaller (offset 10.3 mV, bench runs of commit 08c3451), so the merge was not the cause. A scratch copy of the kick deck at sf_cold that wrote the amplifier's inner nodes showed the cause: from enable, the bias line of each amplifier (20 uA into about 6 pF of mirror gates) takes about 150 ns to come down, and then the NMOS cascode line vbn (10 uA into the gates of XM5 and XM6) another 150 ns to come up. Until vbn is up the first stage has no gain, and the outputs swing between 0 and 0.7 V; they settle about 300 ns after enable. The residue bench woke the sequencer with its edges 30 ns apart, which left the amplifiers 120 ns from amp_en to ready, and the kick bench measured its first conversions 350 ns after enable. The product's own wake-up gives them 400 ns, since the sequencer raises amp_en at the third clock edge and ready at the seventh. The residue bench now wakes the stage at the real 10 MHz clock, and the kick bench holds the amplifiers in reset for the first 450 ns. With that, the residue bench at sf_cold on the merged extraction gives 0.214% with an offset of 1.9 mV, the kick bench 0.043% at sf_cold and 0.024% at tt (bench runs of the working tree after commit 08c3451), and the stage's configuration names the merged extraction again. The wake bench, which runs the real sequence, met wake_error at every corner throughout. The start-up itself could be shortened with stronger cascode and bias lines; it fits the 400 ns that the sequencer gives, so it is left as it is.
 
 **Noise bench on the extracted core.** With core extracted, the noise deck's operating point failed at tt and fell back to a transient one that had not finished after 16 CPU-minutes (bench run at commit 5953181), and one unit's bottom plate, which the charge sum reads, has no name of its own in the extraction. The noise deck now builds the core from the ota and sc_network schematics in a local subcircuit, so its figure stays a schematic estimate (414 uV at tt, against 418 uV with the estimated wire loads).
 
