@@ -86,7 +86,7 @@ The plan of the residue stage was read against the specification by reviewers wh
      - high
      - The whole sign-off took 396 CPU-minutes, about 200 minutes on a 2-core machine.
      - TSTEP 0.25 ns, KLU, a faster wake-up clock and a shorter first pass in the residue bench, the next-stage load written once with lighter logic, and the extracted core's fingers merged back into multi-finger devices.
-     - The residue bench takes 2.6 CPU-minutes at tt on the schematic and 4.7 on the extracted core. Open: the whole run is over its 150 CPU-minute budget (README), listed as pending.
+     - The residue bench wakes the stage at the real clock since commit 30607cf and takes 4.3 CPU-minutes at tt on the extracted core. Open: the whole run of commit 30607cf took 211 CPU-minutes (README, run D), over its 150 CPU-minute budget, listed as pending.
    * - R16
      - high
      - With en low the comparators' output latches hold their last state, and after a supply ramp they sit at mid-rail and draw about 35 uA each.
@@ -96,7 +96,7 @@ The plan of the residue stage was read against the specification by reviewers wh
      - medium
      - The residue moved by 0.22% at fs_cold between comparators clocked and held precharged.
      - None in the circuit. The held run moved the comparator clock's load and the vx tap, which shifted ph1's edge. The kick bench now keeps the same clock load in both runs.
-     - Row sampled_kick, 0.019 to 0.041% over the five corners (kick bench runs at commit d71dbd1).
+     - Row sampled_kick, 0.012 to 0.043% over the five corners on the extracted core (run D of the README, commit 30607cf). The kick bench holds the amplifiers in reset for their first 450 ns since that commit, as their start-up at sf_cold had rung into the measured conversions (3.3%).
    * - R18
      - low
      - next_ph2 toggled cells that amp_en did not gate, 0.1 uA of the 0.2 uA clock budget in power-down.
@@ -125,5 +125,5 @@ The plan of the residue stage was read against the specification by reviewers wh
    * - R23
      - high
      - What the reset leaves of a large residue on vg is sampled into the next, smaller residue.
-     - The residue bench orders its inputs 0, +0.49, +0.1, -0.49, -0.1, +0.45, -0.45 V and prints the differential vg at each clock falling edge as a share of the previous residue.
-     - Row reset_settling. Open: 0.069% at sf_cold and 0.058% at fs_cold on the schematic (residue bench runs at commit a017c49), where the reset loop rings, three recorded attempts in the design notes.
+     - The residue bench orders its inputs 0, +0.49, +0.1, -0.49, -0.1 V and prints the differential vg at each clock falling edge as a share of the previous residue.
+     - Row reset_settling. Open: 0.242% at sf_cold and 0.053% at fs_cold on the extracted core (run D of the README, commit 30607cf), 0.069% and 0.058% on the schematic (residue bench runs at commit a017c49), where the reset loop rings, three recorded attempts in the design notes.

@@ -33,54 +33,57 @@ Every block is a hand-written SPICE subcircuit, and the wake-up sequencer is syn
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, 6 mismatch samples a corner. Run A is the whole `signoff run signoff/residue_stage.toml` on the tree of commit 4fbad96 with the wake and power-down decks that commit 3e81f72 added. Its phases block still used dlygate4sd3 delay cells. Run B is `signoff sim signoff/residue_stage.toml kick powerdown --corner tt,ss_hot,sf_cold,fs_cold,ff_hot --samples 0` with the delay buffers of commit 3e81f72, and run C is the residue bench at tt on the same commit, the command that `make residue` runs.
+Run D is the whole `signoff run signoff/residue_stage.toml` on commit 30607cf, 8 runs at a time on 8 cores, followed by `signoff run signoff/core.toml`. Each figure is the worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, over 6 mismatch draws a corner. The core (both amplifiers, the capacitor array and its switches) is simulated from its extracted layout with the fingers merged (column Netlist: extracted); the other blocks from their schematics. The comparator, decision, start-up, amplifier and noise benches hold no extracted core (the noise bench builds the core from its schematics), so their rows are from schematics, and the logic rows run in Icarus. Run D ended SIGNOFF FAIL only because signoff/pending still named rows that it met; with those rows taken off the list, every failed item of it stands on the list. signoff/core.toml ended SIGNOFF PASS.
 
-| Row | Limit | Worst | Where | Run | Status |
+| Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Residue error, typical corner (function_tt) | ≤ 0.5% | 0.086% | tt | C | met |
-| Residue error, every corner (function) | ≤ 0.5% | 0.71% | fs_cold | A | missed |
-| Residue error with mismatch (residue) | ≤ 0.5% | 0.84% | fs_cold, sample 3 | A | missed |
-| Output offset | ≤ 110 mV | 3.5 mV | sf_cold, sample 6 | A | met |
-| Comparator threshold error | ≤ 110 mV | 38.2 mV | ff_hot, sample 6 | A | met |
-| Threshold error plus offset (goal) | ≤ 110 mV | 41.8 mV | | A | met |
-| Common-mode gain | 0.8 to 1.2 | 0.999 to 1.005 | | A | met |
-| Wake error | ≤ 0.5% | 0.0003% | tt | A | met |
-| Wake time | ≤ 1000 ns | 800 ns | ss_hot | A | met |
-| Active power | ≤ 2.4 mW | 1.94 mW | tt | C | met |
-| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.43 uA | ff_hot | B | met |
-| Power-down current, clock running less stopped | ≤ 0.2 uA | 0.18 uA | ff_hot | B | met |
-| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 521 uV | ff_hot | A | missed |
-| Phase margin, differential | ≥ 60 deg | 74.6 deg | fs_cold | A | met |
-| Phase margin, common mode | ≥ 45 deg | 63.8 deg | fs_cold | A | met |
-| Phase margin, reset | ≥ 45 deg | 38.8 deg | fs_cold | A | missed |
-| Bias start-up | ≤ 200 ns | 148 ns | fs_cold | A | met |
-| Sequencer bench failures, unknown outputs | 0 | 0, 0 | Icarus | A | met |
-| Next-stage wrong decisions | 0 | 0 | | A | met |
-| Amplification time to the next stage's sample | ≤ 40.5 ns | 40.2 ns | fs_cold | A | met |
-| Phase-2 timeout | ≤ 10 ns | 9.1 ns | sf_cold | A | met |
-| Sampled comparator kick at x = ±0.49 V | ≤ 0.1% | 0.22% | fs_cold | B | missed |
-| Amplifier headroom, output at vx | ≥ 50 mV | −89 mV | fs_cold | A | missed |
-| Amplifier DC gain, output at vx | ≥ 80 dB | 45 dB | fs_cold | A | missed |
+| Residue error, typical corner (function_tt) | ≤ 0.5% | 0.137% | tt | extracted | met |
+| Residue error, every corner (function) | ≤ 0.5% | 0.302% | fs_cold | extracted | met |
+| Residue error with mismatch (residue) | ≤ 0.5% | 2.05% | sf_cold, draw 6 | extracted | missed (6 of 30 draws) |
+| Output offset | ≤ 110 mV | 4.23 mV | ff_hot, draw 6 | extracted | met |
+| Comparator threshold error | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | met |
+| Threshold error plus offset (goal) | ≤ 110 mV | 45.1 mV | | | met |
+| Common-mode gain | 0.8 to 1.2 | 1.0007 to 1.0036 | fs_cold | extracted | met |
+| Wake error | ≤ 0.5% | 0.0013% | fs_cold | extracted | met |
+| Wake time | ≤ 1000 ns | 800 ns | ss_hot | extracted | met |
+| Active power | ≤ 2.4 mW | 1.98 mW | tt | extracted | met |
+| Amplifier current (own row) | ≤ 700 uA | 638 uA | tt | schematic | met |
+| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.286 uA | ff_hot | extracted | met |
+| Power-down current, clock running less stopped | ≤ 0.2 uA | 0.079 uA | sf_cold | extracted | met |
+| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.0008 mV | ff_hot | extracted | met |
+| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 498 uV | fs_cold | schematic | missed |
+| Noise known answer, one unit and two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | missed |
+| Phase margin, differential | ≥ 60 deg | 69.2 deg | ff_hot | extracted | met |
+| Phase margin, common mode | ≥ 45 deg | 55.3 deg | ff_hot | extracted | met |
+| Phase margin, reset | ≥ 45 deg | 47.0 deg | ff_hot | extracted | met |
+| Bias start-up | ≤ 200 ns | 144.5 ns | fs_cold | schematic | met |
+| Sequencer bench failures, unknown outputs | 0 | 0, 0 | Icarus | | met |
+| Next-stage wrong decisions (own row) | 0 | 0 | | extracted | met |
+| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.23 ns | ss_hot | extracted | met |
+| Reset error left on vg (own row) | ≤ 0.05% | 0.242% | sf_cold | extracted | missed |
+| Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | met |
+| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.043% | sf_cold | extracted | met |
+| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 64.8 mV | fs_cold | schematic | met |
+| Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | met |
+| Core alone, residue error (core_function) | ≤ 0.5% | 0.468% | sf_cold | extracted | met |
 | Model agreement, pipeline SNDR, OpenROAD flow | | | | | not built |
 
-The noise figure is an estimate from .noise in each phase plus kT/C, since ngspice has no periodic noise analysis. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far.
+The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far and the residue bench at the twelve crossings of the specification's ranges, where it misses at 1.35 V and 70 C with the passives high.
 
-Run A took 60 minutes of wall time on 8 cores and 372 CPU-minutes, and `.ci/run` on a clean clone of commit dddea99 took 59 minutes and 396 CPU-minutes, so the sign-off is about twice the 30 minutes that CI aims at. That run ended SIGNOFF OPEN, with every failed row on the pending list and the planted Ccm2 fault caught by function_tt. The time of one run of each bench at tt, taken from run A, is below. Each run is one ngspice thread, and 8 of them shared the 8 cores, so these wall times stand for CPU time.
+Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 minutes and 5.4 CPU-minutes for the core, so the whole sign-off is about 211 CPU-minutes against a budget of 150 (pending row signoff_time), or about 106 minutes on a 2-core machine. The time of one run of each bench at tt in run D, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 
-| Bench | Time at tt |
-|---|---|
-| residue | 10.6 min |
-| kick | 3.1 min |
-| wake | 2.8 min |
-| powerdown | 1.8 min |
-| decision | 1.1 min |
-| comparator | 18 s |
-| noise | 8 s |
-| startup | 5 s |
-| loop | 4 s |
-| ota | 1 s |
-
-The residue bench runs 35 times (5 corners, and 6 samples at each), which is most of the sign-off time.
+| Bench | One run at tt | Runs | CPU-minutes in run D |
+|---|---|---|---|
+| residue | 4.3 min | 35 (5 corners, 6 draws at each) | 135.5 |
+| wake | 4.1 min | 5 | 20.9 |
+| powerdown | 3.4 min | 5 | 15.9 |
+| decision | 2.6 min | 5 | 12.9 |
+| comparator | 24 s | 30 | 10.5 |
+| kick | 1.6 min | 5 | 8.5 |
+| noise | 14 s | 5 | 1.1 |
+| loop | 8 s | 5 | 0.7 |
+| startup | 7 s | 5 | 0.6 |
+| ota | 1 s | 5 | 0.0 |
 
 ## Set-up and use
 

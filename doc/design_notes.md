@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Every figure is from the schematic, and each entry names its run. Run A is the whole signoff run described in the README, the CI run is `.ci/run` on a clean clone of commit dddea99, a bench run is `signoff sim` of the named bench with `--samples 0`, and a scratch run is a copy of a deck run by hand in ngspice outside the project.
+Each entry is a failure met while building the stage, with its cause and the fix. Each entry names its run, and its figures are from the schematic unless it names the extracted core. Run A is the first cut's whole signoff run on commit 4fbad96, run D the whole run of commit 30607cf that the README describes, the CI run is `.ci/run` on a clean clone of commit dddea99, a bench run is `signoff sim` of the named bench with `--samples 0`, and a scratch run is a copy of a deck run by hand in ngspice outside the project.
 
 ## Amplifier
 
@@ -95,6 +95,8 @@ The bias attempt tried to move current toward sf_cold. With the core and output 
 
 **Residue bench CPU time.** The residue bench took 689 s of CPU at tt (bench run, commit 167fb69), against 3 minutes for CI. ngspice's time there grows with simulated time almost whatever the circuit does, because every kit-cell edge forces short steps. In a scratch run of the deck's first 500 ns at RELTOL 1e-4 it took 105 s with the next-stage load, 35 s without it and 86 s without the load's comparators, so most of it goes into the load's and our own kit cells. The deck now runs with KLU and TSTEP 0.25 ns, starts the sequencer with six edges 30 ns apart (ready at 200 ns instead of 800 ns), times the clock from a wake-up conversion in a 180 ns first pass, and its load drops the two timeout chains of its phases block. A looser RELTOL of 3e-4 would have saved another quarter, but it moved error_pct by 0.007% at tt and 0.025% at fs_cold, and TSTEP 0.5 ns moved fs_cold from 1.25% to 0.40%, so both stay. A first cut of the lighter load, with its own simpler gates in place of the phases logic, moved error_pct at fs_cold by 0.07%, where the residue after a large one is far from settled and follows the load's edges closely. The load is now the phases logic gate for gate without the timeout chains. The residue bench now takes 158 s of CPU at tt on commit d71dbd1, and 150 s to 183 s at the other corners. On the old input order and the circuit of commit 167fb69 it gives error_pct 0.1254% at tt and 1.245% at fs_cold, against 0.1279% and 1.226% from the old deck (bench runs of scratch copies).
 
+**Residue bench CPU time with the real wake-up.** Waking the stage at the real clock added 420 ns to the residue bench's main pass, so the two conversions at x = +-0.45 V were dropped (a residue of 0.4 V tells nothing that 0.48 V does not) and the warm-up conversion after ready too, since the specification's wake row already holds the first conversion after ready to the steady state. The main pass is now 1.33 us with seven conversions. ngspice's statistics of a scratch copy of the sf_cold deck (old schedule, schematic, run alone) put 74% of the time into device evaluation and 13% into factoring, with 14,819 accepted and 5,193 rejected time points. Three ways to take fewer points were tried on that copy: RELTOL 1e-3 halved the points but moved error_pct from 0.741% to 0.690%, RELTOL 3e-4 took a third fewer points and gave 0.725%, and a maximum step of 0.5 ns or 1 ns saved only 11 to 16% of the points and moved error_pct to 0.774% and 0.889%. The looser RELTOLs err towards a smaller error and the longer steps move it by up to 0.15%, so RELTOL stays at 1e-4 and the step at 0.25 ns. About 44% of the points now fall in the wake-up, and about three quarters of the devices are kit-cell transistors (the sequencer 245, the phases block 308, the load's logic about 200, against 98 in the core). The bench takes 4.4 CPU-minutes at tt on the merged extraction (bench run of commit 30607cf, six other runs sharing the machine).
+
 **Reset error hidden by the input order.** The residue bench ran its inputs as 0.1, -0.1, 0.45, -0.45, 0.49, -0.49 V, so no small residue followed a large one and what the reset leaves of a large residue never weighed on a small one. The schedule is now 0, 0.49, 0.1, -0.49, -0.1, 0.45, -0.45 V after the warm-up, and the figure script prints the differential vg left at each sampling instant as a share of the previous residue. We first read vg where ph1 crosses half supply. By then the reset switches are off and vg has moved by up to 1 mV with the input switches' own charge, in proportion to the input, which gave 0.48% at tt. vg is now read where the clock falls, before ph1 moves, and the figure is 0.004% at tt (residue bench run, commit c5a67f6). At fs_cold the new order shows what the old one hid: error_pct is 2.12% (1.25% with the old order), the residue of x = 0.1 V after x = 0.49 V comes out 4.2 mV high, and vg keeps up to 0.20% of the previous residue when the clock falls (residue bench run, commit d71dbd1). That is the amplifier's settling at fs_cold, where its first stage leaves saturation.
 
 **Decision bench off the comparators' thresholds.** The decision bench put its inputs 0.1 mV from the nominal thresholds, so at tt both comparators were about 3 mV past their own thresholds and decided long before the timeout, and the timeout path went untested. The deck now bisects each comparator's threshold first, on the same evaluation that the timing runs use, and then steps 0.1 mV either side of it. At tt the thresholds are 128.16 mV and -128.59 mV, and ph2 now comes from the timeout, 4.37 ns after the clock against a timeout of 4.22 ns (decision bench run, commit c5a67f6). Vectors made with let after a tran are lost at the next reset, so the deck makes every vector that outlives a run before the first one. Over the corners the timeout is 4.22 ns at tt, 7.01 ns at ss_hot, 9.41 ns at sf_cold, 5.82 ns at fs_cold and 2.62 ns at ff_hot (decision bench runs, commit d71dbd1).
@@ -109,7 +111,7 @@ The bias attempt tried to move current toward sf_cold. With the core and output 
 
 **Every finger a device in the extraction.** Magic extracts each finger of the amplifier as its own transistor, 1182 devices against about 100 in the schematic, and the residue bench on that netlist took 8.2 minutes at tt against about 2.6 on the schematic (bench runs at commit 5953181, four at once on 8 cores). scripts/merge_fingers.py merges the fingers that share all four nets, the model and the length back into one device with nf, summing W and the junction areas and perimeters, and the stage's configuration names its output as core's extracted netlist. Every wiring capacitance stays. The residue bench then takes 4.7 CPU-minutes at tt and gives 0.197% against 0.219% on the unmerged netlist (same runs). A merged device takes one mismatch draw where the fingers would take one each, which is how the schematic draws it too.
 
-**Stage on the extracted core breaks at the cold corners.** In the clean-clone CI run of commit aa21d21, where the stage's benches used the extracted core with its fingers merged, the runs at sf_cold went wrong: the residue bench gave an offset of 101 mV, 22 mV of differential vg at every sampling instant and a residue error of 51.7%, and the kick bench 2.66%. fs_cold gave 2.23%. The CI run of commit 72364d2, on the core's schematic, then gave 3.32% of sampled kick at sf_cold and one mismatch draw at sf_cold with no usable zero-input conversion. The residue bench at sf_cold on the merged extraction listed conversion by conversion showed that only the zero-input conversion was wrong (0.101 V where the others were within 0.3%), and Magic's unmerged extraction gave the same fault, smaller (offset 10.3 mV, bench runs of commit 08c3451), so the merge was not the cause. A scratch copy of the kick deck at sf_cold that wrote the amplifier's inner nodes showed the cause: from enable, the bias line of each amplifier (20 uA into about 6 pF of mirror gates) takes about 150 ns to come down, and then the NMOS cascode line vbn (10 uA into the gates of XM5 and XM6) another 150 ns to come up. Until vbn is up the first stage has no gain, and the outputs swing between 0 and 0.7 V; they settle about 300 ns after enable. The residue bench woke the sequencer with its edges 30 ns apart, which left the amplifiers 120 ns from amp_en to ready, and the kick bench measured its first conversions 350 ns after enable. The product's own wake-up gives them 400 ns, since the sequencer raises amp_en at the third clock edge and ready at the seventh. The residue bench now wakes the stage at the real 10 MHz clock, and the kick bench holds the amplifiers in reset for the first 450 ns. With that, the residue bench at sf_cold on the merged extraction gives 0.214% with an offset of 1.9 mV, the kick bench 0.043% at sf_cold and 0.024% at tt (bench runs of the working tree after commit 08c3451), and the stage's configuration names the merged extraction again. The wake bench, which runs the real sequence, met wake_error at every corner throughout. The start-up itself could be shortened with stronger cascode and bias lines; it fits the 400 ns that the sequencer gives, so it is left as it is.
+**Stage on the extracted core breaks at the cold corners.** In the clean-clone CI run of commit aa21d21, where the stage's benches used the extracted core with its fingers merged, the runs at sf_cold went wrong: the residue bench gave an offset of 101 mV, 22 mV of differential vg at every sampling instant and a residue error of 51.7%, and the kick bench 2.66%. fs_cold gave 2.23%. The CI run of commit 72364d2, on the core's schematic, then gave 3.32% of sampled kick at sf_cold and one mismatch draw at sf_cold with no usable zero-input conversion. The residue bench at sf_cold on the merged extraction listed conversion by conversion showed that only the zero-input conversion was wrong (0.101 V where the others were within 0.3%), and Magic's unmerged extraction gave the same fault, smaller (offset 10.3 mV, bench runs of commit 08c3451), so the merge was not the cause. A scratch copy of the kick deck at sf_cold that wrote the amplifier's inner nodes showed the cause: from enable, the bias line of each amplifier (20 uA into about 6 pF of mirror gates) takes about 150 ns to come down, and then the NMOS cascode line vbn (10 uA into the gates of XM5 and XM6) another 150 ns to come up. Until vbn is up the first stage has no gain, and the outputs swing between 0 and 0.7 V; they settle about 300 ns after enable. The residue bench woke the sequencer with its edges 30 ns apart, which left the amplifiers 120 ns from amp_en to ready, and the kick bench measured its first conversions 350 ns after enable. The product's own wake-up gives them 400 ns, since the sequencer raises amp_en at the third clock edge and ready at the seventh. The residue bench now wakes the stage at the real 10 MHz clock, and the kick bench holds the amplifiers in reset for the first 450 ns. With that, the residue bench at sf_cold on the merged extraction gives 0.214% with an offset of 1.9 mV, the kick bench 0.043% at sf_cold and 0.024% at tt, and in the whole run of commit 30607cf (run D of the README) function is met at all five corners (0.12 to 0.30%) on the extracted core, while the residue row with mismatch still misses at sf_cold and fs_cold (up to 2.05%), where the reset loop rings (bench runs of commit 30607cf, which ran the same decks and circuits), and the stage's configuration names the merged extraction again. The wake bench, which runs the real sequence, met wake_error at every corner throughout. The start-up itself could be shortened with stronger cascode and bias lines; it fits the 400 ns that the sequencer gives, so it is left as it is.
 
 **Noise bench on the extracted core.** With core extracted, the noise deck's operating point failed at tt and fell back to a transient one that had not finished after 16 CPU-minutes (bench run at commit 5953181), and one unit's bottom plate, which the charge sum reads, has no name of its own in the extraction. The noise deck now builds the core from the ota and sc_network schematics in a local subcircuit, so its figure stays a schematic estimate (414 uV at tt, against 418 uV with the estimated wire loads).
 
@@ -191,4 +193,23 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 | ff_cold | ff, 1.65 V, 0 C, low | 134.2 | 89.9 | 67.9, 52.4, 45.7 | 73.5 | 477.3 | 20.9 | 2.7 |
 | ff_cold_phigh | ff, 1.65 V, 0 C, high | 124.2 | 90.2 | 70.8, 57.3, 49.9 | 70.0 | 377.8 | 23.8 | 2.7 |
 
-The limits are 50 mV of headroom, 80 dB of gain, 60, 45 and 45 degrees of margin, 200 ns of start-up, 200 uV of noise, 110 mV for the threshold error and 10 ns for the timeout. Two crossings miss the amplifier's rows and stand on the pending list. At fs, 1.35 V and 70 C the PMOS cascodes are 21 to 28 mV out of saturation and A0 falls to 68 to 70 dB, because the hot pair's Vsg falls more than x and o1 do. At ff, 1.35 V and 70 C the headroom is 39 to 42 mV and A0 79.0 dB with the passives low. The noise misses everywhere, as it does at the locked corners. The residue bench has not been run at the crossings.
+The limits are 50 mV of headroom, 80 dB of gain, 60, 45 and 45 degrees of margin, 200 ns of start-up, 200 uV of noise, 110 mV for the threshold error and 10 ns for the timeout. Two crossings miss the amplifier's rows and stand on the pending list. At fs, 1.35 V and 70 C the PMOS cascodes are 21 to 28 mV out of saturation and A0 falls to 68 to 70 dB, because the hot pair's Vsg falls more than x and o1 do. At ff, 1.35 V and 70 C the headroom is 39 to 42 mV and A0 79.0 dB with the passives low. The noise misses everywhere, as it does at the locked corners.
+
+The residue bench ran at the same twelve crossings on the merged extraction of the core (`signoff sim sweeps/crossings.toml residue --corner ... --samples 0`, commit 30607cf, 44 CPU-minutes for the twelve runs). The limits are 0.5% for error_pct and 0.05% for reset_error_pct.
+
+| Crossing | error_pct | offset_mv | reset_error_pct | power_mw | amplify_max_ns |
+|---|---|---|---|---|---|
+| ss_cold | 0.158 | 1.86 | 0.010 | 1.23 | 40.21 |
+| ss_cold_plow | 0.354 | 2.35 | 0.051 | 1.90 | 40.20 |
+| ss_hot_plow | 0.102 | 2.38 | 0.007 | 2.32 | 40.16 |
+| ff_hot_lowv | 0.176 | 2.46 | 0.020 | 2.33 | 40.16 |
+| ff_hot_lowv_phigh | 1.323 | 1.92 | 0.158 | 1.50 | 40.17 |
+| fs_hot | 0.142 | 2.46 | 0.008 | 2.42 | 40.20 |
+| fs_hot_phigh | 0.167 | 1.93 | 0.021 | 1.62 | 40.19 |
+| fs_cold_phigh | 0.092 | 1.92 | 0.017 | 1.30 | 40.21 |
+| sf_hot | 1.345 | 1.88 | 0.154 | 1.44 | 40.19 |
+| sf_hot_plow | 0.182 | 2.39 | 0.021 | 2.16 | 40.15 |
+| ff_cold | 0.263 | 3.11 | 0.005 | 2.62 | 40.10 |
+| ff_cold_phigh | 0.257 | 2.42 | 0.108 | 1.68 | 40.11 |
+
+Two crossings miss the residue row, both at 1.35 V and 70 C with the passives high (sf_hot 1.35%, ff_hot_lowv_phigh 1.32%), where the high poly resistors give the lowest bias current and the reset loop rings as it does at sf_cold. Four miss reset_settling. next_stage_wrong is 0 and cm_gain 1.001 to 1.004 at every crossing. The power is only a row at tt and 1.5 V; at ff, 1.65 V it reaches 2.62 mW. The misses stand on the pending list.
