@@ -141,11 +141,11 @@ def reset_errors(found, reference):
 def figures(found, vref, expect):
     if len(found) != expect:
         raise BenchError(f"{len(found)} conversions found after ready, not {expect}")
-    body = found  # the first conversion after ready counts, as the specification's wake row asks
-    nominal = float(np.median([one["common"] for one in body]))
-    zeros = zero_inputs(body)
-    steps = [one for one in body if abs(one["x"]) < 2e-3 and abs(one["common"] - nominal) > 25e-3]
-    signals = [one for one in body if abs(one["ideal"]) > 0.05]
+    # the first conversion after ready counts too, as the specification's wake row asks
+    nominal = float(np.median([one["common"] for one in found]))
+    zeros = zero_inputs(found)
+    steps = [one for one in found if abs(one["x"]) < 2e-3 and abs(one["common"] - nominal) > 25e-3]
+    signals = [one for one in found if abs(one["ideal"]) > 0.05]
     if not zeros or not signals:
         raise BenchError("no zero-input conversion at the nominal common mode, or no signal conversion")
     high = max(steps, key=lambda one: one["common"], default=None)
@@ -154,7 +154,7 @@ def figures(found, vref, expect):
         raise BenchError("the common-mode steps do not lie on both sides of the nominal common mode")
     offset = zeros[0]["residue"]
     errors = [abs(one["residue"] - offset - one["ideal"]) / abs(one["ideal"]) for one in signals]
-    wrong = sum(1 for one in body if (want := expected_decision(one["ideal"])) is not None and one["next_d"] != want)
+    wrong = sum(1 for one in found if (want := expected_decision(one["ideal"])) is not None and one["next_d"] != want)
     settling = reset_errors(found, zeros[0])
     if not settling:
         raise BenchError("no conversion follows a large residue, so the reset settling is not seen")
@@ -162,10 +162,10 @@ def figures(found, vref, expect):
         "error_pct": 100 * max(errors),
         "offset_mv": 1e3 * abs(offset),
         "cm_gain": (high["output_common"] - low["output_common"]) / (high["common"] - low["common"]),
-        "ph2_width_ns": 1e9 * min(one["width"] for one in body),
-        "decision_margin_ns": 1e9 * min(one["margin"] for one in body),
-        "amplify_min_ns": 1e9 * min(one["amplify"] for one in body),
-        "amplify_max_ns": 1e9 * max(one["amplify"] for one in body),
+        "ph2_width_ns": 1e9 * min(one["width"] for one in found),
+        "decision_margin_ns": 1e9 * min(one["margin"] for one in found),
+        "amplify_min_ns": 1e9 * min(one["amplify"] for one in found),
+        "amplify_max_ns": 1e9 * max(one["amplify"] for one in found),
         "next_stage_wrong": wrong,
         "reset_error_pct": 100 * max(share for _, _, share in settling),
     }
