@@ -70,7 +70,7 @@ Run D is the whole `signoff run signoff/residue_stage.toml` on commit 30607cf, 8
 
 The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far and the residue bench at the twelve crossings of the specification's ranges, where it misses at 1.35 V and 70 C with the passives high.
 
-Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 minutes and 5.4 CPU-minutes for the core. `.ci/run` on a clean clone of commit 4b1d97e, with an empty HOME, took 24.6 minutes and 181 CPU-minutes in all (174.1 for the stage, 6.5 for the core) and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the stage and exit status 0, with the same figures as run D. The whole sign-off is therefore 181 to 211 CPU-minutes against a budget of 150 (pending row signoff_time), or about 90 to 106 minutes on a 2-core machine. The time of one run of each bench at tt in run D, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
+Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 minutes and 5.4 CPU-minutes for the core. `.ci/run` on a clean clone of commit 4b1d97e, with an empty HOME, took 24.6 minutes and 181 CPU-minutes in all (174.1 for the stage, 6.5 for the core) and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the stage and exit status 0, with the same figures as run D. A second such run, on commit 933540b (the same circuits and decks), took 27.4 minutes and 204 CPU-minutes (198.2 for the stage, 5.4 for the core) with the same verdicts and exit status 0. The whole sign-off is therefore 181 to 211 CPU-minutes against a budget of 150 (pending row signoff_time), or about 90 to 106 minutes on a 2-core machine. The time of one run of each bench at tt in run D, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 
 | Bench | One run at tt | Runs | CPU-minutes in run D |
 |---|---|---|---|
