@@ -1,0 +1,172 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import bench  # noqa: E402
+from model.stage import Stage  # noqa: E402
+from test_model_stage import parameters  # noqa: E402
+
+CORE = ROOT / "tests" / "cases" / "model_core.spice"
+
+
+# netlist
+
+def test_units_and_roles_from_an_extracted_core():
+    units = bench.capacitor_units([CORE.read_text()])
+    roles = {(u["path"], u["side"], u["role"]) for u in units}
+    assert ("xdut.xcore.x1", "p", "d>=0") in roles
+    assert ("xdut.xcore.x2", "p", "d=+1") in roles   # unnamed bottom plate, switch drain and source swapped
+    assert ("xdut.xcore.x3", "p", "always") in roles
+    assert ("xdut.xcore.x9", "n", "d<=0") in roles
+    assert ("xdut.xcore.x10", "n", "d=-1") in roles
+    assert ("xdut.xcore.x8", "p", "feedback_cross") in roles
+    assert ("xdut.xcore.x16", "n", "feedback_cross") in roles   # top plate written second
+    assert sum(1 for u in units if u["role"] == "feedback_own") == 6
+    assert units[0]["element"] == "@c.xdut.xcore.x1.c1[capacitance]"
+
+
+def test_units_from_the_schematic_core():
+    texts = [(ROOT / "circuit" / name).read_text() for name in ("core.spice", "ota.spice", "sc_network.spice")]
+    units = bench.capacitor_units(texts)
+    found = {u["path"]: u["role"] for u in units}
+    assert found["xdut.xcore.xnet.xcp2"] == "d=+1" and found["xdut.xcore.xnet.xcn1"] == "d<=0"
+    assert found["xdut.xcore.xnet.xcp8"] == "feedback_cross"
+
+
+def test_a_unit_on_the_wrong_switch_fails():
+    text = CORE.read_text().replace("X21 vref pos net_7", "X21 vref ph1 net_7")
+    with pytest.raises(bench.BenchError, match="reference switch"):
+        bench.capacitor_units([text])
+
+
+def test_a_missing_unit_or_core_fails():
+    with pytest.raises(bench.BenchError, match="8 MIM units"):
+        bench.capacitor_units([CORE.read_text().replace("X4 vgp bp4", "X4 vss bp4")])
+    with pytest.raises(bench.BenchError, match="no subcircuit core"):
+        bench.capacitor_units([CORE.read_text().replace(".subckt core ", ".subckt other ")])
+
+
+# log
+
+def test_echoed_values_and_a_garbled_one():
+    text = "param loop_gain_diff = 6095.3\ncapacitor 3 = 2.5e-13\nparam loop_gain_cm = \n"
+    assert bench.echoed(text, "capacitor") == {"3": 2.5e-13}
+    assert bench.echoed("param a = 1e3\n", "param") == {"a": 1000.0}
+    with pytest.raises(bench.BenchError, match="reads"):
+        bench.echoed("param a = 1,2\n", "param")
+
+
+# step response
+
+def synthetic_step(tau, slew):
+    """Output from 0.4 V falling by 0.5 V at 100 ns, slewing then settling."""
+    time = np.arange(0, 300e-9, 0.05e-9)
+    size = 0.5
+    t = np.maximum(time - 100e-9, 0)
+    slewing = max(size / slew - tau, 0)
+    left = np.where(t < slewing, size - slew * t, slew * tau * np.exp(-(t - slewing) / tau))
+    if slewing == 0:
+        left = size * np.exp(-t / tau)
+    return time, 0.4 - (size - left)
+
+
+def test_step_gives_slew_rate_and_time_constant():
+    time, output = synthetic_step(3e-9, 100e6)
+    slew, tau = bench.step_response(time, output, 100e-9, 0.5)
+    assert slew == pytest.approx(100e6, rel=0.02)
+    assert tau == pytest.approx(3e-9, rel=0.03)
+    time, output = synthetic_step(1.5e-9, 1e12)
+    slew, tau = bench.step_response(time, output, 100e-9, 0.5)
+    assert tau == pytest.approx(1.5e-9, rel=0.03)
+    assert slew == pytest.approx(0.5 / 1.5e-9, rel=0.05)
+
+
+def test_a_missing_or_wrong_step_fails():
+    time, output = synthetic_step(3e-9, 100e6)
+    with pytest.raises(bench.BenchError, match="stepped by"):
+        bench.step_response(time, 0.8 - output, 100e-9, 0.5)
+    with pytest.raises(bench.BenchError, match="ends before"):
+        bench.step_response(time[time < 200e-9], output[time < 200e-9], 100e-9, 0.5)
+
+
+# thresholds
+
+def comparator(threshold, falling=False):
+    time = np.arange(0, 2.4e-6, 0.1e-9)
+    clock = np.where((time % 100e-9) < 50e-9, 0.0, 1.5)
+    ramp = threshold - 0.06 + 0.12 * time / time[-1]
+    high = (ramp > threshold) != falling
+    return time, clock, np.where(high, 1.5, 0.0), np.where(high, 0.0, 1.5), ramp
+
+
+def test_threshold_is_found_on_the_ramp():
+    for value in (0.131, -0.118):
+        time, clock, positive, negative, ramp = comparator(value)
+        found = bench.threshold(time, clock, positive, negative, ramp, 0.75, False)
+        assert found == pytest.approx(value, abs=3e-3)
+
+
+def test_a_threshold_outside_the_ramp_fails():
+    time, clock, positive, negative, ramp = comparator(0.131)
+    with pytest.raises(bench.BenchError, match="flip 0 times"):
+        # the threshold lies above the ramp, so the comparator never decides high
+        bench.threshold(time, clock, np.zeros_like(time), np.full_like(time, 1.5), ramp, 0.75, False)
+    with pytest.raises(bench.BenchError, match="not once upward"):
+        bench.threshold(time, clock, negative, positive, ramp, 0.75, False)
+
+
+# comparison
+
+def conversions(stage, xs, shift=None):
+    found = []
+    for index, x in enumerate(xs):
+        d = int(stage.decide(x))
+        residue = float(stage.residue(x, d)) + (shift if shift and index == 3 else 0.0)
+        found.append({"x": x, "d": d, "residue": residue, "amplify": 40e-9})
+    return found
+
+
+RAMP = [0.0, -0.46, -0.30, -0.14, 0.02, 0.18, 0.34, 0.42, 0.26, 0.10, -0.06, -0.22, -0.38]
+
+
+def test_model_against_itself_agrees_and_a_shift_shows():
+    truth = Stage(parameters(offset=3e-3, loop_gain_diff=5000.0))
+    rows, rms, worst = bench.compare(conversions(truth, RAMP), parameters(loop_gain_diff=5000.0))
+    assert rms == pytest.approx(0.0, abs=1e-12)
+    rows, rms, worst = bench.compare(conversions(truth, RAMP, shift=2e-3), parameters(loop_gain_diff=5000.0))
+    assert rms == pytest.approx(2e-3 / math.sqrt(12), rel=1e-6)
+    assert worst == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_offset_comes_from_the_zero_conversion():
+    truth = Stage(parameters(offset=-7e-3))
+    fitted = parameters()
+    bench.compare(conversions(truth, RAMP), fitted)
+    assert fitted.offset == pytest.approx(-7e-3, abs=1e-12)
+
+
+def test_wrong_conversions_fail():
+    truth = Stage(parameters())
+    with pytest.raises(bench.BenchError, match="not 13"):
+        bench.compare(conversions(truth, RAMP[:-1]), parameters())
+    with pytest.raises(bench.BenchError, match="not zero"):
+        bench.compare(conversions(truth, [0.1] + RAMP[1:]), parameters())
+    with pytest.raises(bench.BenchError, match="only the decisions"):
+        bench.compare(conversions(truth, [0.0] + [0.05] * 12), parameters())
+
+
+# pipeline stages
+
+def test_spare_units_replace_the_stage_units_in_order():
+    units = bench.capacitor_units([CORE.read_text()])
+    values = [UNIT * (1 + 0.01 * index) for index, UNIT in enumerate([0.25e-12] * 16)]
+    own = bench.with_units(parameters(), units, values)
+    p_own = [v for u, v in zip(units, values) if u["side"] == "p" and u["role"] == "feedback_own"]
+    assert own.feedback_own_p == pytest.approx(sum(p_own))
+    assert len(own.units_p) == 4 and len(own.units_n) == 4
+    assert sorted(role for _, role in own.units_p) == ["always", "always", "d=+1", "d>=0"]
