@@ -1,6 +1,7 @@
 # Residue stage build and checks
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -13,7 +14,7 @@ TB_BUILD := build/tb
 YOSYS := TMPDIR=/tmp yosys
 IVERILOG := iverilog -g2012
 
-.PHONY: residue test deps sequencer logic logic-reset layout extracted crossings clean
+.PHONY: residue test deps sequencer logic logic-reset layout extracted flow crossings clean
 
 # main job, the residue bench at the typical corner
 residue: deps sequencer layout extracted
@@ -74,6 +75,10 @@ extracted: build/extracted/core_fingers.spice
 build/extracted/core_fingers.spice: build/gds/core.gds scripts/merge_fingers.py
 	signoff extract signoff/core.toml core
 	python3 scripts/merge_fingers.py build/extracted/core.spice -o $@
+
+# sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	FLOW_HOME=$(FLOW_HOME) flow/run.sh
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold,ss_cold_plow,ss_hot_plow,ff_hot_lowv,ff_hot_lowv_phigh,fs_hot,fs_hot_phigh,fs_cold_phigh,sf_hot,sf_hot_plow,ff_cold,ff_cold_phigh

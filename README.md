@@ -66,9 +66,12 @@ Run D is the whole `signoff run signoff/residue_stage.toml` on commit 30607cf, 8
 | Amplifier headroom, output at vx (own row) | ≥ 50 mV | 64.8 mV | fs_cold | schematic | met |
 | Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | met |
 | Core alone, residue error (core_function) | ≤ 0.5% | 0.468% | sf_cold | extracted | met |
-| Model agreement, pipeline SNDR, OpenROAD flow | | | | | not built |
+| Sequencer router violations, OpenROAD flow (flow_routing) | 0 | 0 | | routed | met |
+| Sequencer setup slack, slow and fast libraries, 5% derate (flow_setup) | ≥ 0 ns | 0.93 ns | fast, recovery of en | routed | met |
+| Sequencer hold slack, slow and fast libraries, 5% derate (flow_hold) | ≥ 0 ns | 0.26 ns | fast | routed | met |
+| Model agreement, pipeline SNDR | | | | | not built |
 
-The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far and the residue bench at the twelve crossings of the specification's ranges, where it misses at 1.35 V and 70 C with the passives high.
+The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The three flow rows are not from run D but from `signoff sim signoff/residue_stage.toml flow --corner tt`, which times the routed sequencer with the flow's extracted parasitics on the ss_n40C_1v35 and ff_n40C_1v65 libraries. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far and the residue bench at the twelve crossings of the specification's ranges, where it misses at 1.35 V and 70 C with the passives high.
 
 Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 minutes and 5.4 CPU-minutes for the core. `.ci/run` on a clean clone of commit 4b1d97e, with an empty HOME, took 24.6 minutes and 181 CPU-minutes in all (174.1 for the stage, 6.5 for the core) and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the stage and exit status 0, with the same figures as run D. A second such run, on commit 933540b (the same circuits and decks), took 27.4 minutes and 204 CPU-minutes (198.2 for the stage, 5.4 for the core) with the same verdicts and exit status 0. The whole sign-off is therefore 181 to 211 CPU-minutes against a budget of 150 (pending row signoff_time), or about 90 to 106 minutes on a 2-core machine. The time of one run of each bench at tt in run D, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 
@@ -87,13 +90,13 @@ Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 
 
 ## Set-up and use
 
-The sign-off tool `signoff` must be installed. It is the project's sign-off, and only its last line SIGNOFF PASS means signed off. The kit (sky130A under $PDK_ROOT), ngspice, Yosys with read_slang, Icarus Verilog, Magic, netgen, KLayout with its Python module ($PYTHON_EXE) and Python 3 with pip are needed too. On a fresh machine two commands do all the set-up and work:
+The sign-off tool `signoff` must be installed. It is the project's sign-off, and only its last line SIGNOFF PASS means signed off. The kit (sky130A under $PDK_ROOT), ngspice, Yosys with read_slang, OpenROAD-flow-scripts ($FLOW_HOME, by default /opt/orfs/flow), Icarus Verilog, Magic, netgen, KLayout with its Python module ($PYTHON_EXE) and Python 3 with pip are needed too. On a fresh machine two commands do all the set-up and work:
 
     make residue    # the main job: the residue bench at the typical corner
     make test       # installs the Python packages, builds the sequencer and the core's layout
                     # and extraction, runs every own test
 
-`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/ (residue_stage.toml for the whole stage, core.toml for the drawn core with its DRC, LVS and extracted bench), prints each run's wall and CPU time, and prints signoff/pending, the list of rows and parts not met or not built yet. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
+`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/ (residue_stage.toml for the whole stage, core.toml for the drawn core with its DRC, LVS and extracted bench), prints each run's wall and CPU time, and prints signoff/pending, the list of rows and parts not met or not built yet. `make flow` runs the sequencer through the stock OpenROAD flow in build/flow, times the routed layout at both library corners and prints the router violations and the worst setup and hold slack. It takes about 1.5 CPU-minutes, and the bench flow runs it in every sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
 
 ## Layout of the project
 
@@ -101,6 +104,7 @@ The sign-off tool `signoff` must be installed. It is the project's sign-off, and
 |---|---|
 | circuit/ | one SPICE subcircuit a file, with the reasons for the sizes beside the devices |
 | rtl/, tb/ | sequencer and its Icarus testbenches |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints, run script and figure script |
 | scripts/ | gate netlist to SPICE with the kit's pin order, and the finger merge of the extracted core |
 | layout/ | klayout.db script that draws core, and the script for its picture |
 | sweeps/ | the crossings configuration, run outside CI |

@@ -127,6 +127,12 @@ The bias attempt tried to move current toward sf_cold. With the core and output 
 
 **abc hangs with a long TMPDIR.** The Makefile runs Yosys with TMPDIR=/tmp.
 
+**Power grid on a small die.** The first flow run, on a 40 um die with a 30 um core, stopped in the power grid step (PDN-0185), because the platform's met5 straps (pitch 27.2 um, offset 13.6 um) need about 29 um of core height. The die is now 50 um square with a 40 um core, 21% of it used after the clock tree.
+
+**Removal of en at the slow corner.** The second flow run timed en from 1 ns after a clock edge to 1 ns before one, the two extremes of the logic bench. At ss_n40C_1v35 the removal slack was -1.12 ns, since dfrtp_1 needs 2.25 ns of removal there and the clock tree adds 1.1 ns, and the hold repair gave up (RSZ-0064) because the recovery check (0.95 ns of slack) leaves it no room. A removal failure needs en to rise just after an edge that reached the flops, but the gate passes an edge only while en is high, so en would first have to fall and rise again within a few ns. The minimum input delay of en is now its shortest low time, half a period (50 ns), and the removal slack is 47.9 ns. Recovery is still timed from 1 ns before the edge.
+
+**SPEF on one corner only.** The flow's final report reads 6_final.spef without a corner, and the fast corner then misses the extracted wire load (0.0034 pF instead of 0.0037 pF on en, and 0.952 ns instead of 0.932 ns of recovery slack). flow/corner_timing.tcl reads the SPEF for each corner and times the final layout with the committed SDC, and the figures come from its report.
+
 ## Layout
 
 layout/core.py draws core with klayout.db (`make layout` writes build/gds/core.gds, and layout/plot_core.py draws doc/core_layout.png from it). It reads the device sizes and nets from circuit/core.spice, circuit/ota.spice and circuit/sc_network.spice, so a resized amplifier needs no edit. A device that is not in its placement lists is still placed at the end of its row, and the script stops if a device is missing or if the array table no longer holds the network's units.
