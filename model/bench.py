@@ -18,6 +18,8 @@ from model.stage import Stage, StageParameters  # noqa: E402
 import residue_figures  # noqa: E402
 
 DECK = ROOT / "bench" / "model.sp"
+PARAMETER_DECK = ROOT / "bench" / "model_params.sp"
+STEP_AT = 20e-9
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CONVERSIONS = 13
@@ -134,30 +136,42 @@ def kit_cells(texts, defined):
     return "\n\n".join(found.values()) + "\n"
 
 
+def insert(lines, marker, new):
+    if marker not in lines:
+        raise BenchError(f"{DECK}: no line {marker!r}")
+    at = lines.index(marker)
+    return lines[:at] + new + lines[at + 1:]
+
+
 def write_deck(folder, header, netlist, units):
+    """run.sp for the stage and params.cir for the copies, which run.sp loads."""
     cells = Path(netlist).read_text()
     own = [ROOT / "circuit" / "residue_stage.spice", ROOT / "bench" / "next_stage.spice"]
     if not re.search(r"^\.subckt\s+sc_network\b", cells, re.M | re.I):
         own.insert(1, ROOT / "circuit" / "sc_network.spice")
     defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", cells, re.M | re.I)}
-    (folder / "kit_cells.spice").write_text(kit_cells([DECK.read_text()] + [path.read_text() for path in own], defined))
+    texts = [DECK.read_text(), PARAMETER_DECK.read_text()] + [path.read_text() for path in own]
+    (folder / "kit_cells.spice").write_text(kit_cells(texts, defined))
     includes = [f".include {header}", f".include {netlist}", f".include {folder / 'kit_cells.spice'}"]
     includes += [f".include {path}" for path in own]
-    readout = []
+
+    capacitors = []
     for index, unit in enumerate(units):
-        readout.append(f"let capacitor_{index} = {unit['element']}")
-        readout.append(f"echo capacitor {index} = $&capacitor_{index}")
+        capacitors.append(f"let capacitor_{index} = {unit['element']}")
+        capacitors.append(f"echo capacitor {index} = $&capacitor_{index}")
+    spares = []
     for stage in range(2, STAGES + 1):
         for index in range(len(units)):
-            readout.append(f"let spare_{stage}_{index} = @c.xspare{stage}.xu{index + 1}.c1[capacitance]")
-            readout.append(f"echo spare {stage}_{index} = $&spare_{stage}_{index}")
+            spares.append(f"let spare_{stage}_{index} = @c.xspare{stage}.xu{index + 1}.c1[capacitance]")
+            spares.append(f"echo spare {stage}_{index} = $&spare_{stage}_{index}")
     body = DECK.read_text().split("\n")
-    marker = "* @capacitors@"
-    if marker not in body:
-        raise BenchError(f"{DECK}: no capacitor readout marker")
-    at = body.index(marker)
-    deck = [body[0], *includes, *body[1:at], *readout, *body[at + 1:]]
-    (folder / "run.sp").write_text("\n".join(deck))
+    body = insert(body, "* @capacitors@", capacitors)
+    body = insert(body, "* @spares@", spares)
+    (folder / "run.sp").write_text("\n".join([body[0], *includes, *body[1:]]))
+
+    parameter_body = PARAMETER_DECK.read_text().split("\n")
+    shared = includes[:3] + [f".include {path}" for path in own if path.name == "sc_network.spice"]
+    (folder / "params.cir").write_text("\n".join([parameter_body[0], *shared, *parameter_body[1:]]))
     (folder / ".spiceinit").write_text(SPICEINIT)
 
 
@@ -225,6 +239,7 @@ def threshold(time, clock, positive, negative, ramp, mid, falling_output):
 
 
 def parameters(text, table, units, vref, common_mode):
+    """The stage's parameters from the log and the copies' waveforms (table)."""
     values = echoed(text, "param")
     needed = ("noise_vg_reset_v", "noise_out_amplify_v", "loop_gain_diff", "loop_gain_cm")
     missing = [name for name in needed if name not in values]
@@ -245,7 +260,7 @@ def parameters(text, table, units, vref, common_mode):
                 for side in "pn"}
     time = table["time"]
     mid = float(np.median(table["v(vmid)"]))
-    slew_rate, time_constant = step_response(time, table["v(voutp_c)"] - table["v(voutn_c)"], 100e-9, vref)
+    slew_rate, time_constant = step_response(time, table["v(voutp_c)"] - table["v(voutn_c)"], STEP_AT, vref)
     threshold_hi = threshold(time, table["v(cclk_t)"], table["v(dhi_t)"], table["v(dhi_bar_t)"],
                              table["v(xhi_src)"], mid, False)
     threshold_lo = threshold(time, table["v(cclk_t)"], table["v(dlo_bar_t)"], table["v(dlo_t)"],
@@ -339,10 +354,9 @@ def main(argv=None):
             text = run_deck(folder, arguments.minutes)
         else:
             text = (folder / "run.log").read_text(errors="replace")
-        table = residue_figures.read_table(folder / "model.data")
         vref = 0.5
-        fitted = parameters(text, table, units, vref, 0.4)
-        found = residue_figures.conversions(table, vref)
+        fitted = parameters(text, residue_figures.read_table(folder / "params.data"), units, vref, 0.4)
+        found = residue_figures.conversions(residue_figures.read_table(folder / "model.data"), vref)
         rows, rms, worst = compare(found, fitted)
         fitted.to_json(folder / "stage_parameters.json")
         fitted = StageParameters.from_json(folder / "stage_parameters.json")
