@@ -13,7 +13,7 @@ TB_BUILD := build/tb
 YOSYS := TMPDIR=/tmp yosys
 IVERILOG := iverilog -g2012
 
-.PHONY: residue test deps sequencer logic logic-reset layout extracted crossings clean
+.PHONY: residue test deps sequencer logic logic-reset layout extracted crossings plots clean
 
 # main job, the residue bench at the typical corner
 residue: deps sequencer layout extracted
@@ -83,6 +83,19 @@ crossings: deps sequencer extracted
 	mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
 		--out build/crossings/signoff 2>&1 | tee build/crossings/crossings.log
+
+# datasheet plots from fresh runs at the typical corner, outside CI
+# signoff sim exits non-zero when a row is missed, as the noise row is for now, so its status
+# is ignored here and the plot script checks each run folder itself.
+PLOTS := build/plots
+
+plots: deps sequencer extracted
+	mkdir -p $(PLOTS)
+	-signoff sim signoff/residue_stage.toml wake --corner tt --samples 0 --out $(PLOTS)/wake
+	-signoff sim signoff/residue_stage.toml noise --corner tt --samples 0 --at temp=70 --out $(PLOTS)/noise
+	-signoff sim signoff/residue_stage.toml model --corner tt --samples 0 --out $(PLOTS)/model
+	python3 scripts/datasheet_plots.py --wake $(PLOTS)/wake/spec/wake/tt \
+		--noise $(PLOTS)/noise/spec/noise/tt_temp_70.0 --model $(PLOTS)/model/spec/model/tt
 
 clean:
 	rm -rf build

@@ -42,7 +42,7 @@ XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 * KLU takes about a tenth off the run time, and this deck runs no .noise
 .option klu
 
-.save v(en) v(ready) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(vref) v(dhi) v(dlo) v(vmid)
+.save v(en) v(clk) v(ready) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(vref) v(dhi) v(dlo) v(vmid)
 
 .control
 * Both residues carry the same integration error, so reltol 1e-3 is enough. Against
@@ -138,4 +138,9 @@ if valid > 0
     end
   end
 end
+
+* waveforms for the datasheet's wake-up plot
+set wr_singlescale
+set wr_vecnames
+wrdata wake.data v(en) v(clk) v(ready) v(ph2) v(lph1) v(voutp) v(voutn) v(vmid)
 .endc

@@ -93,7 +93,7 @@ The sign-off tool `signoff` must be installed. It is the project's sign-off, and
     make test       # installs the Python packages, builds the sequencer and the core's layout
                     # and extraction, runs every own test
 
-`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/ (residue_stage.toml for the whole stage, core.toml for the drawn core with its DRC, LVS and extracted bench), prints each run's wall and CPU time, and prints signoff/pending, the list of rows and parts not met or not built yet. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
+`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/ (residue_stage.toml for the whole stage, core.toml for the drawn core with its DRC, LVS and extracted bench), prints each run's wall and CPU time, and prints signoff/pending, the list of rows and parts not met or not built yet. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. `make plots` runs the wake, noise (70 C) and model benches at tt into build/plots/ and redraws doc/wake_up.png, doc/noise_breakdown.png and doc/residue_transfer.png from them, also outside CI.
 
 ## Layout of the project
 
@@ -101,10 +101,10 @@ The sign-off tool `signoff` must be installed. It is the project's sign-off, and
 |---|---|
 | circuit/ | one SPICE subcircuit a file, with the reasons for the sizes beside the devices |
 | rtl/, tb/ | sequencer and its Icarus testbenches |
-| scripts/ | gate netlist to SPICE with the kit's pin order, and the finger merge of the extracted core |
+| scripts/ | gate netlist to SPICE with the kit's pin order, the finger merge of the extracted core, and the datasheet plots |
 | layout/ | klayout.db script that draws core, and the script for its picture |
 | sweeps/ | the crossings configuration, run outside CI |
 | bench/ | ngspice decks, one per bench, and the residue bench's figure script |
 | signoff/ | configuration, the copied limits and the pending list |
 | tests/ | own tests, and tests/faults/ with the planted faults |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | design review table, design notes, the layout picture and the datasheet plots |
