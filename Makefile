@@ -14,7 +14,7 @@ TB_BUILD := build/tb
 YOSYS := TMPDIR=/tmp yosys
 IVERILOG := iverilog -g2012
 
-.PHONY: residue test deps sequencer logic logic-reset layout extracted flow crossings plots clean
+.PHONY: residue test deps sequencer logic logic-reset layout extracted flow crossings plots transfer pipeline-corners clean
 
 # main job, the residue bench at the typical corner
 residue: deps sequencer layout extracted
@@ -104,3 +104,16 @@ plots: deps sequencer extracted
 
 clean:
 	rm -rf build
+
+# longer sweeps, outside CI, with their results recorded in doc/longer_sweeps.md
+transfer: deps sequencer extracted
+	mkdir -p build/sweeps
+	signoff sim sweeps/longer.toml transfer_0 transfer_1 transfer_2 transfer_3 transfer_4 transfer_5 transfer_6 \
+		transfer_7 --corner tt --samples 0 -j 8 --out build/sweeps/transfer
+	python3 model/sweep_report.py transfer build/sweeps/transfer | tee build/sweeps/transfer.md
+
+pipeline-corners: deps sequencer extracted
+	mkdir -p build/sweeps
+	signoff sim sweeps/longer.toml linearity --corner tt,ss_hot,sf_cold,fs_cold,ff_hot --samples 0 -j 5 \
+		--out build/sweeps/linearity
+	python3 model/sweep_report.py linearity build/sweeps/linearity | tee build/sweeps/linearity.md

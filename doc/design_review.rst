@@ -127,3 +127,23 @@ The plan of the residue stage was read against the specification by reviewers wh
      - What the reset leaves of a large residue on vg is sampled into the next, smaller residue.
      - The residue bench orders its inputs 0, +0.49, +0.1, -0.49, -0.1 V and prints the differential vg at each clock falling edge as a share of the previous residue.
      - Row reset_settling. Open: 0.242% at sf_cold and 0.053% at fs_cold on the extracted core (run D of the README, commit 30607cf), 0.069% and 0.058% on the schematic (residue bench runs at commit a017c49), where the reset loop rings, three recorded attempts in the design notes.
+   * - R24
+     - medium
+     - The model's noise parameter sums the copy's vg noise in reset and its output noise in phase 2 through the MIM units alone, without the vg parasitics, the amplifier's input capacitance or the charge factor of the noise bench, so it reads lower than the noise bench.
+     - None in the model. The pipeline's SNDR is then an upper figure, and the datasheet says so.
+     - Model bench (373 uV at tt against the noise bench's 414 uV at tt and 70 C). Accepted for the stretch row.
+   * - R25
+     - medium
+     - en is asynchronous to clk. A rise within 1 ns of a clock edge, or a low pulse shorter than half a period, is not timed, and the first edge may be missed or the flops released too early.
+     - The flow times en for recovery from 1 ns before the edge and for removal from 50 ns after it. The datasheet gives both as operating conditions.
+     - Rows flow_setup and flow_hold (0.93 ns recovery slack, 47.9 ns removal slack, flow bench of commit 7e0d4c4). The logic bench drives en 1 ns before and after edges.
+   * - R26
+     - low
+     - amp_en rises during the clock's high phase, so the first clock pulse that the phase generator passes is shortened by the sequencer's delay.
+     - None. The first residue after ready is the one judged, and it comes two periods later.
+     - Wake bench, every corner (wake error 0.0013% at worst, run D).
+   * - R27
+     - low
+     - The PDK has its 1.35 V slow library only at -40 C, outside the 0 to 70 C range, and the flow has one set of extraction rules for both corners.
+     - The flow times ss_n40C_1v35 and ff_n40C_1v65, which bracket the supply, with a 5% derate. The clock period is 100 ns and the sequencer holds a three-bit counter, so the temperature is not expected to matter, but no 0 to 70 C library was timed.
+     - Rows flow_setup and flow_hold.

@@ -143,7 +143,24 @@ def insert(lines, marker, new):
     return lines[:at] + new + lines[at + 1:]
 
 
-def write_deck(folder, header, netlist, units):
+def shifted(body, shift):
+    """The ramp's points moved by shift and wrapped into -0.48 to +0.48 V; the zero conversion stays."""
+    if shift == 0:
+        return body
+    lines = []
+    for line in body:
+        if line.startswith(".param x") and not line.startswith(".param x0="):
+            words = []
+            for word in line.split()[1:]:
+                name, value = word.split("=")
+                moved = (float(value) + 0.48 + shift) % 0.96 - 0.48
+                words.append(f"{name}={moved:.4f}")
+            line = ".param " + " ".join(words)
+        lines.append(line)
+    return lines
+
+
+def write_deck(folder, header, netlist, units, shift=0.0):
     """run.sp for the stage and params.cir for the copies, which run.sp loads."""
     cells = Path(netlist).read_text()
     own = [ROOT / "circuit" / "residue_stage.spice", ROOT / "bench" / "next_stage.spice"]
@@ -164,7 +181,7 @@ def write_deck(folder, header, netlist, units):
         for index in range(len(units)):
             spares.append(f"let spare_{stage}_{index} = @c.xspare{stage}.xu{index + 1}.c1[capacitance]")
             spares.append(f"echo spare {stage}_{index} = $&spare_{stage}_{index}")
-    body = DECK.read_text().split("\n")
+    body = shifted(DECK.read_text().split("\n"), shift)
     body = insert(body, "* @capacitors@", capacitors)
     body = insert(body, "* @spares@", spares)
     (folder / "run.sp").write_text("\n".join([body[0], *includes, *body[1:]]))
@@ -338,6 +355,7 @@ def main(argv=None):
     parser.add_argument("--minutes", type=float, default=25, help="ngspice time-out")
     parser.add_argument("--linearity", action="store_true", help="also print the pipeline's INL and DNL")
     parser.add_argument("--reuse", action="store_true", help="read the last run in $SIGNOFF_DIR instead of simulating")
+    parser.add_argument("--shift", type=float, default=0.0, help="move the ramp's points by this many volts")
     arguments = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -350,7 +368,7 @@ def main(argv=None):
         texts = [Path(netlist).read_text(), (ROOT / "circuit" / "sc_network.spice").read_text()]
         units = capacitor_units(texts)
         if not arguments.reuse:
-            write_deck(folder, os.environ["SIGNOFF_HEADER"], netlist, units)
+            write_deck(folder, os.environ["SIGNOFF_HEADER"], netlist, units, arguments.shift)
             text = run_deck(folder, arguments.minutes)
         else:
             text = (folder / "run.log").read_text(errors="replace")

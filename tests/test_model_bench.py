@@ -170,3 +170,13 @@ def test_spare_units_replace_the_stage_units_in_order():
     assert own.feedback_own_p == pytest.approx(sum(p_own))
     assert len(own.units_p) == 4 and len(own.units_n) == 4
     assert sorted(role for _, role in own.units_p) == ["always", "always", "d=+1", "d>=0"]
+
+
+# ramp shift
+
+def test_shift_moves_and_wraps_the_ramp_but_not_the_zero_conversion():
+    body = [".param x0=0", ".param x1=-0.46 x2=0.42", "VIN a 0 0"]
+    moved = bench.shifted(body, 0.1)
+    assert moved[0] == ".param x0=0" and moved[2] == "VIN a 0 0"
+    assert moved[1] == ".param x1=-0.3600 x2=-0.4400"
+    assert bench.shifted(body, 0.0) == body

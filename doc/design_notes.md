@@ -117,6 +117,18 @@ The bias attempt tried to move current toward sf_cold. With the core and output 
 
 **Ccm2 fault after the core was drawn.** The planted Ccm2 fault patches circuit/sc_network.spice, which the stage's benches no longer simulate once core is extracted from its layout, so function_tt could not catch it. It now runs in the core's configuration, where LVS finds the schematic and the layout apart.
 
+## Model
+
+model/stage.py gives the residue from the charge kept on each virtual ground between the end of phase 1 and phase 2, with every unit's own capacitance and the rule by which its bottom plate goes to VREF. The differential result is scaled by T/(1 + T) with T the loop gain in phase 2, then settled over the amplification time with the copy's slew rate and time constant, and the zero-input offset is added. model/bench.py reads the unit capacitances of the stage under test from ngspice (`@c...[capacitance]`), finds each unit's role from the switches around it in the netlist, and takes the offset from the first conversion after ready, which the comparison leaves out.
+
+**Noise run stopped with no input source.** The first model deck gave its .noise analyses the common-mode source of the copy, which has no AC value. ngspice then printed "Too many iterations without convergence" and aborted the noise analysis, although `op` had converged just before. The deck now has its own source with `ac 1` for the noise runs.
+
+**Plot numbers after noise runs.** The loop-gain expressions named their plots ac1 to ac4, as in the loop bench, but the two noise runs before them leave ac plots of their own, so the names pointed at the wrong plots. Each AC result is now kept as text right after its run.
+
+**DC path of the copy.** At 1e15 ohm in place of 1 Gohm the copy's vg sat where the switches' leakage put it, and the operating point put the outputs at 1.49 V. The copy keeps 1 Gohm (noiseless) and reads the loop gain at 1 kHz, where the resistor changes its size by 0.3%.
+
+**Model bench time.** With the amplifier and comparator copies in the stage's circuit, the run at tt took 13 minutes, because the transient evaluated the copies' devices at every step and the unsynchronised comparator clock added breakpoints. The copies are now a second circuit, loaded from the deck's control section, and the stage's transient carries only the stage and its load (6.4 minutes at tt). ngspice keeps options with their circuit, so the stage runs with KLU while the copies' noise runs do not.
+
 ## Sequencer
 
 **Liberty read after synthesis.** Yosys has to read the Liberty file with `-lib` before `synth`, otherwise the cells are unknown to it.

@@ -1,0 +1,135 @@
+# Residue stage datasheet
+
+The residue stage is the first stage of a low-voltage pipelined ADC on SKY130. It samples a differential input at 10 MS/s, decides d = -1, 0 or +1 with two comparators at ±VREF/4, and hands the residue 2·x − d·VREF to the next stage. It runs from one 1.35 to 1.65 V supply over 0 to 70 C. The stage is pseudo-differential: each side has its own single-ended amplifier, and cross-coupled feedback capacitors set the common-mode gain to 1 without a common-mode feedback circuit, as in "Efficient common-mode feedback circuits for pseudo-differential switched-capacitor stages", Section 3.
+
+Each side samples on four MIM units of 0.25 pF. Three units (Ccm1) feed back from the side's own output and one (Ccm2) from the opposite output, so the differential feedback is 2 units and the gain is 2. In phase 2 each sampling unit's bottom plate goes to VREF or to ground, as the decision asks. Every switch is an NMOS.
+
+```
+          vinp, vinn ─┬───────────────────────────────────────────────┐
+                      │      ┌──────────────── core ───────────────┐  │
+   vref ─┬────────────┼─────▶│ sc_network: 2 x 8 MIM units, NMOS   │──┼─▶ voutp
+         │            │      │ input, reference and reset switches │──┼─▶ voutn
+         ▼            ▼      │ ota (p), ota (n)                    │  │
+      ladder ──▶ strongarm hi, lo ──dhi, dlo──▶ phases ──▶ ph1 ph1c ph1d ph2 pos neg gte lte
+       taps, vx ─────────────────────────────▶ (vx to both ota)   ▲      │
+   clk ─▶ clock gate (en) ─▶ sequencer ─ bias_en ─▶ bias ─ ibias ─▶ ota   ├─▶ ph2
+                                 └─ amp_en ─▶ phases, ota  ready ─▶      └── next_ph2
+```
+
+The core (both amplifiers, the capacitor array and its switches) is a drawn layout of 4 by 4 MIM units in common centroid inside a ring of dummies, with the amplifiers mirrored on either side.
+
+![Layout of the core](core_layout.png)
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.35 to 1.65 V, 0 V | one supply for the analog blocks and the logic |
+| vref | input | 0.5 V | reference, also feeds the threshold ladder and sets vx |
+| vinp, vinn | input | 0.4 V ± 0.25 V each | differential input, full scale ±0.5 V |
+| voutp, voutn | output | 0.4 V ± 0.25 V each | residue, valid from the end of phase 2 until ph2 falls |
+| clk | input | 10 MHz, 50% duty | high is the sampling phase |
+| en | input | logic | low is power-down |
+| ready | output | logic | high from the seventh clock after en rises |
+| dhi, dlo | output | logic | decision, d = dhi − dlo, both high count as +1 |
+| ph2 | output | logic | this stage's amplification phase, for the previous stage's next_ph2 |
+| next_ph2 | input | logic | the next stage's ph2; our ph2 is held until it rises, or a timeout |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.35 | 1.5 | 1.65 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Reference vref | | 0.5 | | V |
+| Input common mode | 0.35 | 0.4 | 0.45 | V |
+| Differential input | −0.5 | | +0.5 | V |
+| Clock | | 10 | | MHz |
+| Load | | next stage (one sc_network and two comparators) | | |
+| en low time | 50 | | | ns |
+
+The sign-off runs at five corners: tt (1.5 V, 27 C), ss_hot (1.35 V, 70 C, resistors and capacitors high), sf_cold (1.35 V, 0 C, high), fs_cold (1.35 V, 0 C, low) and ff_hot (1.65 V, 70 C, low). In this PDK sf is a slow PMOS with a fast NMOS, and fs the reverse.
+
+## Operation
+
+In phase 1 (clk high) both amplifiers are unity-gain buffers that hold their virtual grounds at vx (0.375 V), and the sampling units track the input. The reset switches open first, then the input switches (ph1d), so the sample is taken on the bottom plates. The comparators are strobed as ph1 falls. Phase 2 starts when both comparators are done, or after a timeout of six delay cells (2.6 ns at ff_hot to 9.4 ns at sf_cold), and lasts until the next clock edge and the next stage's ph2 have both risen. The next stage samples the residue at its own ph1 falling edge, about 40 ns into our phase 2.
+
+### Power modes
+
+| Mode | en | Clock | Current sources | Outputs | Supply current |
+|---|---|---|---|---|---|
+| Power-down | low | stopped by the clock gate | off (Vgs = 0) | voutp, voutn pulled to vss; dhi, dlo, ready low | 0.29 uA at most (1.65 V, 70 C, ff_hot, clock running) |
+| Waking | high | running | bias from the first clock, amplifiers from the third | not valid until ready | |
+| Active | high, ready high | running | on | residue each period | 1.98 mW at 1.5 V, 27 C, tt (1.32 mA) |
+
+### Wake-up sequence
+
+| Clock after en rises | Event |
+|---|---|
+| 1 | bias_en: bias generator and ladder on |
+| 3 | amp_en: amplifiers and phase generator on |
+| 7 | ready |
+| 8 | first residue with ready high, about 800 ns after en |
+
+en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. The first residue with ready high lies within 0.002% of full scale of the steady-state residue at every corner (wake row).
+
+![Wake-up at the typical corner](wake_up.png)
+
+## Performance
+
+Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run D is the whole `signoff run signoff/residue_stage.toml` of commit 30607cf. Run M is `signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` of commit MODEL_COMMIT, and run F is the flow bench of commit 7e0d4c4.
+
+| Row | Limit | Worst | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| Residue error, typical corner | ≤ 0.5% | 0.137% | tt | extracted | D | met |
+| Residue error, every corner | ≤ 0.5% | 0.302% | fs_cold | extracted | D | met |
+| Residue error with mismatch | ≤ 0.5% | 2.05% | sf_cold, draw 6 | extracted | D | missed (6 of 30 draws) |
+| Output offset, untrimmed | ≤ 110 mV | 4.23 mV | ff_hot, draw 6 | extracted | D | met |
+| Comparator threshold error, untrimmed | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | D | met |
+| Threshold error plus offset | ≤ 110 mV | 45.1 mV | | | D | met |
+| Common-mode gain | 0.8 to 1.2 | 1.0007 to 1.0036 | fs_cold | extracted | D | met |
+| First residue after enable against steady state | ≤ 0.5% | 0.0013% | fs_cold | extracted | D | met |
+| Time from enable to the first residue with ready | ≤ 1000 ns | 800 ns | ss_hot | extracted | D | met |
+| Active power, 1.5 V, 27 C, tt | ≤ 2.4 mW | 1.98 mW | tt | extracted | D | met |
+| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.286 uA | ff_hot | extracted | D | met |
+| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 498 uV | fs_cold | schematic | D | missed |
+| Phase margin, differential loop | ≥ 60 deg | 69.2 deg | ff_hot | extracted | D | met |
+| Phase margin, common-mode loop | ≥ 45 deg | 55.3 deg | ff_hot | extracted | D | met |
+| Phase margin, reset | ≥ 45 deg | 47.0 deg | ff_hot | extracted | D | met |
+| Bias start-up to 1% | ≤ 200 ns | 144.5 ns | fs_cold | schematic | D | met |
+| Model against transistors, slow ramp | ≤ 1 mV rms | MODEL_WORST | MODEL_WHERE | model and extracted | M | MODEL_STATUS |
+| Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | SNDR_WORST | ss_hot | model | M | SNDR_STATUS |
+| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | Icarus | D | met |
+| Router violations | 0 | 0 | | flow | F | met |
+| Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.93 ns | fast, recovery of en | flow | F | met |
+| Hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.26 ns | fast | flow | F | met |
+| Amplifier supply current, tt (own row) | ≤ 700 uA | 638 uA | tt | schematic | D | met |
+| Power-down current, clock running less stopped (own row) | ≤ 0.2 uA | 0.079 uA | sf_cold | extracted | D | met |
+| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.0008 mV | ff_hot | extracted | D | met |
+| Noise known answer, one unit between two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | D | missed |
+| Next-stage wrong decisions (own row) | 0 | 0 | | extracted | D | met |
+| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.23 ns | ss_hot | extracted | D | met |
+| Reset error left on vg (own row) | ≤ 0.05% | 0.242% | sf_cold | extracted | D | missed |
+| Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | D | met |
+| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.043% | sf_cold | extracted | D | met |
+| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 64.8 mV | fs_cold | schematic | D | met |
+| Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | D | met |
+| Core alone, residue error | ≤ 0.5% | 0.468% | sf_cold | extracted | D | met |
+
+The missed rows stand on the project's pending list with their best figures. The residue row misses where the two amplifiers' mismatch leaves up to 1.5 mV on the virtual grounds after a large residue (reset error row), and the noise row misses because the amplifier's NMOS mirror and second stage make about twice the amplifier's share of the budget.
+
+### Residue transfer
+
+The Python model in model/ gives the residue from the capacitor values, the loop gain, the output offset, the comparator thresholds, the input-referred noise and the settling. The model bench reads every one of them from simulations at the corner being judged, in the same ngspice session as a slow ramp of the transistor stage: the stage's own capacitor draws and its zero-input offset from the ramp's circuit, and the loop gain, noise, slew rate and time constant from an amplifier copy. The plot shows the model's transfer with the transistor conversions of one model bench run at tt, and the difference at each conversion, where the model takes the decision that the transistors took.
+
+![Residue transfer, transistors and model](residue_transfer.png)
+
+### Noise
+
+ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise in each phase. The phase-1 term is the charge left on the virtual grounds when ph1 opens, summed over every capacitor on them and referred to the input, and it already holds the switches' sampled kT/C. The phase-2 term is the amplifiers' noise at the output, divided by the gain.
+
+![Noise breakdown](noise_breakdown.png)
+
+### Ten-bit pipeline
+
+Eight model stages, each with its own capacitor draw, and a 2-bit flash form a 10-bit pipeline with digital correction. LINEARITY_TEXT
