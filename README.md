@@ -69,9 +69,10 @@ Run D is the whole `signoff run signoff/residue_stage.toml` on commit 30607cf, 8
 | Sequencer router violations, OpenROAD flow (flow_routing) | 0 | 0 | | routed | met |
 | Sequencer setup slack, slow and fast libraries, 5% derate (flow_setup) | ≥ 0 ns | 0.93 ns | fast, recovery of en | routed | met |
 | Sequencer hold slack, slow and fast libraries, 5% derate (flow_hold) | ≥ 0 ns | 0.26 ns | fast | routed | met |
-| Model agreement, pipeline SNDR | | | | | not built |
+| Model against transistors, slow ramp (model_agreement) | ≤ 1 mV rms | 0.392 mV | tt, draw 1 | model and extracted | met |
+| Ten-bit pipeline of model stages, ss_hot with mismatch (pipeline_sndr, stretch) | ≥ 52 dB | 56.19 dB | ss_hot, draw 1 | model | met |
 
-The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The three flow rows are not from run D but from `signoff sim signoff/residue_stage.toml flow --corner tt`, which times the routed sequencer with the flow's extracted parasitics on the ss_n40C_1v35 and ff_n40C_1v65 libraries. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far and the residue bench at the twelve crossings of the specification's ranges, where it misses at 1.35 V and 70 C with the passives high.
+The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The three flow rows are not from run D but from `signoff sim signoff/residue_stage.toml flow --corner tt`, which times the routed sequencer with the flow's extracted parasitics on the ss_n40C_1v35 and ff_n40C_1v65 libraries. The two model rows are from `signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` (run M). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far and the residue bench at the twelve crossings of the specification's ranges, where it misses at 1.35 V and 70 C with the passives high.
 
 Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 minutes and 5.4 CPU-minutes for the core. `.ci/run` on a clean clone of commit 4b1d97e, with an empty HOME, took 24.6 minutes and 181 CPU-minutes in all (174.1 for the stage, 6.5 for the core) and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the stage and exit status 0, with the same figures as run D. A second such run, on commit 933540b (the same circuits and decks), took 27.4 minutes and 204 CPU-minutes (198.2 for the stage, 5.4 for the core) with the same verdicts and exit status 0. The whole sign-off is therefore 181 to 211 CPU-minutes against a budget of 150 (pending row signoff_time), or about 90 to 106 minutes on a 2-core machine. The time of one run of each bench at tt in run D, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 
@@ -87,6 +88,8 @@ Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 
 | loop | 8 s | 5 | 0.7 |
 | startup | 7 s | 5 | 0.6 |
 | ota | 1 s | 5 | 0.0 |
+| model (run M) | 7.2 min | 4 (tt and ss_hot, 2 draws at each) | 29.6 |
+| flow (flow bench, commit 7e0d4c4) | 1.3 min | 1 | 1.3 |
 
 ## Set-up and use
 

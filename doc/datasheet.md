@@ -77,7 +77,7 @@ en must rise at least 1 ns before the clock edge that is to count as the first, 
 
 ## Performance
 
-Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run D is the whole `signoff run signoff/residue_stage.toml` of commit 30607cf. Run M is `signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` of commit MODEL_COMMIT, and run F is the flow bench of commit 7e0d4c4.
+Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run D is the whole `signoff run signoff/residue_stage.toml` of commit 30607cf. Run M is `signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` of commit 5e71f96, and run F is the flow bench of commit 7e0d4c4.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -97,8 +97,8 @@ Every row of the specification and every own row, with its limit and its worst f
 | Phase margin, common-mode loop | ≥ 45 deg | 55.3 deg | ff_hot | extracted | D | met |
 | Phase margin, reset | ≥ 45 deg | 47.0 deg | ff_hot | extracted | D | met |
 | Bias start-up to 1% | ≤ 200 ns | 144.5 ns | fs_cold | schematic | D | met |
-| Model against transistors, slow ramp | ≤ 1 mV rms | MODEL_WORST | MODEL_WHERE | model and extracted | M | MODEL_STATUS |
-| Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | SNDR_WORST | ss_hot | model | M | SNDR_STATUS |
+| Model against transistors, slow ramp | ≤ 1 mV rms | 0.392 mV | tt, draw 1 | model and extracted | M | met |
+| Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | 56.19 dB | ss_hot, draw 1 | model | M | met |
 | Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | Icarus | D | met |
 | Router violations | 0 | 0 | | flow | F | met |
 | Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.93 ns | fast, recovery of en | flow | F | met |
@@ -120,7 +120,7 @@ The missed rows stand on the project's pending list with their best figures. The
 
 ### Residue transfer
 
-The Python model in model/ gives the residue from the capacitor values, the loop gain, the output offset, the comparator thresholds, the input-referred noise and the settling. The model bench reads every one of them from simulations at the corner being judged, in the same ngspice session as a slow ramp of the transistor stage: the stage's own capacitor draws and its zero-input offset from the ramp's circuit, and the loop gain, noise, slew rate and time constant from an amplifier copy. The plot shows the model's transfer with the transistor conversions of one model bench run at tt, and the difference at each conversion, where the model takes the decision that the transistors took.
+The Python model in model/ gives the residue from the capacitor values, the loop gain, the output offset, the comparator thresholds, the input-referred noise and the settling. The model bench reads every one of them from simulations at the corner being judged, in the same ngspice session as a slow ramp of the transistor stage: the stage's own capacitor draws and its zero-input offset from the ramp's circuit, and the loop gain, noise, slew rate and time constant from an amplifier copy. The plot shows the model's transfer with the transistor conversions of one model bench run at tt without mismatch (the first run of `make transfer`, commit 3727357), and the difference at each conversion, where the model takes the decision that the transistors took. Over the whole transfer, 96 conversions in eight such runs, the model follows the transistors within 0.30 mV rms and 0.63 mV at worst (doc/longer_sweeps.md).
 
 ![Residue transfer, transistors and model](residue_transfer.png)
 
