@@ -199,6 +199,7 @@ alterparam tw=100n
 alterparam low = $&low
 let tend = 620n + 13 * (50n + low) + 15n
 reset
+* @recheck@
 option reltol=1e-4
 save v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready)
 save v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.vgp) v(xdut.vgn) v(vmid)

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 from model.pipeline import Pipeline, coherent_sine, inl_dnl, sndr_db  # noqa: E402
-from model.stage import Stage, StageParameters  # noqa: E402
+from model.stage import ParameterError, Stage, StageParameters  # noqa: E402
 import residue_figures  # noqa: E402
 
 DECK = ROOT / "bench" / "model.sp"
@@ -184,6 +184,10 @@ def write_deck(folder, header, netlist, units, shift=0.0):
     body = shifted(DECK.read_text().split("\n"), shift)
     body = insert(body, "* @capacitors@", capacitors)
     body = insert(body, "* @spares@", spares)
+
+    # reset must keep the sample's draw, or the capacitors read above are not the ramp's
+    recheck = [f"let recheck = {units[0]['element']}", "echo recheck 0 = $&recheck"]
+    body = insert(body, "* @recheck@", recheck)
     (folder / "run.sp").write_text("\n".join([body[0], *includes, *body[1:]]))
 
     parameter_body = PARAMETER_DECK.read_text().split("\n")
@@ -265,6 +269,10 @@ def parameters(text, table, units, vref, common_mode):
     capacitors = echoed(text, "capacitor")
     if len(capacitors) != len(units):
         raise BenchError(f"run.log: {len(capacitors)} capacitor values for {len(units)} units")
+    recheck = echoed(text, "recheck").get("0")
+    if recheck is None or abs(recheck - capacitors["0"]) > 1e-6 * capacitors["0"]:
+        raise BenchError(f"run.log: the first unit reads {recheck} F after the last reset and "
+                         f"{capacitors['0']} F before it, so the mismatch draw changed")
     for index, unit in enumerate(units):
         unit["value"] = capacitors[str(index)]
         if not 0.1e-12 < unit["value"] < 1e-12:
@@ -273,8 +281,8 @@ def parameters(text, table, units, vref, common_mode):
     def total(side, role):
         return sum(u["value"] for u in units if u["side"] == side and u["role"] == role)
 
-    sampling = {side: [(u["value"], u["role"]) for u in units if u["side"] == side and u["role"].startswith(("d", "a"))]
-                for side in "pn"}
+    sampling = {side: [(u["value"], u["role"]) for u in units
+                       if u["side"] == side and not u["role"].startswith("feedback")] for side in "pn"}
     time = table["time"]
     mid = float(np.median(table["v(vmid)"]))
     slew_rate, time_constant = step_response(time, table["v(voutp_c)"] - table["v(voutn_c)"], STEP_AT, vref)
@@ -379,7 +387,7 @@ def main(argv=None):
         fitted.to_json(folder / "stage_parameters.json")
         fitted = StageParameters.from_json(folder / "stage_parameters.json")
         sndr_value, pipeline = sndr(pipeline_stages(text, fitted, units, seed), vref)
-    except (BenchError, residue_figures.BenchError, OSError, ValueError) as error:
+    except (BenchError, ParameterError, residue_figures.BenchError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
 

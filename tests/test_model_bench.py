@@ -180,3 +180,19 @@ def test_shift_moves_and_wraps_the_ramp_but_not_the_zero_conversion():
     assert moved[0] == ".param x0=0" and moved[2] == "VIN a 0 0"
     assert moved[1] == ".param x1=-0.3600 x2=-0.4400"
     assert bench.shifted(body, 0.0) == body
+
+
+def test_outside_signoff_the_bench_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_a_run_without_its_waveforms_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CORE))
+    (tmp_path / "run.log").write_text("param loop_gain_diff = 6095\n")
+    assert bench.main(["--reuse"]) == 1
+    assert "params.data" in capsys.readouterr().err

@@ -99,7 +99,7 @@ The sign-off tool `signoff` must be installed. It is the project's sign-off, and
     make test       # installs the Python packages, builds the sequencer and the core's layout
                     # and extraction, runs every own test
 
-`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/ (residue_stage.toml for the whole stage, core.toml for the drawn core with its DRC, LVS and extracted bench), prints each run's wall and CPU time, and prints signoff/pending, the list of rows and parts not met or not built yet. `make flow` runs the sequencer through the stock OpenROAD flow in build/flow, times the routed layout at both library corners and prints the router violations and the worst setup and hold slack. It takes about 1.5 CPU-minutes, and the bench flow runs it in every sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. `make plots` runs the wake, noise (70 C) and model benches at tt into build/plots/ and redraws doc/wake_up.png, doc/noise_breakdown.png and doc/residue_transfer.png from them, also outside CI.
+`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/ (residue_stage.toml for the whole stage, core.toml for the drawn core with its DRC, LVS and extracted bench), prints each run's wall and CPU time, and prints signoff/pending, the list of rows and parts not met or not built yet. `make flow` runs the sequencer through the stock OpenROAD flow in build/flow, times the routed layout at both library corners and prints the router violations and the worst setup and hold slack. It takes about 1.5 CPU-minutes, and the bench flow runs it in every sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. `make transfer` and `make pipeline-corners` run the longer sweeps (the transistor stage's transfer against the model at tt, and the model pipeline's INL, DNL and SNDR at every corner), whose results are in doc/longer_sweeps.md. `make plots` runs the wake, noise (70 C) and model benches at tt into build/plots/ and redraws doc/wake_up.png, doc/noise_breakdown.png and doc/residue_transfer.png from them, also outside CI.
 
 ## Layout of the project
 
@@ -110,8 +110,9 @@ The sign-off tool `signoff` must be installed. It is the project's sign-off, and
 | flow/ | the sequencer's OpenROAD flow configuration, constraints, run script and figure script |
 | scripts/ | gate netlist to SPICE with the kit's pin order, the finger merge of the extracted core, and the datasheet plots |
 | layout/ | klayout.db script that draws core, and the script for its picture |
-| sweeps/ | the crossings configuration, run outside CI |
+| sweeps/ | the crossings and longer-sweep configurations, run outside CI |
 | bench/ | ngspice decks, one per bench, and the residue bench's figure script |
+| model/ | the stage's Python model, the ten-bit pipeline of model stages, the model bench's script and the longer sweeps' report |
 | signoff/ | configuration, the copied limits and the pending list |
 | tests/ | own tests, and tests/faults/ with the planted faults |
-| doc/ | design review table, design notes, the layout picture and the datasheet plots |
+| doc/ | datasheet with its plots, longer sweeps' results, design review table, design notes and the layout picture |

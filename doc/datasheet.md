@@ -132,4 +132,15 @@ ngspice has no periodic noise analysis, so the input-referred noise is an estima
 
 ### Ten-bit pipeline
 
-Eight model stages, each with its own capacitor draw, and a 2-bit flash form a 10-bit pipeline with digital correction. LINEARITY_TEXT
+Eight model stages, each with its own capacitor draw, and a 2-bit flash form a 10-bit pipeline with digital correction. Every stage takes the first stage's loop gain, offset, thresholds, noise and settling, since the redundancy absorbs offsets and threshold errors within ±125 mV. The model's noise leaves out the parasitics on the virtual grounds and reads 320 to 460 uV, below the noise bench's estimate, so the SNDR figures below are upper figures.
+
+| Corner | SNDR (dB) | Worst DNL (LSB) | Worst INL (LSB) | Source |
+|---|---|---|---|---|
+| tt | 56.56 | 0.195 | 0.217 | model, `make pipeline-corners` of commit 3727357 |
+| ss_hot | 56.47 | 0.212 | 0.317 | same run |
+| sf_cold | 57.51 | 0.172 | 0.217 | same run |
+| fs_cold | 55.13 | 0.211 | 0.269 | same run |
+| ff_hot | 55.30 | 0.203 | 0.272 | same run |
+| ss_hot, 2 mismatch draws | 56.19 to 56.56 | | | model, run M |
+
+No code is missing at any corner. The SNDR is set by the stage noise, which lies well above the 0.28 mV rms of the 10-bit quantisation.

@@ -108,3 +108,17 @@ The model follows the transistors within 0.300 mV rms and 0.625 mV at worst over
 | +0.4400 | +1 | +377.34 | +377.52 | -0.184 |
 | +0.4600 | +1 | +417.25 | +417.52 | -0.271 |
 | +0.4600 | +1 | +417.28 | +417.52 | -0.236 |
+
+## Ten-bit pipeline of model stages at every corner
+
+`make pipeline-corners` runs the model bench at the five sign-off corners without mismatch and, from each run's parameters, converts a slow ramp of 2^17 samples over ±0.51 V with the model pipeline (eight stages, each on its own spare capacitor draw, and a 2-bit flash). DNL and INL come from the code density, with the end codes left out and the INL through the end points. SNDR is that of the bench's coherent sine (4096 samples, 1021 cycles, 0.98 of full scale) with each stage's input-referred noise drawn at random. The table is the output of `python3 model/sweep_report.py linearity` on the run of commit 3727357 (5 runs at a time on 8 cores).
+
+| Corner | Model against transistors (mV rms) | SNDR (dB) | Worst DNL (LSB) | Worst INL (LSB) |
+|---|---|---|---|---|
+| tt | 0.311 | 56.56 | 0.195 | 0.217 |
+| ss_hot | 0.312 | 56.47 | 0.212 | 0.317 |
+| sf_cold | 0.825 | 57.51 | 0.172 | 0.217 |
+| fs_cold | 0.471 | 55.13 | 0.211 | 0.269 |
+| ff_hot | 0.528 | 55.30 | 0.203 | 0.272 |
+
+Every corner is above the 52 dB of the stretch row, with no missing code. The SNDR is set by the noise: the model's input-referred noise of 320 to 460 uV a stage lies well above the 0.28 mV of the 10-bit quantisation, while the DNL stays within ±0.22 LSB. The model's noise leaves out the parasitics on the virtual grounds, so it reads below the noise bench's estimate and these SNDR figures are upper figures. Without mismatch the later stages' spare units all read the same, so their gain errors here are those of the first stage. At sf_cold the model follows the transistors within 0.83 mV rms, closer to the 1 mV limit than at tt and ss_hot, where the model row is judged.
