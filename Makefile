@@ -102,9 +102,6 @@ plots: deps sequencer extracted
 	python3 scripts/datasheet_plots.py --wake $(PLOTS)/wake/spec/wake/tt \
 		--noise $(PLOTS)/noise/spec/noise/tt_temp_70.0 --model $(PLOTS)/model/spec/model/tt
 
-clean:
-	rm -rf build
-
 # longer sweeps, outside CI, with their results recorded in doc/longer_sweeps.md
 transfer: deps sequencer extracted
 	mkdir -p build/sweeps
@@ -117,3 +114,6 @@ pipeline-corners: deps sequencer extracted
 	signoff sim sweeps/longer.toml linearity --corner tt,ss_hot,sf_cold,fs_cold,ff_hot --samples 0 -j 5 \
 		--out build/sweeps/linearity
 	python3 model/sweep_report.py linearity build/sweeps/linearity | tee build/sweeps/linearity.md
+
+clean:
+	rm -rf build

@@ -129,6 +129,10 @@ model/stage.py gives the residue from the charge kept on each virtual ground bet
 
 **Model bench time.** With the amplifier and comparator copies in the stage's circuit, the run at tt took 13 minutes, because the transient evaluated the copies' devices at every step and the unsynchronised comparator clock added breakpoints. The copies are now a second circuit, loaded from the deck's control section, and the stage's transient carries only the stage and its load (6.4 minutes at tt). ngspice keeps options with their circuit, so the stage runs with KLU while the copies' noise runs do not.
 
+**Same draw after reset.** The model reads the stage's unit capacitances before the timing pass, and the ramp runs after two resets. The bench reads the first unit again after the last reset and stops if it moved, so a reset that drew the mismatch anew could not pass unseen. In the run of commit 2914f36 at ss_hot with two draws it had not moved.
+
+**Planted decoder fault.** tests/faults/gte_decoded_without_inversion.patch decodes gte with a plain and2. A model bench run at tt with the patch gave 336 mV rms between model and transistors, against 0.31 mV without it, and the typical-corner function row read 103% in `signoff run --only faults`. The fault is judged on function_tt, one residue bench run, because on model_agreement it would rerun four model benches, about 30 CPU-minutes.
+
 ## Sequencer
 
 **Liberty read after synthesis.** Yosys has to read the Liberty file with `-lib` before `synth`, otherwise the cells are unknown to it.
