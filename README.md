@@ -74,22 +74,25 @@ Run D is the whole `signoff run signoff/residue_stage.toml` on commit 30607cf, 8
 
 The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The three flow rows are not from run D but from `signoff sim signoff/residue_stage.toml flow --corner tt`, which times the routed sequencer with the flow's extracted parasitics on the ss_n40C_1v35 and ff_n40C_1v65 libraries. The two model rows are from `signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` (run M). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far and the residue bench at the twelve crossings of the specification's ranges, where it misses at 1.35 V and 70 C with the passives high.
 
-Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 minutes and 5.4 CPU-minutes for the core. `.ci/run` on a clean clone of commit 4b1d97e, with an empty HOME, took 24.6 minutes and 181 CPU-minutes in all (174.1 for the stage, 6.5 for the core) and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the stage and exit status 0, with the same figures as run D. A second such run, on commit 933540b (the same circuits and decks), took 27.4 minutes and 204 CPU-minutes (198.2 for the stage, 5.4 for the core) with the same verdicts and exit status 0. The whole sign-off is therefore 181 to 211 CPU-minutes against a budget of 150 (pending row signoff_time), or about 90 to 106 minutes on a 2-core machine. The time of one run of each bench at tt in run D, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
+Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 minutes and 5.4 CPU-minutes for the core. `.ci/run` on a clean clone of commit a14134e, with an empty HOME, took 27.5 minutes of wall time and 188 CPU-minutes in all (181.8 for the stage with the model and flow benches and the two planted faults, 5.7 for the core), ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the stage and exit status 0, and gave the figures of run D, run M and the flow bench above. Earlier clean-clone runs without the model took 181 (commit 4b1d97e) and 204 CPU-minutes (commit 933540b), so the time varies by about 10% from run to run. The whole sign-off is over its budget of 150 CPU-minutes (pending row signoff_time), and takes about 95 to 105 minutes on a 2-core machine. The time of one run of each bench at tt in the CI run of commit a14134e, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 
-| Bench | One run at tt | Runs | CPU-minutes in run D |
+| Bench | One run at tt | Runs | CPU-minutes |
 |---|---|---|---|
-| residue | 4.3 min | 35 (5 corners, 6 draws at each) | 135.5 |
-| wake | 4.1 min | 5 | 20.9 |
-| powerdown | 3.4 min | 5 | 15.9 |
-| decision | 2.6 min | 5 | 12.9 |
-| comparator | 24 s | 30 | 10.5 |
-| kick | 1.6 min | 5 | 8.5 |
-| noise | 14 s | 5 | 1.1 |
-| loop | 8 s | 5 | 0.7 |
-| startup | 7 s | 5 | 0.6 |
+| residue | 3.1 min | 35 (5 corners, 6 draws at each) | 103.2 |
+| model | 5.0 min | 4 (tt and ss_hot, 2 draws at each) | 20.5 |
+| wake | 2.8 min | 5 | 13.9 |
+| powerdown | 2.2 min | 5 | 11.6 |
+| decision | 2.1 min | 5 | 10.7 |
+| comparator | 19 s | 30 | 9.7 |
+| kick | 1.2 min | 5 | 6.6 |
+| noise | 11 s | 5 | 1.0 |
+| flow | 52 s | 1 | 0.9 |
+| loop | 7 s | 5 | 0.6 |
+| startup | 6 s | 5 | 0.6 |
 | ota | 1 s | 5 | 0.0 |
-| model (run M) | 7.2 min | 4 (tt and ss_hot, 2 draws at each) | 29.6 |
-| flow (flow bench, commit 7e0d4c4) | 1.3 min | 1 | 1.3 |
+| logic | under 1 s | 1 | 0.0 |
+
+The two planted faults of the stage rerun the logic bench and one residue bench run at tt (157 s in all).
 
 ## Set-up and use
 
@@ -99,7 +102,7 @@ The sign-off tool `signoff` must be installed. It is the project's sign-off, and
     make test       # installs the Python packages, builds the sequencer and the core's layout
                     # and extraction, runs every own test
 
-`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/ (residue_stage.toml for the whole stage, core.toml for the drawn core with its DRC, LVS and extracted bench), prints each run's wall and CPU time, and prints signoff/pending, the list of rows and parts not met or not built yet. `make flow` runs the sequencer through the stock OpenROAD flow in build/flow, times the routed layout at both library corners and prints the router violations and the worst setup and hold slack. It takes about 1.5 CPU-minutes, and the bench flow runs it in every sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. `make transfer` and `make pipeline-corners` run the longer sweeps (the transistor stage's transfer against the model at tt, and the model pipeline's INL, DNL and SNDR at every corner), whose results are in doc/longer_sweeps.md. `make plots` runs the wake, noise (70 C) and model benches at tt into build/plots/ and redraws doc/wake_up.png, doc/noise_breakdown.png and doc/residue_transfer.png from them, also outside CI.
+`.ci/run` runs `make test`, then `signoff run` whole on each configuration in signoff/ (residue_stage.toml for the whole stage, core.toml for the drawn core with its DRC, LVS and extracted bench), prints each run's wall and CPU time, and prints signoff/pending, the list of rows and parts not met or not built yet. `make flow` runs the sequencer through the stock OpenROAD flow in build/flow, times the routed layout at both library corners and prints the router violations and the worst setup and hold slack. It takes about 1 CPU-minute, and the bench flow runs it in every sign-off. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. `make transfer` and `make pipeline-corners` run the longer sweeps (the transistor stage's transfer against the model at tt, and the model pipeline's INL, DNL and SNDR at every corner), whose results are in doc/longer_sweeps.md. `make plots` runs the wake, noise (70 C) and model benches at tt into build/plots/ and redraws doc/wake_up.png, doc/noise_breakdown.png and doc/residue_transfer.png from them, also outside CI.
 
 ## Layout of the project
 

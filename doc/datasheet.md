@@ -77,7 +77,7 @@ en must rise at least 1 ns before the clock edge that is to count as the first, 
 
 ## Performance
 
-Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run D is the whole `signoff run signoff/residue_stage.toml` of commit 30607cf. Run M is `signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` of commit 5e71f96, and run F is the flow bench of commit 7e0d4c4.
+Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run D is the whole `signoff run signoff/residue_stage.toml` of commit 30607cf. Run M is `signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` of commit 5e71f96, and run F is the flow bench of commit 7e0d4c4. The whole sign-off of commit a14134e on a clean clone gave the same figures for every row.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
