@@ -18,7 +18,7 @@ Each side samples on four MIM units of 0.25 pF. Three units (Ccm1) feed back fro
 
 The core (both amplifiers, the capacitor array and its switches) is a drawn layout of 4 by 4 MIM units in common centroid inside a ring of dummies, with the amplifiers mirrored on either side.
 
-![Layout of the core](core_layout.png)
+![Layout of the core, drawn by layout/core.py](core_layout.png)
 
 ## Pins
 
@@ -72,6 +72,8 @@ In phase 1 (clk high) both amplifiers are unity-gain buffers that hold their vir
 | 8 | first residue with ready high, about 800 ns after en |
 
 en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. The first residue with ready high lies within 0.002% of full scale of the steady-state residue at every corner (wake row).
+
+The plot is a wake bench run at tt without mismatch, on commit f8e5358 (the first step of `make plots`), with the extracted core.
 
 ![Wake-up at the typical corner](wake_up.png)
 
@@ -127,6 +129,8 @@ The Python model in model/ gives the residue from the capacitor values, the loop
 ### Noise
 
 ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise in each phase. The phase-1 term is the charge left on the virtual grounds when ph1 opens, summed over every capacitor on them and referred to the input, and it already holds the switches' sampled kT/C. The phase-2 term is the amplifiers' noise at the output, divided by the gain.
+
+The breakdown is a noise bench run at tt and 70 C on commit f8e5358 (the second step of `make plots`), on the schematic blocks. It gives 338 uV for phase 1 and 237 uV for phase 2, 414 uV in all, where the row's worst corner, fs_cold, gives 498 uV.
 
 ![Noise breakdown](noise_breakdown.png)
 
