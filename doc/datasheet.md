@@ -56,11 +56,11 @@ In phase 1 (clk high) both amplifiers are unity-gain buffers that hold their vir
 
 ### Power modes
 
-| Mode | en | Clock | Current sources | Outputs | Supply current |
+| Mode | en | Clock | Current sources | Outputs | Consumption |
 |---|---|---|---|---|---|
 | Power-down | low | stopped by the clock gate | off (Vgs = 0) | voutp, voutn pulled to vss; dhi, dlo, ready low | 0.29 uA at most (1.65 V, 70 C, ff_hot, clock running) |
 | Waking | high | running | bias from the first clock, amplifiers from the third | not valid until ready | |
-| Active | high, ready high | running | on | residue each period | 1.98 mW at 1.5 V, 27 C, tt (1.32 mA) |
+| Active | high, ready high | running | on | residue each period | 1.98 mW from vdd and vref at 1.5 V, 27 C, tt |
 
 ### Wake-up sequence
 
