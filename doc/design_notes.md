@@ -109,6 +109,8 @@ The bias attempt tried to move current toward sf_cold. With the core and output 
 
 **Load copied with its old wiring.** The wake and power-down decks took the next-stage load from the residue bench before the load's virtual grounds were freed, and the wake deck also fed the load from our vref. Both now use the residue bench's load wiring and their own reference.
 
+**Power-down bench step.** With TSTEP 5 ns in place of 1 ns the power-down bench took 3.5 minutes a corner, as before (bench runs of all five corners in a scratch clone of commit 3727357), because the running clock's edges set the step, and the clock-delta figure moved from 0.079 to 0.061 uA at sf_cold. The step stays at 1 ns.
+
 **Every finger a device in the extraction.** Magic extracts each finger of the amplifier as its own transistor, 1182 devices against about 100 in the schematic, and the residue bench on that netlist took 8.2 minutes at tt against about 2.6 on the schematic (bench runs at commit 5953181, four at once on 8 cores). scripts/merge_fingers.py merges the fingers that share all four nets, the model and the length back into one device with nf, summing W and the junction areas and perimeters, and the stage's configuration names its output as core's extracted netlist. Every wiring capacitance stays. The residue bench then takes 4.7 CPU-minutes at tt and gives 0.197% against 0.219% on the unmerged netlist (same runs). A merged device takes one mismatch draw where the fingers would take one each, which is how the schematic draws it too.
 
 **Stage on the extracted core breaks at the cold corners.** In the clean-clone CI run of commit aa21d21, where the stage's benches used the extracted core with its fingers merged, the runs at sf_cold went wrong: the residue bench gave an offset of 101 mV, 22 mV of differential vg at every sampling instant and a residue error of 51.7%, and the kick bench 2.66%. fs_cold gave 2.23%. The CI run of commit 72364d2, on the core's schematic, then gave 3.32% of sampled kick at sf_cold and one mismatch draw at sf_cold with no usable zero-input conversion. The residue bench at sf_cold on the merged extraction listed conversion by conversion showed that only the zero-input conversion was wrong (0.101 V where the others were within 0.3%), and Magic's unmerged extraction gave the same fault, smaller (offset 10.3 mV, bench runs of commit 08c3451), so the merge was not the cause. A scratch copy of the kick deck at sf_cold that wrote the amplifier's inner nodes showed the cause: from enable, the bias line of each amplifier (20 uA into about 6 pF of mirror gates) takes about 150 ns to come down, and then the NMOS cascode line vbn (10 uA into the gates of XM5 and XM6) another 150 ns to come up. Until vbn is up the first stage has no gain, and the outputs swing between 0 and 0.7 V; they settle about 300 ns after enable. The residue bench woke the sequencer with its edges 30 ns apart, which left the amplifiers 120 ns from amp_en to ready, and the kick bench measured its first conversions 350 ns after enable. The product's own wake-up gives them 400 ns, since the sequencer raises amp_en at the third clock edge and ready at the seventh. The residue bench now wakes the stage at the real 10 MHz clock, and the kick bench holds the amplifiers in reset for the first 450 ns. With that, the residue bench at sf_cold on the merged extraction gives 0.214% with an offset of 1.9 mV, the kick bench 0.043% at sf_cold and 0.024% at tt, and in the whole run of commit 30607cf (run D of the README) function is met at all five corners (0.12 to 0.30%) on the extracted core, while the residue row with mismatch still misses at sf_cold and fs_cold (up to 2.05%), where the reset loop rings (bench runs of commit 30607cf, which ran the same decks and circuits), and the stage's configuration names the merged extraction again. The wake bench, which runs the real sequence, met wake_error at every corner throughout. The start-up itself could be shortened with stronger cascode and bias lines; it fits the 400 ns that the sequencer gives, so it is left as it is.
