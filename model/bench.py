@@ -243,20 +243,31 @@ def step_response(time, output, start, vref):
     return float(slope.max()), (times[1] - times[0]) / math.log(10)
 
 
-def threshold(time, clock, positive, negative, ramp, mid, falling_output):
-    """Input where a comparator copy's decision flips on the slow ramp."""
+def threshold(time, clock, positive, negative, ramp, mid):
+    """Input where a comparator copy's decision, positive above negative, turns high on the slow ramp."""
     ends = residue_figures.crossings(time, clock, mid, False)
     points = []
     for end in ends:
         sample = end - 1e-9
         high = np.interp(sample, time, positive) > np.interp(sample, time, negative)
-        points.append((float(np.interp(sample, time, ramp)), bool(high) != falling_output))
+        points.append((float(np.interp(sample, time, ramp)), bool(high)))
     if len(points) < 10:
         raise BenchError(f"only {len(points)} comparator decisions on the threshold ramp")
     flips = [i for i in range(1, len(points)) if points[i][1] != points[i - 1][1]]
     if len(flips) != 1 or points[0][1]:
         raise BenchError(f"the comparator decisions on the ramp flip {len(flips)} times, not once upward")
     return (points[flips[0] - 1][0] + points[flips[0]][0]) / 2
+
+
+def network(units):
+    """The StageParameters fields of the capacitor network, from units that carry their values."""
+    fields = {}
+    for side in "pn":
+        fields[f"units_{side}"] = [(u["value"], u["role"]) for u in units
+                                   if u["side"] == side and not u["role"].startswith("feedback")]
+        for role in ("feedback_own", "feedback_cross"):
+            fields[f"{role}_{side}"] = sum(u["value"] for u in units if u["side"] == side and u["role"] == role)
+    return fields
 
 
 def parameters(text, table, units, vref, common_mode):
@@ -278,31 +289,24 @@ def parameters(text, table, units, vref, common_mode):
         if not 0.1e-12 < unit["value"] < 1e-12:
             raise BenchError(f"unit {unit['path']} reads {unit['value']} F")
 
-    def total(side, role):
-        return sum(u["value"] for u in units if u["side"] == side and u["role"] == role)
-
-    sampling = {side: [(u["value"], u["role"]) for u in units
-                       if u["side"] == side and not u["role"].startswith("feedback")] for side in "pn"}
+    capacitors = network(units)
     time = table["time"]
     mid = float(np.median(table["v(vmid)"]))
     slew_rate, time_constant = step_response(time, table["v(voutp_c)"] - table["v(voutn_c)"], STEP_AT, vref)
     threshold_hi = threshold(time, table["v(cclk_t)"], table["v(dhi_t)"], table["v(dhi_bar_t)"],
-                             table["v(xhi_src)"], mid, False)
+                             table["v(xhi_src)"], mid)
     threshold_lo = threshold(time, table["v(cclk_t)"], table["v(dlo_bar_t)"], table["v(dlo_t)"],
-                             table["v(xlo_src)"], mid, False)
+                             table["v(xlo_src)"], mid)
 
     # The charge left on vg when ph1 opens, over every unit on vg, referred to the input
     # through the sampling units. Parasitics on vg are left out, so this reads low.
-    sampled = sum(c for c, _ in sampling["p"])
+    sampled = sum(c for c, _ in capacitors["units_p"])
     on_vg = sum(u["value"] for u in units if u["side"] == "p")
-    gain = sampled / (total("p", "feedback_own") - total("p", "feedback_cross"))
+    gain = sampled / (capacitors["feedback_own_p"] - capacitors["feedback_cross_p"])
     noise_reset = values["noise_vg_reset_v"] * on_vg / sampled
     noise_amplify = values["noise_out_amplify_v"] / gain
     return StageParameters(
-        vref=vref, common_mode=common_mode, units_p=sampling["p"], units_n=sampling["n"],
-        feedback_own_p=total("p", "feedback_own"), feedback_cross_p=total("p", "feedback_cross"),
-        feedback_own_n=total("n", "feedback_own"), feedback_cross_n=total("n", "feedback_cross"),
-        loop_gain_diff=values["loop_gain_diff"], loop_gain_cm=values["loop_gain_cm"], offset=0.0,
+        vref=vref, common_mode=common_mode, **capacitors, loop_gain_diff=values["loop_gain_diff"], loop_gain_cm=values["loop_gain_cm"], offset=0.0,
         threshold_hi=threshold_hi, threshold_lo=threshold_lo,
         noise_input=math.hypot(noise_reset, noise_amplify), slew_rate=slew_rate,
         time_constant=time_constant, amplify_time=40e-9)
@@ -330,14 +334,8 @@ def compare(found, fitted):
 
 def with_units(fitted, units, values):
     """The fitted stage on another draw of its 16 units, taken in the order of units."""
-    own = StageParameters(**fitted.__dict__)
     drawn = [dict(unit, value=value) for unit, value in zip(units, values)]
-    for side in "pn":
-        setattr(own, f"units_{side}", [(u["value"], u["role"]) for u in drawn
-                                       if u["side"] == side and not u["role"].startswith("feedback")])
-        for role in ("feedback_own", "feedback_cross"):
-            setattr(own, f"{role}_{side}", sum(u["value"] for u in drawn if u["side"] == side and u["role"] == role))
-    return own
+    return StageParameters(**{**fitted.__dict__, **network(drawn)})
 
 
 def pipeline_stages(text, fitted, units, seed):

@@ -96,18 +96,18 @@ def test_a_missing_or_wrong_step_fails():
 
 # thresholds
 
-def comparator(threshold, falling=False):
+def comparator(threshold):
     time = np.arange(0, 2.4e-6, 0.1e-9)
     clock = np.where((time % 100e-9) < 50e-9, 0.0, 1.5)
     ramp = threshold - 0.06 + 0.12 * time / time[-1]
-    high = (ramp > threshold) != falling
+    high = ramp > threshold
     return time, clock, np.where(high, 1.5, 0.0), np.where(high, 0.0, 1.5), ramp
 
 
 def test_threshold_is_found_on_the_ramp():
     for value in (0.131, -0.118):
         time, clock, positive, negative, ramp = comparator(value)
-        found = bench.threshold(time, clock, positive, negative, ramp, 0.75, False)
+        found = bench.threshold(time, clock, positive, negative, ramp, 0.75)
         assert found == pytest.approx(value, abs=3e-3)
 
 
@@ -115,9 +115,9 @@ def test_a_threshold_outside_the_ramp_fails():
     time, clock, positive, negative, ramp = comparator(0.131)
     with pytest.raises(bench.BenchError, match="flip 0 times"):
         # the threshold lies above the ramp, so the comparator never decides high
-        bench.threshold(time, clock, np.zeros_like(time), np.full_like(time, 1.5), ramp, 0.75, False)
+        bench.threshold(time, clock, np.zeros_like(time), np.full_like(time, 1.5), ramp, 0.75)
     with pytest.raises(bench.BenchError, match="not once upward"):
-        bench.threshold(time, clock, negative, positive, ramp, 0.75, False)
+        bench.threshold(time, clock, negative, positive, ramp, 0.75)
 
 
 # comparison
