@@ -74,7 +74,7 @@ Run D is the whole `signoff run signoff/residue_stage.toml` on commit 30607cf, 8
 
 The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The three flow rows are not from run D but from `signoff sim signoff/residue_stage.toml flow --corner tt`, which times the routed sequencer with the flow's extracted parasitics on the ss_n40C_1v35 and ff_n40C_1v65 libraries. The two model rows are from `signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` (run M). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts made so far and the residue bench at the twelve crossings of the specification's ranges, where it misses at 1.35 V and 70 C with the passives high.
 
-Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 minutes and 5.4 CPU-minutes for the core. `.ci/run` on a clean clone of commit a14134e, with an empty HOME, took 27.5 minutes of wall time and 188 CPU-minutes in all (181.8 for the stage with the model and flow benches and the two planted faults, 5.7 for the core), ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the stage and exit status 0, and gave the figures of run D, run M and the flow bench above. A second such run, on commit 2cd7393 (the same circuits, decks and scripts), took 29.5 minutes and 203 CPU-minutes (197.8 for the stage, 5.3 for the core) with the same figures, verdicts and exit status. Earlier clean-clone runs without the model took 181 (commit 4b1d97e) and 204 CPU-minutes (commit 933540b), so the time varies by about 10% from run to run. The whole sign-off is over its budget of 150 CPU-minutes (pending row signoff_time), and takes about 95 to 105 minutes on a 2-core machine. The time of one run of each bench at tt in the CI run of commit a14134e, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
+Run D took 26.7 minutes of wall time and 206 CPU-minutes for the stage, and 1.4 minutes and 5.4 CPU-minutes for the core. `.ci/run` on a clean clone of commit a14134e, with an empty HOME, took 27.5 minutes of wall time and 188 CPU-minutes in all (181.8 for the stage with the model and flow benches and the two planted faults, 5.7 for the core), ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the stage and exit status 0, and gave the figures of run D, run M and the flow bench above. Two more such runs, on commit 2cd7393 (the same circuits, decks and scripts) and on commit abfcfb4 (the model bench's script tidied), took 29.5 and 29.3 minutes and 203 and 200 CPU-minutes (197.8 and 194.3 for the stage, 5.3 and 5.2 for the core) with the same figures, verdicts and exit status. Earlier clean-clone runs without the model took 181 (commit 4b1d97e) and 204 CPU-minutes (commit 933540b), so the time varies by about 10% from run to run. The whole sign-off is over its budget of 150 CPU-minutes (pending row signoff_time), and takes about 95 to 105 minutes on a 2-core machine. The time of one run of each bench at tt in the CI run of commit a14134e, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 
 | Bench | One run at tt | Runs | CPU-minutes |
 |---|---|---|---|
