@@ -39,6 +39,8 @@ foreach device xmt.msky130_fd_pr__pfet_01v8_lvt xm1.msky130_fd_pr__pfet_01v8_lvt
 + xmrs.msky130_fd_pr__pfet_01v8_lvt xmrp.msky130_fd_pr__pfet_01v8_lvt xmns.msky130_fd_pr__pfet_01v8_lvt
 + xm5.msky130_fd_pr__nfet_01v8_lvt xm6.msky130_fd_pr__nfet_01v8_lvt xm7.msky130_fd_pr__nfet_01v8_lvt
 + xm8.msky130_fd_pr__nfet_01v8_lvt xm9.msky130_fd_pr__nfet_01v8_lvt
++ xmpb.msky130_fd_pr__pfet_01v8_lvt xmqs.msky130_fd_pr__pfet_01v8_lvt
++ xmqk.msky130_fd_pr__nfet_01v8
   set path = "@m.xdut.$device"
   let margin = abs({$path}[vds]) - abs({$path}[vdsat])
   let margin_mv = 1000 * margin
@@ -53,11 +55,24 @@ let o1 = v(xdut.o1)
 let x = v(xdut.x)
 let vgc = v(xdut.vgc)
 let vbn = v(xdut.vbn)
-let ibias_ua = 1e6 * @m.xbias.xmo1a.msky130_fd_pr__nfet_01v8_lvt[id] * 2
-echo nodes: o1 $&o1 x $&x vgc $&vgc vbn $&vbn V, ibias $&ibias_ua uA
+let pb2 = v(xdut.pb2)
+let tail_ratio = @m.xdut.xmt.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
+let pull_up_ua = 1e6 * @m.xdut.xm10.msky130_fd_pr__pfet_01v8_lvt[id]
+let ibias_ua = 1e6 * (@m.xbias.xmo1a.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmo1b.msky130_fd_pr__nfet_01v8[id])
+echo nodes: o1 $&o1 x $&x vgc $&vgc vbn $&vbn pb2 $&pb2 V, ibias $&ibias_ua uA, tail ratio $&tail_ratio, pull-up $&pull_up_ua uA
 set headroom_text = "$&headroom"
 set checked_text = "$&checked"
 set supply_text = "$&supply"
+
+* reset time constant from the pair's gm and the compensation at this corner's capacitance
+let pair_gm = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let reset_cap = @c.xdut.xcc.c1[capacitance] + @c.xdut.xcr.c1[capacitance]
+let pair_gm_ms = pair_gm * 1e3
+let reset_cap_pf = reset_cap * 1e12
+let reset_tau_ns = reset_cap / pair_gm * 1e9
+echo reset capacitance $&reset_cap_pf pF
+set gm_text = "$&pair_gm_ms"
+set tau_text = "$&reset_tau_ns"
 
 ac dec 40 1 10G
 let gain = db(-v(out)/v(inn))
@@ -65,14 +80,16 @@ meas ac a0 find gain at=1
 meas ac fu when gain=0
 let gbw = fu/1e6
 
-if $checked_text < 14
-  echo Error: only $&checked of 14 devices measured, no headroom given
+if $checked_text < 17
+  echo Error: only $&checked of 17 devices measured, no headroom given
 else
   echo headroom_mv = $headroom_text
 end
 echo a0_db = $&a0
 echo gbw_mhz = $&gbw
 echo supply_ua = $supply_text
+echo pair_gm_ms = $gm_text
+echo reset_tau_ns = $tau_text
 .endc
 
 .end

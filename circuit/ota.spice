@@ -11,8 +11,25 @@ XMINVN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 XMHDR vdda enb vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; about 13 mV drop at 640 uA
 XMPOFF ibias en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ibias to its off rail
 
-* bias diode, 32 um per 20 uA in every mirror
-XMPB ibias ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* bias diode, 32 um per 20 uA in the mirrors on ibias
+* The diode closes through a copy of the pair at its density, so XMPB sits at the tail's
+* Vds. Without it the tail ran 16% under its ratio at sf_cold, where it has 0.19 V.
+XMPB pbd ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMPBP ibias inp pbd vdd sky130_fd_pr__pfet_01v8_lvt W=26.66 L=0.75 nf=2 ad=7.73 as=7.73 pd=54.48 ps=54.48
+
+* second-stage bias line, kept apart from the tail's
+* The output swings on XM10's drain, and its gate-drain capacitance moved the tail's line
+* when both shared ibias.
+XMQS nq ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=14.4 L=1 nf=2 ad=4.176 as=4.176 pd=30.04 ps=30.04 ; 10 uA, narrower than 16 um since its Vds is higher than the diode's
+XMQN nq nq vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQNOFF nq enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQK pb2 nq vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPB2 pb2 pb2 vdda vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMPB2OFF pb2 en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XM10's gate is fed through about 20 kohm, which with its own gate capacitance filters the
+* mirror devices' noise above about 3 MHz. Without it XMQK and XMQN each put 60 uV into
+* the phase-1 noise at tt.
+XRPB pb2 pbf vss sky130_fd_pr__res_high_po W=0.35 L=21
 
 * pmos cascode bias
 * The replica stack runs at the pair's and the cascode's current density, so d1 and d2
@@ -43,16 +60,20 @@ XMO1OFF o1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.
 
 * second stage
 XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1080 L=1 nf=108 ad=313.2 as=313.2 pd=2222.64 ps=2222.64 ; wide, so its low Vgs keeps o1 under d2 at fs
-XM10 out ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, the pull-up sets the rising slew into about 4 pF
+XM10 out pbf vdda vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, 30 times XMPB2, the pull-up sets the rising slew into about 4 pF
 XMPARK out enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation
-* In reset Cr goes straight onto o1, not behind Rz, so it lowers the reset crossover and
-* keeps M9 diode-connected above it, which band-limits the second stage's noise on the
-* output. The Ron of XMCR (about 150 ohm) stands in for a nulling resistor.
+* In reset Cr goes onto o1, not behind Rz, so it lowers the reset crossover and keeps M9
+* diode-connected above it, which band-limits the second stage's noise on the output.
+* XRCR (about 430 ohm) in series with Cr places the Cr branch's zero below the reset loop's
+* second pole. With XMCR's Ron alone (150 ohm) the reset rang at 38 MHz at sf_cold, and the
+* switch's Ron moved too much between fs and sf to serve as that resistor, so XMCR is
+* wide and the poly sets the value.
 XRZ o1 nz vss sky130_fd_pr__res_high_po W=2 L=2.5 ; about 640 ohm, zero above crossover
 XCC nz out sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; 2 pF
-XMCR ncr ph1c o1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XCR ncr out sky130_fd_pr__cap_mim_m3_1 W=47 L=47 ; 4.4 pF, reset-phase band limit
+XMCR ncr ph1c o1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XRCR ncr ncr2 vss sky130_fd_pr__res_high_po W=4 L=4
+XCR ncr2 out sky130_fd_pr__cap_mim_m3_1 W=47 L=47 ; 4.4 pF, reset-phase band limit
 
 .ends ota
