@@ -201,7 +201,7 @@ end
 destroy all
 noise v(voutp) vunit dec 10 10k 10G 1
 set quiet = 0
-foreach resistor xc.xap.xrr xc.xap.xrz xc.xan.xrr xc.xan.xrz xbias.xrs
+foreach resistor xc.xap.xrr xc.xap.xrz xc.xap.xrcr xc.xap.xrpb xc.xan.xrr xc.xan.xrz xc.xan.xrcr xc.xan.xrpb xbias.xrs
   set name = "onoise_total_r.$resistor"
   let thermal = 0
   let thermal = {$name}.rbody_thermal

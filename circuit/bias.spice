@@ -16,8 +16,11 @@ XMNA ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd
 XMNB pgate ngate vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up: pulls pgate down and ngate up while ngate sits at zero
-XMS1 pgate start ngate vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS2 start ngate vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XMS2 has the mirror's threshold, so start is held until ngate reaches its running level.
+* With an lvt XMS2 start fell at ngate = 0.45 V, before the plain mirror conducted, and
+* the core took 540 ns to start after a supply ramp at sf_cold.
+XMS1 pgate start ngate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 start ngate vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak pull-up, about 1 uA, lost once the core runs
 XMS3 start en_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

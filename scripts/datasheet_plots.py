@@ -26,9 +26,10 @@ AMPLIFIER_GROUPS = [
     ("mirror (M7, M8)", {"xm7", "xm8"}),
     ("cascodes (M3 to M6) and their bias", {"xm3", "xm4", "xm5", "xm6", "xmrs", "xmrp", "xmrc", "xmrn",
                                             "xmns", "xmnb", "xmnboff"}),
-    ("second stage (M9, M10)", {"xm9", "xm10", "xmpark"}),
-    ("compensation and reset (Rz, MCR)", {"xrz", "xmcr"}),
-    ("tail, bias and enable", {"xmt", "xmpb", "xmhdr", "xmpoff", "xminvp", "xminvn", "xmo1off"}),
+    ("second stage (M9, M10) and its bias line", {"xm9", "xm10", "xmpark", "xmqs", "xmqn", "xmqnoff", "xmqk",
+                                                  "xmpb2", "xmpb2off", "xrpb"}),
+    ("compensation and reset (Rz, MCR, Rcr)", {"xrz", "xmcr", "xrcr"}),
+    ("tail, bias and enable", {"xmt", "xmpb", "xmpbp", "xmhdr", "xmpoff", "xminvp", "xminvn", "xmo1off"}),
 ]
 BIAS = AMPLIFIER_GROUPS[-1][0]
 SWITCHES = "capacitor network switches"
