@@ -61,6 +61,37 @@ Over the corners the kept amplifier gives 368 to 503 uV (fs_cold worst). In phas
 
 The bias attempt tried to move current toward sf_cold. With the core and output devices of the beta multiplier at W/L = 10 the current at sf_cold fell to 0.60 of tt, against 0.68 now, and at W/L = 1/8 (W = 0.5 um, L = 4 um) sf_cold rose to 0.80 of tt but ss_hot fell to 0.57 and fs_cold to 0.75. The spread only moves between corners. Below 1.5 pF for Cc the common-mode loop, which crosses at about twice the differential one, loses its margin first. A larger Rz brings back 1 to 2 degrees. Widening XMCR pulls Cr back in at fs_cold (reset margin 57 degrees there) but takes the reset margin at ff_hot under 45 degrees at W = 10 um in the stage without the bias change. Every faster variant fixed fs_cold and made sf_cold worse, because the end of phase 1 moved to a worse point of the reset ring, so the amplifier is kept as on commit a017c49. Meeting both rows at sf_cold needs the reset loop about 1.5 times faster there with the ff_hot margin kept, which asks for a bias current that tracks the PMOS pair over the corners rather than a compensation change.
 
+**Bias referenced to the pair, and the tail's copy at sf_cold.** The beta multiplier is now built on two pfet_01v8_lvt at the pair's L (0.75 um) and, at tt, the pair's current density (XMPR, W = 13.33 um at 10 uA, and XMPK, four times wider, with its body on its own source above a res_high_po of about 11 kohm). Its NMOS mirror and the two 20 uA sinks are plain nfet_01v8 at L = 2 um, so no lvt device holds the supply in power-down. The reference device's gm times R stays at 1.14 to 1.25 over the corners (scratch run of the bias alone), so the pair's gm follows 1/R, which the passives corner moves by 12% either way. The current itself hardly moved, because both cores sit near weak inversion, where the current goes as temperature over R whichever device sets it. The pair's gm at sf_cold was lost mostly in the tail's mirror: the tail had 0.19 V across it there and copied 12.7 times the bias current instead of 15. The bias diode XMPB now closes through a copy of the pair at its density (XMPBP, gate on inp), so it sits at the tail's Vds, and the tail copies 14.96 to 15.03 times at every corner but ff_hot (15.44, where XMPBP is in triode and XMPB is an ordinary diode again). Figures from the ota bench, which now prints pair_gm_ms and reset_tau_ns (Cc plus Cr read from the instances at each corner, over XM1's gm), schematic, before on commit bed851b and after on commit 9561d34:
+
+| Corner | Bias current, before and after | Pair gm, mS | Cc + Cr, pF | reset_tau_ns | Supply, uA |
+|---|---|---|---|---|---|
+| tt | 19.50, 19.53 uA | 1.714, 1.755 | 6.39 | 3.73, 3.64 | 638, 655 |
+| ss_hot | 17.67, 16.58 uA | 1.427, 1.431 | 7.15 | 5.01, 5.00 | 563, 551 |
+| sf_cold | 13.21, 13.63 uA | 1.248, 1.451 | 7.15 | 5.73, 4.93 | 401, 467 |
+| fs_cold | 22.21, 22.48 uA | 1.813, 1.860 | 5.66 | 3.12, 3.04 | 720, 738 |
+| ff_hot | 28.80, 28.36 uA | 2.103, 2.093 | 5.66 | 2.69, 2.70 | 973, 976 |
+
+**Reset ringing on the second pole, three attempts.** Each attempt kept the new bias and the second stage's own line (below), and the figures are residue bench runs at sf_cold on the schematic core, with loop bench margins on the schematic core.
+
+| Attempt | Reset margin, worst | error_pct, reset_error_pct at sf_cold |
+|---|---|---|
+| Before (commit bed851b) | 47.0 deg at ff_hot (extracted core) | 0.740, 0.083 |
+| New bias, Cr = 4.4 pF behind XMCR alone | 46.3 deg at ff_hot | 0.954, 0.162 |
+| Cr = 3.4 pF, XMCR W = 8 um | 39.5 deg at ff_hot | 0.192, 0.306 |
+| Cr = 4.4 pF behind XRCR (about 430 ohm) and XMCR W = 16 um (commit 9561d34) | 56.4 deg at ff_hot | 0.148, 0.006 |
+
+A copy of the residue deck that wrote vg, the outputs and every bias line (second attempt) showed why the faster bias alone made it worse. At the start of phase 1 vgp - vgn steps to 150 mV and rings at 38 MHz, losing only 5.7 times every half period, an envelope time constant of 7.5 ns, and 0.6 mV is left at the sampling instant. For two poles with a margin near 50 degrees the decay rate is half the second pole, whatever gm1/Cr,tot is, so a higher gm1 or a smaller Cr only moved the ring's phase at the sampling instant and cut the damping. The second pole is low because o1 carries XM9's gate (W = 1080 um). The series resistor puts the Cr branch's zero near that pole, which raises the reset margin by about 10 degrees at every corner (loop bench: 57.5 to 59.5 degrees at tt, ss_hot and sf_cold, 56.0 and 55.6 at fs_cold and ff_hot, extracted core), and the reset now settles within a few nanoseconds of its first overshoot. XMCR's own Ron could not be that resistor: at W = 5 um it gave 42.8 degrees at ff_hot but 26.1 degrees at fs_cold, where the slow NMOS doubles it, so XMCR is now wide and the poly sets the value. Cr switched in only for the end of phase 1 was tried on the loop bench first: without Cr the reset margin is 3 to 12 degrees at every corner, so the large step cannot be taken on Cc alone. Narrower cascodes (XM3, XM4 at W = 400 um with their replica) raised the reset margin by 2.5 degrees but left 36.7 mV of headroom and 79.6 dB of gain at fs_cold.
+
+**Reset time constant target missed.** reset_tau_ns is 4.93 ns at sf_cold and 5.00 ns at ss_hot against the 4 ns aimed at, so the ota bench's figure has no row of its own. With the pair's gm held to 1/R, Cr,tot/gm1 goes as the product of the MIM and res_high_po corners, both high at sf_cold and ss_hot (1.12 and 1.12 over tt), so 4 ns there needs 3.2 ns at tt. Cr = 3.4 pF behind the same resistor (reset_tau_ns 4.14 at sf_cold) kept 47.6 degrees at ff_hot but left 0.046% of reset error at sf_cold, eight times the kept design's, and a pair gm 23% higher needs about 90 uA more tail at tt, which takes the amplifier over its 700 uA row (655 uA now) and eats the 59 mV left at the top of the stack at sf_cold. The target was set for the reset's settling, and reset_settling is met with a tenth of its limit on the schematic (above), so Cr stays at 4.4 pF.
+
+**Second stage on its own bias line.** XM10's gate no longer shares ibias with the tail. A 10 uA PMOS copy from ibias (XMQS) feeds a plain NMOS diode (XMQN), whose copy (XMQK) pulls 10 uA from a PMOS diode of XM10's own (XMPB2, W = 16 um, so XM10 carries 30 times). nq goes to vss and pb2 to vdd in power-down. In the first noise bench run with this line, XMQK and XMQN each put about 65 uV into the phase-1 noise at tt (the line's noise reaches the output 30 times larger), which took the total from 414 to 459 uV. XM10's gate is now fed through about 20 kohm of res_high_po (XRPB), which with XM10's own gate capacitance filters above about 3 MHz, and no decoupling capacitor is added. The residue bench's probe copy on the extracted core at sf_cold (commit 9561d34) gives, at the sampling instants, 0.04 to 0.26 mV between ibias1 and ibias2 (0.3 to 0.7 mV before), up to 2.2 mV between the two amplifiers' XM10 gates and 2.3 mV between their vbn lines.
+
+**Bias start-up after a supply ramp.** With the plain NMOS mirror and the old start-up devices, the start bench gave 540 ns at sf_cold from a supply ramp (bench run of commit 9561d34). The lvt XMS2 pulled start low once ngate reached 0.45 V, before the plain mirror conducted, and the narrow XMS1 then fed too little current for the core to leave the zero state. XMS2 is now a plain nfet_01v8, so start is held until ngate is near its running level, and XMS1 is W = 2 um. The start bench gives 78 to 111 ns (fs_cold worst, from the ramp), against 144.5 ns before.
+
+**Power-down leakage of the bias core.** The power-down bench (schematic, commit 8df39c8) gives 0.09 to 0.44 uA, highest at fs_cold (against 0.29 uA on commit bed851b). In power-down XMPK holds the supply at Vgs = 0 and leaks 0.23 uA there (scratch run of the bias alone at fs, 1.65 V and 70 C), since it is much wider than the old core's PMOS. A plain nfet_01v8 in its drain left it too little gate drive at 1.35 V (one amplifier then drew 63 uA at fs_cold and 164 uA at ss_hot, against 738 and 551 uA, ota bench), and a plain PMOS header on the resistor added its own resistance to R and slowed the start from enable to 203.5 ns at sf_cold, so neither is kept and the row is met with the leak.
+
+**Noise with the new amplifier.** The noise bench at 70 C (schematic, five corners) gives 431, 388, 383, 509 and 491 uV at tt, ss_hot, sf_cold, fs_cold and ff_hot, against 414, 372, 365, 498 and 473 uV on commit bed851b. The increase is in phase 1 (313 to 336 uV at tt): XRCR adds about 48 uV and XM9 rises from 109 to 121 uV a side, since Cr behind a resistor filters XM9 less above the zero. The phase-2 term is unchanged (235 uV at tt).
+
 ## Phases
 
 **Phase-2 timeout shorter than the comparators.** With three dlygate4sd3 cells the timeout came 0.19 ns after both comparators were done at tt, and before them at ss_hot, ss_cold and ff_hot (scratch run of the phases block with both comparators and the ladder, input 25 mV past the threshold). Six such cells gave 2.5 ns at ff_hot, 4.1 ns at tt, 3.4 ns at ss_hot and 9.0 ns at sf_cold in the same scratch run, which left ss_hot only 0.06 ns of margin, because the kit's delay cells are slow where the PMOS is slow while the comparators are slowest at ss. The six cells are now clkdlybuf4s50 (see the leaky delay cell below), giving 2.6 ns at ff_hot, 4.1 ns at tt, 6.9 ns at ss_hot and 9.1 ns at sf_cold, at least 1.1 ns behind the comparators at each.
