@@ -92,6 +92,21 @@ A copy of the residue deck that wrote vg, the outputs and every bias line (secon
 
 **Noise with the new amplifier.** The noise bench at 70 C (schematic, five corners) gives 431, 388, 383, 509 and 491 uV at tt, ss_hot, sf_cold, fs_cold and ff_hot, against 414, 372, 365, 498 and 473 uV on commit bed851b. The increase is in phase 1 (313 to 336 uV at tt): XRCR adds about 48 uV and XM9 rises from 109 to 121 uV a side, since Cr behind a resistor filters XM9 less above the zero. The phase-2 term is unchanged (235 uV at tt).
 
+
+**Stage figures with the new bias and reset damping.** Residue bench runs without mismatch of commit 9561d34 (the start-up and power-down changes of commit 8df39c8 leave the running circuit as it is), on the core's schematic and on its extraction regenerated from that commit (`make layout extracted`, which passes `signoff run signoff/core.toml --only drc,lvs`), with loop bench margins on the extraction and ota bench figures on the schematic:
+
+| Corner | error_pct, schematic | reset_error_pct, schematic | error_pct, extracted | reset_error_pct, extracted | Margins diff, cm, reset (deg) | Headroom, gain |
+|---|---|---|---|---|---|---|
+| tt | 0.127 | 0.0071 | 0.186 | 0.026 | 69.4, 56.3, 57.5 | 136 mV, 89.8 dB |
+| ss_hot | 0.240 | 0.0185 | 0.370 | 0.039 | 70.2, 58.0, 58.8 | 140 mV, 88.9 dB |
+| sf_cold | 0.148 | 0.0057 | 0.267 | 0.059 | 70.6, 58.3, 59.5 | 59 mV, 92.0 dB |
+| fs_cold | 0.391 | 0.0021 | 0.066 | 0.038 | 69.8, 56.8, 56.0 | 60 mV, 81.5 dB |
+| ff_hot | 0.058 | 0.0055 | 0.384 | 0.017 | 69.1, 55.7, 55.6 | 84 mV, 82.6 dB |
+
+Active power at tt is 2.03 mW (1.98 mW before) and one amplifier draws 655 uA there. On commit bed851b the extracted core gave 0.242% of reset error and the schematic 0.083% at sf_cold. The kick bench gives 0.010 to 0.031% (sf_cold worst), the start bench 111 ns at worst, the wake bench 0.020% at worst (ss_hot) with the first residue at 800 ns, and the power-down bench 0.44 uA, 0.078 uA between clock running and stopped, and under 1 uV on dhi and dlo (all schematic, commit 8df39c8).
+
+**Reset error on the extracted core at sf_cold.** The one miss without mismatch is reset_error_pct at sf_cold on the extraction, 0.059% after the -0.2 V residue. A copy of the residue deck that wrote the bias lines shows two parts. The bench takes the first conversion after ready as its reference, and at that instant (670 ns) XM10's gate line is still 2.5 mV above its final level and ibias 0.3 mV, so the reference vg sits 68 uV below the steady zero-input value; measured against the steady value the worst share is 0.025%. The rest follows the two vbn lines, which differ by 95 mV early in phase 1 and still by 2.5 mV at the sampling instant, and XM10's gate lines, 1.3 mV apart there. Two variants were run on the regenerated extraction at sf_cold: XRPB halved to about 10 kohm gave 0.063%, and with XM10's line also at 20 uA (XMQK W = 8 um, XMPB2 W = 32 um) 0.047%, for 9 uA more at tt and 438 uV of noise at tt against 431 uV. Neither is kept, since the figure follows the drawn coupling, which the core's layout is being redrawn for, and the second costs noise.
+
 ## Phases
 
 **Phase-2 timeout shorter than the comparators.** With three dlygate4sd3 cells the timeout came 0.19 ns after both comparators were done at tt, and before them at ss_hot, ss_cold and ff_hot (scratch run of the phases block with both comparators and the ladder, input 25 mV past the threshold). Six such cells gave 2.5 ns at ff_hot, 4.1 ns at tt, 3.4 ns at ss_hot and 9.0 ns at sf_cold in the same scratch run, which left ss_hot only 0.06 ns of margin, because the kit's delay cells are slow where the PMOS is slow while the comparators are slowest at ss. The six cells are now clkdlybuf4s50 (see the leaky delay cell below), giving 2.6 ns at ff_hot, 4.1 ns at tt, 6.9 ns at ss_hot and 9.1 ns at sf_cold, at least 1.1 ns behind the comparators at each.
