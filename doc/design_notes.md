@@ -105,7 +105,7 @@ A copy of the residue deck that wrote vg, the outputs and every bias line (secon
 
 Active power at tt is 2.03 mW (1.98 mW before) and one amplifier draws 655 uA there. On commit bed851b the extracted core gave 0.242% of reset error and the schematic 0.083% at sf_cold. The kick bench gives 0.010 to 0.031% (sf_cold worst), the start bench 111 ns at worst, the wake bench 0.020% at worst (ss_hot) with the first residue at 800 ns, and the power-down bench 0.44 uA, 0.078 uA between clock running and stopped, and under 1 uV on dhi and dlo (all schematic, commit 8df39c8).
 
-**Reset error on the extracted core at sf_cold.** The one miss without mismatch is reset_error_pct at sf_cold on the extraction, 0.059% after the -0.2 V residue. A copy of the residue deck that wrote the bias lines shows two parts. The bench takes the first conversion after ready as its reference, and at that instant (670 ns) XM10's gate line is still 2.5 mV above its final level and ibias 0.3 mV, so the reference vg sits 68 uV below the steady zero-input value; measured against the steady value the worst share is 0.025%. The rest follows the two vbn lines, which differ by 95 mV early in phase 1 and still by 2.5 mV at the sampling instant, and XM10's gate lines, 1.3 mV apart there. Two variants were run on the regenerated extraction at sf_cold: XRPB halved to about 10 kohm gave 0.063%, and with XM10's line also at 20 uA (XMQK W = 8 um, XMPB2 W = 32 um) 0.047%, for 9 uA more at tt and 438 uV of noise at tt against 431 uV. Neither is kept, since the figure follows the drawn coupling, which the core's layout is being redrawn for, and the second costs noise.
+**Reset error on the extracted core at sf_cold.** The one miss without mismatch is reset_error_pct at sf_cold on the extraction, 0.059% after the -0.2 V residue. A copy of the residue deck that wrote the bias lines shows two parts. The bench takes the first conversion after ready as its reference, and at that instant (670 ns) XM10's gate line is still 2.5 mV above its final level and ibias 0.3 mV, so the reference vg sits 68 uV below the steady zero-input value; measured against the steady value (the second zero-input conversion) the worst share is 0.038%. The rest follows the two vbn lines, which differ by 95 mV early in phase 1 and still by 2.5 mV at the sampling instant, and XM10's gate lines, 1.3 mV apart there. Two variants were run on the regenerated extraction at sf_cold: XRPB halved to about 10 kohm gave 0.063%, and with XM10's line also at 20 uA (XMQK W = 8 um, XMPB2 W = 32 um) 0.047%, for 9 uA more at tt and 438 uV of noise at tt against 431 uV. Neither is kept, since the figure follows the drawn coupling, which the core's layout is being redrawn for, and the second costs noise.
 
 ## Phases
 
