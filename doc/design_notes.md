@@ -107,6 +107,8 @@ Active power at tt is 2.03 mW (1.98 mW before) and one amplifier draws 655 uA th
 
 **Reset error on the extracted core at sf_cold.** The one miss without mismatch is reset_error_pct at sf_cold on the extraction, 0.059% after the -0.2 V residue. A copy of the residue deck that wrote the bias lines shows two parts. The bench takes the first conversion after ready as its reference, and at that instant (670 ns) XM10's gate line is still 2.5 mV above its final level and ibias 0.3 mV, so the reference vg sits 68 uV below the steady zero-input value; measured against the steady value (the second zero-input conversion) the worst share is 0.038%. The rest follows the two vbn lines, which differ by 95 mV early in phase 1 and still by 2.5 mV at the sampling instant, and XM10's gate lines, 1.3 mV apart there. Two variants were run on the regenerated extraction at sf_cold: XRPB halved to about 10 kohm gave 0.063%, and with XM10's line also at 20 uA (XMQK W = 8 um, XMPB2 W = 32 um) 0.047%, for 9 uA more at tt and 438 uV of noise at tt against 431 uV. Neither is kept, since the figure follows the drawn coupling, which the core's layout is being redrawn for, and the second costs noise.
 
+**Residue with mismatch at sf_cold and fs_cold.** `signoff sim signoff/residue_stage.toml residue --corner sf_cold,fs_cold --samples 6` on commit 8df39c8 (extracted core, the CI seed) gives 0.036 to 0.143% at fs_cold and 0.088 to 0.556% at sf_cold, where draw 4 misses (0.21, 0.16, 0.09, 0.56, 0.24 and 0.25% for draws 1 to 6). On commit bed851b six of those 30 draws missed, up to 2.05% at sf_cold. In draw 4 the reset leaves 425 uV on vg after the +0.48 V residue and 358 uV after the -0.48 V one (0.089% and 0.075%), and the following 0.2 V residues read 0.55% and 0.41% large, while its zero-input conversions move from -3.62 to -4.06 mV over the run. The mismatch thus enlarges the same two parts seen without it, the lines still settling after wake-up and the vbn and XM10 gate lines' slow tails after each large residue. The residue row at ss_hot, tt and ff_hot with mismatch was not run for this change.
+
 ## Phases
 
 **Phase-2 timeout shorter than the comparators.** With three dlygate4sd3 cells the timeout came 0.19 ns after both comparators were done at tt, and before them at ss_hot, ss_cold and ff_hot (scratch run of the phases block with both comparators and the ladder, input 25 mV past the threshold). Six such cells gave 2.5 ns at ff_hot, 4.1 ns at tt, 3.4 ns at ss_hot and 9.0 ns at sf_cold in the same scratch run, which left ss_hot only 0.06 ns of margin, because the kit's delay cells are slow where the PMOS is slow while the comparators are slowest at ss. The six cells are now clkdlybuf4s50 (see the leaky delay cell below), giving 2.6 ns at ff_hot, 4.1 ns at tt, 6.9 ns at ss_hot and 9.1 ns at sf_cold, at least 1.1 ns behind the comparators at each.
