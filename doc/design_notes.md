@@ -80,7 +80,7 @@ The bias attempt tried to move current toward sf_cold. With the core and output 
 | Cr = 3.4 pF, XMCR W = 8 um | 39.5 deg at ff_hot | 0.192, 0.306 |
 | Cr = 4.4 pF behind XRCR (about 430 ohm) and XMCR W = 16 um (commit 9561d34) | 56.4 deg at ff_hot | 0.148, 0.006 |
 
-A copy of the residue deck that wrote vg, the outputs and every bias line (second attempt) showed why the faster bias alone made it worse. At the start of phase 1 vgp - vgn steps to 150 mV and rings at 38 MHz, losing only 5.7 times every half period, an envelope time constant of 7.5 ns, and 0.6 mV is left at the sampling instant. For two poles with a margin near 50 degrees the decay rate is half the second pole, whatever gm1/Cr,tot is, so a higher gm1 or a smaller Cr only moved the ring's phase at the sampling instant and cut the damping. The second pole is low because o1 carries XM9's gate (W = 1080 um). The series resistor puts the Cr branch's zero near that pole, which raises the reset margin by about 10 degrees at every corner (loop bench: 57.5 to 59.5 degrees at tt, ss_hot and sf_cold, 56.0 and 55.6 at fs_cold and ff_hot, extracted core), and the reset now settles within a few nanoseconds of its first overshoot. XMCR's own Ron could not be that resistor: at W = 5 um it gave 42.8 degrees at ff_hot but 26.1 degrees at fs_cold, where the slow NMOS doubles it, so XMCR is now wide and the poly sets the value. Cr switched in only for the end of phase 1 was tried on the loop bench first: without Cr the reset margin is 3 to 12 degrees at every corner, so the large step cannot be taken on Cc alone. Narrower cascodes (XM3, XM4 at W = 400 um with their replica) raised the reset margin by 2.5 degrees but left 36.7 mV of headroom and 79.6 dB of gain at fs_cold.
+A copy of the residue deck that wrote vg, the outputs and every bias line (second attempt) showed why the faster bias alone made it worse. At the start of phase 1 vgp - vgn steps to 150 mV and rings at 38 MHz, losing only 5.7 times every half period, an envelope time constant of 7.5 ns, and 0.6 mV is left at the sampling instant. For two poles with a margin near 50 degrees the decay rate is half the second pole, whatever gm1/Cr,tot is, so a higher gm1 or a smaller Cr only moved the ring's phase at the sampling instant and cut the damping. The second pole is low because o1 carries XM9's gate (W = 1080 um). The series resistor puts the Cr branch's zero near that pole, which raises the reset margin by 4 to 10 degrees (loop bench: 57.5 to 59.5 degrees at tt, ss_hot and sf_cold, 56.0 and 55.6 at fs_cold and ff_hot, extracted core), and the reset now settles within a few nanoseconds of its first overshoot. XMCR's own Ron could not be that resistor: at W = 5 um it gave 42.8 degrees at ff_hot but 26.1 degrees at fs_cold, where the slow NMOS doubles it, so XMCR is now wide and the poly sets the value. Cr switched in only for the end of phase 1 was tried on the loop bench first: without Cr the reset margin is 3 to 12 degrees at every corner, so the large step cannot be taken on Cc alone. Narrower cascodes (XM3, XM4 at W = 400 um with their replica) raised the reset margin by 2.5 degrees but left 36.7 mV of headroom and 79.6 dB of gain at fs_cold.
 
 **Reset time constant target missed.** reset_tau_ns is 4.93 ns at sf_cold and 5.00 ns at ss_hot against the 4 ns aimed at, so the ota bench's figure has no row of its own. With the pair's gm held to 1/R, Cr,tot/gm1 goes as the product of the MIM and res_high_po corners, both high at sf_cold and ss_hot (1.12 and 1.12 over tt), so 4 ns there needs 3.2 ns at tt. Cr = 3.4 pF behind the same resistor (reset_tau_ns 4.14 at sf_cold) kept 47.6 degrees at ff_hot but left 0.046% of reset error at sf_cold, eight times the kept design's, and a pair gm 23% higher needs about 90 uA more tail at tt, which takes the amplifier over its 700 uA row (655 uA now) and eats the 59 mV left at the top of the stack at sf_cold. The target was set for the reset's settling, and reset_settling is met with a tenth of its limit on the schematic (above), so Cr stays at 4.4 pF.
 
