@@ -24,10 +24,10 @@ TRACK = 1.0         # channel track pitch
 GAP = 2.0           # between devices
 UNIT = 11.03        # MIM unit, 0.25 pF
 # The virtual grounds stay out of the channel, where every crossing would couple them to a
-# switching net. Each runs on met4 along the far side of its own row.
+# switching net. Each runs on met4 from its array spine over its reset switch to its input pair.
 RAIL_NETS = ("vgp", "vgn")
 PITCH_X = 12.6      # bottom plates 1.2 um apart (capm.2b)
-PITCH_Y = 14.0      # a vgp and a vgn line between rows, clear of the bottom-plate strips
+PITCH_Y = 15.5      # a vgp and a vgn line 1.4 um apart between rows, clear of the bottom-plate strips
 
 
 # netlist
@@ -102,6 +102,8 @@ class Row:
         self.parity = 1 if flip else 0
         self.far = 0.0
         self.rail_drops = []
+        self.items = []
+        self.reverse = False
 
     def gy(self, y):
         return self.y0 - y if self.flip else self.y0 + y
@@ -122,7 +124,8 @@ class Row:
 
     def grid_points(self, x0, x1):
         first = int(x0 // GRID) - 1
-        for k in range(first, first + int((x1 - x0) // GRID) + 4):
+        columns = range(first, first + int((x1 - x0) // GRID) + 4)
+        for k in reversed(columns) if self.reverse else columns:
             x = round(k * GRID + self.parity * GRID / 2, 3)
             if x0 <= x <= x1 and x not in self.used:
                 yield x
@@ -337,8 +340,12 @@ def place_group(row, x, devices, names, pmos):
         else:
             end, top = mos(row, x, model, nets, params)
         x, far = end + GAP, max(far, top)
+    if len(names) == 1:
+        # a lone device has no column left for its tap's pickup
+        x += 2 * GRID
     y_tap = far + 0.6
     row.far = max(row.far, y_tap + 0.5)
+    row.items.append((start, x - GAP, y_tap + 0.5))
     tap_strip(row, start, x - GAP, y_tap, "vdd" if pmos else "vss", pmos)
     if pmos:
         row.rect("nwell", start - 0.6, -0.4, x - GAP + 0.6, y_tap + 0.8)
@@ -399,7 +406,7 @@ def cap_array(row, x):
             if top == "vgp":
                 row.rect("met4", bx0 + 0.3, by1 - 0.3, bx1 - 0.3, by1 + 1.14)
             else:
-                row.rect("met4", bx0 + 0.3, by0 - gap + 1.54, bx1 - 0.3, by0 + 0.3)
+                row.rect("met4", bx0 + 0.3, by0 - gap + 2.54, bx1 - 0.3, by0 + 0.3)
 
     # dummy ring joined on met3 and tied to vss
     for r in range(rows):
@@ -415,25 +422,23 @@ def cap_array(row, x):
     col = row.pickup("vss", "met3", bx0, bx0 + UNIT, by0 - 2.14)
     row.rect("met3", col - 0.2, by0 - 2.14, col + 0.2, by0)
 
-    # vg lines between rows, and spines at both sides
+    # vg lines between rows, vgp to a spine on the left and vgn to one on the right
     x_left = x
     x_right = capm_box(0, cols - 1)[2] + 2.14 + 0.5
     lines = {"vgp": [], "vgn": []}
     for r in range(rows - 1):
         a = capm_box(r + 1, 0)[3]
-        b = capm_box(r, 0)[1]
         if 1 <= r + 1 <= 4 and any(t == "vgp" for t, _ in ARRAY[r]):
-            xs = [capm_box(r + 1, c + 1)[0] for c in range(4) if ARRAY[r][c][0] == "vgp"]
-            row.rect("met4", min(xs) + 0.3, a + 0.64, x_right + 0.7, a + 1.14)
+            xs = [capm_box(r + 1, c + 1)[2] for c in range(4) if ARRAY[r][c][0] == "vgp"]
+            row.rect("met4", x_left, a + 0.64, max(xs) - 0.3, a + 1.14)
             lines["vgp"].append(a + 0.89)
         if 1 <= r <= 4 and any(t == "vgn" for t, _ in ARRAY[r - 1]):
-            xs = [capm_box(r, c + 1)[2] for c in range(4) if ARRAY[r - 1][c][0] == "vgn"]
-            row.rect("met4", x_left, a + 1.54, max(xs) - 0.3, a + 2.04)
-            lines["vgn"].append(a + 1.79)
-    row.rect("met4", x_right, 0.0, x_right + 0.7, max(lines["vgp"]) + 0.25)
-    row.rail_drops.append(("vgp", x_right + 0.35, 0.3))
-    row.rect("met4", x_left, 0.0, x_left + 0.7, max(lines["vgn"]) + 0.25)
-    row.crossing = ("vgn", x_left + 0.4)
+            xs = [capm_box(r, c + 1)[0] for c in range(4) if ARRAY[r - 1][c][0] == "vgn"]
+            row.rect("met4", min(xs) + 0.3, a + 2.54, x_right + 0.7, a + 3.04)
+            lines["vgn"].append(a + 2.79)
+    row.rect("met4", x_left, 0.0, x_left + 0.7, max(lines["vgp"]) + 0.25)
+    row.rect("met4", x_right, 0.0, x_right + 0.7, max(lines["vgn"]) + 0.25)
+    row.spines = {"vgp": x_left + 0.35, "vgn": x_right + 0.35}
 
     # bottom plates on met2 lanes under each column
     for (c, net), units in sorted(lanes.items()):
@@ -448,24 +453,41 @@ def cap_array(row, x):
 
 # channel
 
-def route(canvas, rows, y_top, labels):
-    """One met2 track per net in the channel, met3 verticals from every pickup to its track."""
+def route(canvas, rows, y_top, labels, quiet, shield):
+    """One met2 track per net in the channel, met3 verticals from every pickup to its track.
+
+    The quiet nets take the tracks nearest the upper row, with the shield net's track below
+    them, so that no other track runs beside them."""
     nets = {}
     for row in rows:
         for net, x, y in row.pickups:
             nets.setdefault(net, []).append((x, y))
-    spans = sorted((min(x for x, _ in p) - 0.5, max(x for x, _ in p) + 0.5, net) for net, p in nets.items())
-    ends, track_of = [], {}
-    for x0, x1, net in spans:
-        for t, end in enumerate(ends):
-            if end + 1.0 < x0:
-                ends[t] = x1
-                break
-        else:
-            t = len(ends)
-            ends.append(x1)
-        track_of[net] = t
-    for x0, x1, net in spans:
+    spans = {net: [min(x for x, _ in p) - 0.5, max(x for x, _ in p) + 0.5] for net, p in nets.items()}
+    track_of = {}
+
+    def pack(names, first):
+        ends = []
+        for x0, x1, net in sorted((spans[n][0], spans[n][1], n) for n in names):
+            for t, end in enumerate(ends):
+                if end + 1.0 < x0:
+                    ends[t] = x1
+                    break
+            else:
+                t = len(ends)
+                ends.append(x1)
+            track_of[net] = first + t
+        return first + len(ends)
+
+    calm = [n for n in nets if n in quiet]
+    count = pack(calm, 0)
+    if calm:
+        spans[shield][0] = min(spans[shield][0], min(spans[n][0] for n in calm) - 1.0)
+        spans[shield][1] = max(spans[shield][1], max(spans[n][1] for n in calm) + 1.0)
+        track_of[shield] = count
+        count += 1
+    count = pack([n for n in nets if n not in track_of], count)
+
+    for net, (x0, x1) in spans.items():
         y = y_top - (track_of[net] + 0.5) * TRACK
         canvas.rect("met2", x0, y - 0.2, x1, y + 0.2)
         if net in labels:
@@ -473,87 +495,148 @@ def route(canvas, rows, y_top, labels):
         for x, yp in nets[net]:
             canvas.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             canvas.rect("met3", x - 0.2, min(y, yp) - 0.2, x + 0.2, max(y, yp) + 0.2)
-    return len(ends) * TRACK
+    return count * TRACK
 
 
-def split_groups(devices, names):
-    groups = {"p": [], "n": [], "r": [], "c": []}
-    for name in names:
-        model = devices[name][0]
-        kind = "p" if "pfet" in model else "n" if "nfet" in model else "r" if "res" in model else "c"
-        groups[kind].append(name)
-    return groups
+def kind_of(model):
+    return "p" if "pfet" in model else "n" if "nfet" in model else "r" if "res" in model else "c"
 
 
-def draw_row(row, x, devices, names, pairs):
-    groups = split_groups(devices, names)
-    far = 0.0
-    for kind in ("p", "n"):
-        if groups[kind]:
-            x = place_group(row, x, devices, groups[kind], kind == "p")
-    for name in groups["r"]:
-        model, nets, params = devices[name]
-        x, top = resistor(row, x + 1.0, nets, params)
-        x += GAP + 1.0
-    for name in groups["c"]:
-        model, nets, params = devices[name]
-        x, top = big_cap(row, x + 1.0, nets, params)
-        x += GAP + 1.0
+def draw_items(row, x, devices, names):
+    """Devices left to right, consecutive MOS of one type sharing a well and a tap strip."""
+    names = list(names)
+    i = 0
+    while i < len(names):
+        kind = kind_of(devices[names[i]][0])
+        if kind in "pn":
+            group = []
+            while i < len(names) and kind_of(devices[names[i]][0]) == kind:
+                group.append(names[i])
+                i += 1
+            x = place_group(row, x, devices, group, kind == "p")
+            continue
+        model, nets, params = devices[names[i]]
+        draw = resistor if kind == "r" else big_cap
+        end, far = draw(row, x + 1.0, nets, params)
+        row.items.append((x + 1.0, end, far))
+        x = end + GAP + 1.0
+        i += 1
     return x
 
 
-# amplifier devices in row order; the input pair is one interleaved device
-OTA_ORDER = ["XM1", "XMT", "XMINVP", "XMPOFF", "XMPB", "XMRS", "XMRP", "XMRC", "XMNS", "XMRN", "XM3", "XM4", "XMHDR",
-             "XM10", "XMINVN", "XMNB", "XMNBOFF", "XM5", "XM6", "XM7", "XM8", "XMO1OFF", "XM9", "XMPARK",
-             "XMCR", "XRR", "XRZ", "XCC", "XCR"]
-SWITCH_ORDER = ["XMR{s}", "XMI{s}1", "XMI{s}2", "XMI{s}3", "XMI{s}4", "XM{s}1R", "XM{s}1S", "XM{s}2R",
+def width_of(devices, names):
+    scratch = db.Layout()
+    row = Row(Canvas(scratch, scratch.create_cell("scratch")), 0.0, flip=False)
+    return draw_items(row, 0.0, devices, names)
+
+
+# amplifier placement, each row listed from the amplifier's outer end toward the array
+OUTER = ["XCR", "XCC", "XRZ", "XMCR"]
+SECOND = ["XM10"]
+QUIET_N = ["XM5", "XM6", "XMRN", "XMNB", "XMNBOFF", "XMINVN"]
+QUIET_R = ["XRR"]
+QUIET_P = ["XMINVP", "XMHDR", "XMPOFF", "XMRC", "XMRP", "XMNS", "XMRS", "XMPB", "XMT", "XM1"]
+LOWER = ["XMPARK", "XM9", "XMO1OFF", "XM7", "XM8", "XM3", "XM4"]
+SWITCH_ORDER = ["XMI{s}1", "XMI{s}2", "XMI{s}3", "XMI{s}4", "XM{s}1R", "XM{s}1S", "XM{s}2R",
                 "XM{s}2S", "XM{s}3R", "XM{s}4R"]
 
 
-def side_devices(flat, inst, side):
-    """Devices of one amplifier and its switches, with the input pair merged into one entry."""
+def second_line(ota, ports, known):
+    """Devices outside the lists that belong to XM10's gate line, found through their nets."""
+    gate = ota["XM10"][1][1]
+    supplies = {ports["vdd"], ports["vss"], ports["en"], ports["ibias"], ota["XMT"][1][1], ota["XMT"][1][2],
+                ota["XMINVP"][1][0]}
+    if gate in supplies:
+        return []
+    nets, found, grown = {gate}, [], True
+    while grown:
+        grown = False
+        for name, (_, dnets, _) in ota.items():
+            if name not in known and name not in found and set(dnets) & nets:
+                found.append(name)
+                nets |= set(dnets) - supplies
+                grown = True
+    return found
+
+
+def side_devices(flat, inst, side, core_nets):
+    """One amplifier's devices and its rows, with the input pair merged into one entry."""
     ota = {k.split(".", 1)[1]: v for k, v in flat.items() if k.startswith(inst + ".")}
-    names = [n for n in OTA_ORDER if n in ota] + sorted(n for n in ota if n not in OTA_ORDER)
-    devices = {}
-    for name in names:
-        if name == "XM2":
-            continue
-        model, nets, params = ota[name]
-        if name == "XM1":
-            b = ota["XM2"][1]
-            if b[2] != nets[2] or ota["XM2"][2] != params:
-                sys.exit("core.py: XM1 and XM2 no longer share source and size")
-            devices[name] = (model, (nets, (b[0], b[1])), params)
-        else:
-            devices[name] = ota[name]
+    for name in ("XM1", "XM2", "XMT", "XM10", "XMINVP"):
+        if name not in ota:
+            sys.exit(f"core.py: the amplifier has no {name}, which its placement starts from")
+    ports = dict(zip(read_subckt(ROOT / "circuit/ota.spice", "ota")[0], core_nets))
+
+    # the pair's device on the virtual ground takes the far gate bar, next to the met4 rail
+    first, second = ota["XM1"], ota["XM2"]
+    if first[1][2] != second[1][2] or first[2] != second[2]:
+        sys.exit("core.py: XM1 and XM2 no longer share source and size")
+    if first[1][1] in RAIL_NETS:
+        first, second = second, first
+    devices = dict(ota)
+    devices["XM1"] = (first[0], (first[1], (second[1][0], second[1][1])), first[2])
+    del devices["XM2"]
+
+    known = set(OUTER + SECOND + QUIET_N + QUIET_R + QUIET_P + LOWER + ["XM2"])
+    line = second_line(ota, ports, known)
+    extra = [n for n in sorted(devices) if n not in known and n not in line]
+
+    def of(kind, names):
+        return [n for n in names if n in devices and kind_of(devices[n][0]) == kind]
+
+    top = (of("c", OUTER + extra) + of("r", OUTER) + of("n", OUTER)
+           + of("p", SECOND + line) + of("n", line + QUIET_N + extra) + of("r", line + QUIET_R + extra)
+           + of("p", extra + QUIET_P))
+    bottom = of("n", LOWER) + of("p", LOWER)
+    quiet = {ports["ibias"], ota["XMT"][1][1], ota["XM10"][1][1]}
+
     switches = {}
-    for pattern in SWITCH_ORDER:
+    for pattern in ["XMR{s}"] + SWITCH_ORDER:
         key = "XNET." + pattern.format(s=side)
         switches[key] = flat[key]
-    names = [n for n in names if n != "XM2"]
-    return switches, devices, names
+    return switches, devices, top, bottom, quiet
 
 
 def build(channel):
-    """Both rows and the channel between them. The row n side is placed below a channel of the given height."""
-    ports, flat = core_devices()
+    """Amplifier p, the array and amplifier n in a row above the channel, the switches and the rest
+    of both amplifiers in a row below it. The row below has the given channel between them."""
+    core_ports, flat = core_devices()
+    _, core = read_subckt(ROOT / "circuit/core.spice", "core")
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("core")
     canvas = Canvas(layout, top)
-    row_p = Row(canvas, 2.0, flip=False)
-    row_n = Row(canvas, -channel - 2.0, flip=True)
+    row_t = Row(canvas, 2.0, flip=False)
+    row_b = Row(canvas, -channel - 2.0, flip=True)
 
-    sw_p, ota_p, names_p = side_devices(flat, "XAP", "P")
-    sw_n, ota_n, names_n = side_devices(flat, "XAN", "N")
+    sides = {}
+    for inst, side in (("XAP", "P"), ("XAN", "N")):
+        sides[side] = side_devices(flat, inst, side, core[inst][1])
+    sw_p, ota_p, top_p, bottom_p, quiet_p = sides["P"]
+    sw_n, ota_n, top_n, bottom_n, quiet_n = sides["N"]
+    reset_p, reset_n = "XNET.XMRP", "XNET.XMRN"
+    lower_p = [k for k in sw_p if k != reset_p]
+    lower_n = [k for k in reversed(list(sw_n)) if k != reset_n]
 
-    # array and p switches above, n switches below, then the amplifiers face to face
-    x_array_end, _ = cap_array(row_p, 0.0)
-    x_p = draw_row(row_p, x_array_end, sw_p, list(sw_p), None)
-    x_n = draw_row(row_n, 0.0, sw_n, list(sw_n), None)
-    x_ota = max(x_p, x_n) + 4.0
-    draw_row(row_p, x_ota, ota_p, names_p, None)
-    draw_row(row_n, x_ota, ota_n, names_n, None)
+    # upper row: amplifier p, its reset switch, the array, the n reset switch, amplifier n
+    x_top = draw_items(row_t, 0.0, ota_p, top_p)
+    x_top = draw_items(row_t, x_top, sw_p, [reset_p])
+    x_array = x_top
+    x_top, _ = cap_array(row_t, x_array)
+    row_t.reverse = True
+    x_top = draw_items(row_t, x_top, sw_n, [reset_n])
+    draw_items(row_t, x_top, ota_n, list(reversed(top_n)))
+
+    # lower row: the rest of amplifier p, both sides' switches under the array, the rest of amplifier n
+    x_bottom = draw_items(row_b, 0.0, ota_p, bottom_p)
+    switch_width = width_of(sw_p, lower_p) + width_of(sw_n, lower_n)
+    x_bottom = max(x_bottom, (x_array + x_top) / 2 - switch_width / 2)
+    x_bottom = draw_items(row_b, x_bottom, sw_p, lower_p)
+    row_b.reverse = True
+    x_bottom = draw_items(row_b, x_bottom, sw_n, lower_n)
+    x_bottom = max(x_bottom, x_top + 1.0 - (width_of(ota_n, list(reversed(bottom_n)))
+                                            - width_of(ota_n, list(reversed(top_n)))))
+    draw_items(row_b, x_bottom, ota_n, list(reversed(bottom_n)))
 
     # the array is drawn from its own table, which must hold exactly the network's units
     units = {k: v for k, v in flat.items() if k.startswith("XNET.XC")}
@@ -564,32 +647,28 @@ def build(channel):
         sys.exit("core.py: MIM unit size changed")
 
     drawn = set(sw_p) | set(sw_n) | set(units) | {"XAP.XM2", "XAN.XM2"}
-    drawn |= {f"XAP.{n}" for n in names_p} | {f"XAN.{n}" for n in names_n}
+    drawn |= {f"XAP.{n}" for n in top_p + bottom_p} | {f"XAN.{n}" for n in top_n + bottom_n}
     missing = sorted(set(flat) - drawn)
     if missing:
         sys.exit("core.py: not placed: " + " ".join(missing))
-    height = route(canvas, (row_p, row_n), 0.0, ports)
-
-    net, x_cross = row_p.crossing
-    rail_n = row_n.far + 1.0
-    canvas.rect("met4", x_cross - 0.15, row_p.gy(0.3), x_cross + 0.15, row_n.gy(rail_n))
-    row_n.rail_drops.append((net, x_cross, rail_n))
-    for row in (row_p, row_n):
-        rails(row, row.far + 1.0)
+    height = route(canvas, (row_t, row_b), 0.0, core_ports, quiet_p | quiet_n, "vdd")
+    rails(row_t)
     return layout, height
 
 
-def rails(row, y_rail):
-    """Straight met4 drops from the rail to each virtual-ground pickup of a row."""
+def rails(row):
+    """Each virtual ground's met4 rail, just above its input pair and reset switch, to its array spine."""
     for net in RAIL_NETS:
         drops = [(x, y) for n, x, y in row.rail_drops if n == net]
         if not drops:
-            continue
+            sys.exit(f"core.py: nothing on {net} reached its rail")
+        xs = [x for x, _ in drops] + [row.spines[net]]
+        x0, x1 = min(xs), max(xs)
+        y_rail = max(far for a, b, far in row.items if b > x0 and a < x1 and far < 30.0) + 1.0
         for x, y in drops:
             row.rect("met4", x - 0.15, y, x + 0.15, y_rail)
-        xs = [x for x, _ in drops]
-        row.rect("met4", min(xs) - 0.3, y_rail - 0.3, max(xs) + 0.3, y_rail + 0.3)
-        row.canvas.label("met4", (min(xs) + max(xs)) / 2, row.gy(y_rail), net)
+        row.rect("met4", x0 - 0.3, y_rail - 0.3, x1 + 0.3, y_rail + 0.3)
+        row.canvas.label("met4", (x0 + x1) / 2, row.gy(y_rail), net)
 
 
 def main():
