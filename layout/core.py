@@ -27,7 +27,7 @@ UNIT = 11.03        # MIM unit, 0.25 pF
 # switching net. Each runs on met4 from its array spine over its reset switch to its input pair.
 RAIL_NETS = ("vgp", "vgn")
 PITCH_X = 12.6      # bottom plates 1.2 um apart (capm.2b)
-PITCH_Y = 15.5      # a vgp and a vgn line 1.4 um apart between rows, clear of the bottom-plate strips
+PITCH_Y = 17.5      # a vgp and a vgn line between rows, each well clear of the units beside it
 
 
 # netlist
@@ -404,9 +404,9 @@ def cap_array(row, x):
             # top plate to its line: vgp up, vgn down
             gap = PITCH_Y - UNIT
             if top == "vgp":
-                row.rect("met4", bx0 + 0.3, by1 - 0.3, bx1 - 0.3, by1 + 1.14)
+                row.rect("met4", bx0 + 0.3, by1 - 0.3, bx1 - 0.3, by1 + 2.1)
             else:
-                row.rect("met4", bx0 + 0.3, by0 - gap + 2.54, bx1 - 0.3, by0 + 0.3)
+                row.rect("met4", bx0 + 0.3, by0 - gap + 3.6, bx1 - 0.3, by0 + 0.3)
 
     # dummy ring joined on met3 and tied to vss
     for r in range(rows):
@@ -430,12 +430,12 @@ def cap_array(row, x):
         a = capm_box(r + 1, 0)[3]
         if 1 <= r + 1 <= 4 and any(t == "vgp" for t, _ in ARRAY[r]):
             xs = [capm_box(r + 1, c + 1)[2] for c in range(4) if ARRAY[r][c][0] == "vgp"]
-            row.rect("met4", x_left, a + 0.64, max(xs) - 0.3, a + 1.14)
-            lines["vgp"].append(a + 0.89)
+            row.rect("met4", x_left, a + 1.6, max(xs) - 0.3, a + 2.1)
+            lines["vgp"].append(a + 1.85)
         if 1 <= r <= 4 and any(t == "vgn" for t, _ in ARRAY[r - 1]):
             xs = [capm_box(r, c + 1)[0] for c in range(4) if ARRAY[r - 1][c][0] == "vgn"]
-            row.rect("met4", min(xs) + 0.3, a + 2.54, x_right + 0.7, a + 3.04)
-            lines["vgn"].append(a + 2.79)
+            row.rect("met4", min(xs) + 0.3, a + 3.6, x_right + 0.7, a + 4.1)
+            lines["vgn"].append(a + 3.85)
     row.rect("met4", x_left, 0.0, x_left + 0.7, max(lines["vgp"]) + 0.25)
     row.rect("met4", x_right, 0.0, x_right + 0.7, max(lines["vgn"]) + 0.25)
     row.spines = {"vgp": x_left + 0.35, "vgn": x_right + 0.35}

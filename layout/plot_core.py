@@ -37,7 +37,7 @@ def main():
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(out), 1600, 260)
+    view.save_image(str(out), 1600, 210)
     print(f"wrote {out}")
 
 
