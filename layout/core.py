@@ -533,9 +533,9 @@ def width_of(devices, names):
 # amplifier placement, each row listed from the amplifier's outer end toward the array
 OUTER = ["XCR", "XCC", "XRZ", "XMCR"]
 SECOND = ["XM10"]
-QUIET_N = ["XM5", "XM6", "XMRN", "XMNB", "XMNBOFF", "XMINVN"]
-QUIET_R = ["XRR"]
-QUIET_P = ["XMINVP", "XMHDR", "XMPOFF", "XMRC", "XMRP", "XMNS", "XMRS", "XMPB", "XMT", "XM1"]
+BIAS_N = ["XM5", "XM6", "XMRN", "XMNB", "XMNBOFF", "XMINVN"]
+BIAS_R = ["XRR"]
+BIAS_P = ["XMINVP", "XMHDR", "XMPOFF", "XMRC", "XMRP", "XMNS", "XMRS", "XMPB", "XMT", "XM1"]
 LOWER = ["XMPARK", "XM9", "XMO1OFF", "XM7", "XM8", "XM3", "XM4"]
 SWITCH_ORDER = ["XMI{s}1", "XMI{s}2", "XMI{s}3", "XMI{s}4", "XM{s}1R", "XM{s}1S", "XM{s}2R",
                 "XM{s}2S", "XM{s}3R", "XM{s}4R"]
@@ -577,7 +577,7 @@ def side_devices(flat, inst, side, core_nets):
     devices["XM1"] = (first[0], (first[1], (second[1][0], second[1][1])), first[2])
     del devices["XM2"]
 
-    known = set(OUTER + SECOND + QUIET_N + QUIET_R + QUIET_P + LOWER + ["XM2"])
+    known = set(OUTER + SECOND + BIAS_N + BIAS_R + BIAS_P + LOWER + ["XM2"])
     line = second_line(ota, ports, known)
     extra = [n for n in sorted(devices) if n not in known and n not in line]
 
@@ -585,8 +585,8 @@ def side_devices(flat, inst, side, core_nets):
         return [n for n in names if n in devices and kind_of(devices[n][0]) == kind]
 
     top = (of("c", OUTER + extra) + of("r", OUTER) + of("n", OUTER)
-           + of("p", SECOND + line) + of("n", line + QUIET_N + extra) + of("r", line + QUIET_R + extra)
-           + of("p", extra + QUIET_P))
+           + of("p", SECOND + line) + of("n", line + BIAS_N + extra) + of("r", line + BIAS_R + extra)
+           + of("p", extra + BIAS_P))
     bottom = of("n", LOWER) + of("p", LOWER)
     quiet = {ports["ibias"], ota["XMT"][1][1], ota["XM10"][1][1]}
 
@@ -598,8 +598,8 @@ def side_devices(flat, inst, side, core_nets):
 
 
 def build(channel):
-    """Amplifier p, the array and amplifier n in a row above the channel, the switches and the rest
-    of both amplifiers in a row below it. The row below has the given channel between them."""
+    """Amplifier p, the array and amplifier n in a row above the channel, and the switches and the
+    rest of both amplifiers in a row below it, the given channel height apart."""
     core_ports, flat = core_devices()
     _, core = read_subckt(ROOT / "circuit/core.spice", "core")
     layout = db.Layout()
