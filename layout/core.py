@@ -26,6 +26,7 @@ UNIT = 11.03        # MIM unit, 0.25 pF
 # The virtual grounds stay out of the channel, where every crossing would couple them to a
 # switching net. Each runs on met4 from its array spine over its reset switch to its input pair.
 RAIL_NETS = ("vgp", "vgn")
+SWITCHING = ("ph1", "ph1c", "ph1d", "ph2", "pos", "neg", "gte", "lte")
 PITCH_X = 12.6      # bottom plates 1.2 um apart (capm.2b)
 PITCH_Y = 17.5      # a vgp and a vgn line between rows, each well clear of the units beside it
 
@@ -453,11 +454,12 @@ def cap_array(row, x):
 
 # channel
 
-def route(canvas, rows, y_top, labels, quiet, shield):
+def route(canvas, rows, y_top, labels, quiet, switching):
     """One met2 track per net in the channel, met3 verticals from every pickup to its track.
 
-    The quiet nets take the tracks nearest the upper row, with the shield net's track below
-    them, so that no other track runs beside them."""
+    The quiet nets take the tracks nearest the upper row, with vdd's track below them, and the
+    switching lines those nearest the lower row, with vss's track above them, so that neither
+    group runs beside the other nets."""
     nets = {}
     for row in rows:
         for net, x, y in row.pickups:
@@ -478,14 +480,17 @@ def route(canvas, rows, y_top, labels, quiet, shield):
             track_of[net] = first + t
         return first + len(ends)
 
+    def shield(net, group, track):
+        spans[net][0] = min(spans[net][0], min(spans[n][0] for n in group) - 1.0)
+        spans[net][1] = max(spans[net][1], max(spans[n][1] for n in group) + 1.0)
+        track_of[net] = track
+        return track + 1
+
     calm = [n for n in nets if n in quiet]
-    count = pack(calm, 0)
-    if calm:
-        spans[shield][0] = min(spans[shield][0], min(spans[n][0] for n in calm) - 1.0)
-        spans[shield][1] = max(spans[shield][1], max(spans[n][1] for n in calm) + 1.0)
-        track_of[shield] = count
-        count += 1
-    count = pack([n for n in nets if n not in track_of], count)
+    busy = [n for n in nets if n in switching]
+    count = shield("vdd", calm, pack(calm, 0))
+    count = pack([n for n in nets if n not in track_of and n not in busy and n != "vss"], count)
+    count = pack(busy, shield("vss", busy, count))
 
     for net, (x0, x1) in spans.items():
         y = y_top - (track_of[net] + 0.5) * TRACK
@@ -651,7 +656,10 @@ def build(channel):
     missing = sorted(set(flat) - drawn)
     if missing:
         sys.exit("core.py: not placed: " + " ".join(missing))
-    height = route(canvas, (row_t, row_b), 0.0, core_ports, quiet_p | quiet_n, "vdd")
+    switching = set(SWITCHING)
+    if not switching <= set(core_ports):
+        sys.exit("core.py: core has lost one of its phase or decision lines")
+    height = route(canvas, (row_t, row_b), 0.0, core_ports, quiet_p | quiet_n, switching)
     rails(row_t)
     return layout, height
 
