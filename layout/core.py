@@ -546,28 +546,23 @@ SWITCH_ORDER = ["XMI{s}1", "XMI{s}2", "XMI{s}3", "XMI{s}4", "XM{s}1R", "XM{s}1S"
                 "XM{s}2S", "XM{s}3R", "XM{s}4R"]
 
 
-def second_line(ota, ports, known):
-    """Devices outside the lists that belong to XM10's gate line, found through their nets."""
-    gate = ota["XM10"][1][1]
-    supplies = {ports["vdd"], ports["vss"], ports["en"], ports["ibias"], ota["XMT"][1][1], ota["XMT"][1][2],
-                ota["XMINVP"][1][0]}
-    if gate in supplies:
-        return []
-    nets, found, grown = {gate}, [], True
+def reached(ota, start, stop, known):
+    """Devices outside the lists joined to the start nets through nets other than the stop nets."""
+    nets, found, grown = set(start) - stop, [], True
     while grown:
         grown = False
         for name, (_, dnets, _) in ota.items():
             if name not in known and name not in found and set(dnets) & nets:
                 found.append(name)
-                nets |= set(dnets) - supplies
+                nets |= set(dnets) - stop
                 grown = True
-    return found
+    return found, nets
 
 
 def side_devices(flat, inst, side, core_nets):
     """One amplifier's devices and its rows, with the input pair merged into one entry."""
     ota = {k.split(".", 1)[1]: v for k, v in flat.items() if k.startswith(inst + ".")}
-    for name in ("XM1", "XM2", "XMT", "XM10", "XMINVP"):
+    for name in ("XM1", "XM2", "XMT", "XM9", "XM10", "XMINVP"):
         if name not in ota:
             sys.exit(f"core.py: the amplifier has no {name}, which its placement starts from")
     ports = dict(zip(read_subckt(ROOT / "circuit/ota.spice", "ota")[0], core_nets))
@@ -582,18 +577,24 @@ def side_devices(flat, inst, side, core_nets):
     devices["XM1"] = (first[0], (first[1], (second[1][0], second[1][1])), first[2])
     del devices["XM2"]
 
+    # new devices on XM10's gate line go beside XM10, those on the compensation's own nets beside it
     known = set(OUTER + SECOND + BIAS_N + BIAS_R + BIAS_P + LOWER + ["XM2"])
-    line = second_line(ota, ports, known)
-    extra = [n for n in sorted(devices) if n not in known and n not in line]
+    out, o1 = ota["XM9"][1][0], ota["XM9"][1][1]
+    supplies = {ports["vdd"], ports["vss"], ports["en"], ota["XMT"][1][2], ota["XMINVP"][1][0]}
+    tail = {ports["ibias"], ota["XMT"][1][1]}
+    line, line_nets = reached(ota, {ota["XM10"][1][1]}, supplies | tail | {out}, known)
+    compensation = {n for name in OUTER if name in ota for n in ota[name][1]}
+    comp, _ = reached(ota, compensation, supplies | tail | {out, o1, ports["ph1c"]}, known | set(line))
+    extra = [n for n in sorted(devices) if n not in known and n not in line and n not in comp]
 
     def of(kind, names):
         return [n for n in names if n in devices and kind_of(devices[n][0]) == kind]
 
-    top = (of("c", OUTER + extra) + of("r", OUTER) + of("n", OUTER)
-           + of("p", SECOND + line) + of("n", line + BIAS_N + extra) + of("r", line + BIAS_R + extra)
-           + of("p", extra + BIAS_P))
+    top = (of("c", OUTER + comp + extra) + of("r", OUTER + comp) + of("n", OUTER + comp)
+           + of("p", SECOND + line) + of("r", line) + of("n", line + BIAS_N + extra)
+           + of("r", BIAS_R + extra) + of("p", extra + BIAS_P))
     bottom = of("n", LOWER) + of("p", LOWER)
-    quiet = {ports["ibias"], ota["XMT"][1][1], ota["XM10"][1][1]}
+    quiet = tail | line_nets | {ota["XM10"][1][1]}
 
     switches = {}
     for pattern in ["XMR{s}"] + SWITCH_ORDER:
