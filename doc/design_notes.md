@@ -153,9 +153,16 @@ model/stage.py gives the residue from the charge kept on each virtual ground bet
 
 ## Layout
 
-layout/core.py draws core with klayout.db (`make layout` writes build/gds/core.gds, and layout/plot_core.py draws doc/core_layout.png from it). It reads the device sizes and nets from circuit/core.spice, circuit/ota.spice and circuit/sc_network.spice, so a resized amplifier needs no edit. A device that is not in its placement lists is still placed at the end of its row, and the script stops if a device is missing or if the array table no longer holds the network's units.
+layout/core.py draws core with klayout.db (`make layout` writes build/gds/core.gds, and layout/plot_core.py draws doc/core_layout.png from it). It reads the device sizes and nets from circuit/core.spice, circuit/ota.spice and circuit/sc_network.spice, so a resized amplifier needs no edit. A device that is not in the placement lists is placed by its nets: one that reaches XM10's gate through nets other than the supplies and the tail's line goes beside XM10, one on the compensation's own nodes goes beside the compensation, and any other joins the bias devices of its type. The script stops if a device is missing, if XM1 and XM2 differ, or if the array table no longer holds the network's units.
 
-The 16 MIM units sit in a 4 by 4 array inside a ring of 20 dummies, at a pitch of 12.6 by 14 um. Each p unit has its n partner at the point reflection about the centre, and the sampling units and the feedback units of each side have their centroid there too:
+The core is two rows on either side of one routing channel, with the array in the middle of the upper row and an amplifier on each side of it, mirrored. Each amplifier is laid out from the array outward, so its input pair and reset switch sit next to the array's spine of their own virtual ground and its compensation sits at the outer end beside its second stage.
+
+| Row | Each amplifier, from the array outward | Middle |
+|---|---|---|
+| Upper | input pair, XMT, PMOS bias devices with XMHDR, XRR, NMOS bias devices with XM5 and XM6, XM10 with the devices of its own bias line, XMCR, XRCR, Rz, Cc, Cr | reset switch p, array, reset switch n |
+| Lower | XM4, XM3, XM8, XM7, XMO1OFF, XM9, XMPARK | input and reference switches, p side then n side |
+
+The 16 MIM units sit in a 4 by 4 array inside a ring of 20 dummies, at a pitch of 12.6 by 17.5 um. Each p unit has its n partner at the point reflection about the centre, and the sampling units and the feedback units of each side have their centroid there too:
 
 | Row | Column 1 | Column 2 | Column 3 | Column 4 |
 |---|---|---|---|---|
@@ -164,31 +171,57 @@ The 16 MIM units sit in a 4 by 4 array inside a ring of 20 dummies, at a pitch o
 | 3 | fbn (vgn) | fbn (vgp) | fbp (vgp) | fbn (vgn) |
 | 4 | bn3 (vgn) | bp2 (vgp) | bp4 (vgp) | bn1 (vgn) |
 
-Each entry gives the bottom plate and, in parentheses, the top plate. The bottom plates go down to met2 lanes under each column through a 0.5 um met3 strip below the capm, because Magic's rules keep via2 out from under the capm. The top plates join met4 lines between the rows, vgp lines to a spine on the right and vgn lines to one on the left. The dummies have their top plate shorted to their bottom plate, and the ring is tied to vss.
+Each entry gives the bottom plate and, in parentheses, the top plate. The bottom plates go down to met2 lanes under each column through a 0.5 um met3 strip below the capm, because Magic's rules keep via2 out from under the capm. The top plates join met4 lines between the rows, vgp lines to a spine on the left (amplifier p's side) and vgn lines to one on the right. In each gap the vgp line runs 1.46 um above the row below and the vgn line 1.87 um below the strips of the row above, 1.5 um from each other. The dummies have their top plate shorted to their bottom plate, and the ring is tied to vss.
 
-The switches of the p side follow the array in the upper row, those of the n side start the lower row, and the two amplifiers face each other across a routing channel at the same x, mirrored. The input pair of each amplifier is one interleaved device (XM1 and XM2 alternating every two fingers, with a shared source), placed first so that the virtual ground route is short. Every other net runs in the channel on a met2 track, reached by a straight met3 line from each terminal. The rows use alternate columns, so lines from the two rows never meet. The virtual grounds stay out of the channel. Each runs on met4 along the far side of its own row and drops straight to its reset switch and its input pair, and vgn crosses the channel once, beside the array.
+Every net but the virtual grounds runs in the channel on a met2 track, reached by a straight met3 line from each terminal. The rows use alternate columns, so lines from the two rows never meet. The tail lines (ibias1, ibias2 and, in each amplifier, the nets on the gate of XMT and on XM10's bias line) take the tracks nearest the upper row, and vdd's track runs below them over their whole length as a shield. The phase and decision lines (ph1, ph1c, ph1d, ph2, pos, neg, gte, lte) take the tracks nearest the lower row, where most of their switches are, with vss's track above them. Apart from XM10's own gate while it is on ibias, no tail line shares an x range with an output track. Each virtual ground runs on met4 from its array spine, 1 um above the reset switch and the input pair, to the pair's far gate bar, which carries the half of the pair on vg (the half on vx takes the gate bar beside the channel).
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, KLayout deck and Magic full rules | no violation | `signoff run signoff/core.toml --only drc,lvs`, commit c6061a0 |
-| LVS | 98 devices and 23 ports match | same run |
-| Size | 1176 x 159 um | same run |
+| DRC, KLayout deck and Magic full rules | no violation | `signoff run signoff/core.toml -j 1`, commit 6f4007d |
+| LVS | 135 devices and 23 ports match | same run |
+| Planted faults (array_top_plates_swapped, ccm2_own_output) | both caught by LVS | same run |
+| Size | 1291 x 145 um (1160 x 142 um before the amplifier's new bias devices, 1136 x 159 um at commit bed851b) | same run |
+
+The wire capacitance below is the sum of Magic's C elements on a net (wire and coupling, no device capacitance) in the extraction that `make extracted` writes, read with `python3 scripts/wire_caps.py build/extracted/core.spice vgp vgn voutp voutn --pair voutp/ibias1 --pair voutn/ibias2 --pair voutp/ibias2 --pair voutn/ibias1 --pair vgp/vgn`. The noise bench can take its vg and output loads from the same command.
+
+| Net or pair | Commit bed851b | Commit 42c5324 | Commit 6f4007d |
+|---|---|---|---|
+| vgp | 187.3 fF | 178.5 fF | 178.4 fF |
+| vgn | 195.5 fF | 181.2 fF | 181.1 fF |
+| voutp | 601.6 fF | 557.2 fF | 559.2 fF |
+| voutn | 607.2 fF | 555.3 fF | 555.0 fF |
+| voutp to ibias1 | 29.97 fF | 29.84 fF | 0 |
+| voutn to ibias2 | 29.92 fF | 30.11 fF | 0 |
+| voutp to ibias2 | 0 | 0 | 0 |
+| voutn to ibias1 | 0.04 fF | 0 | 0 |
+| vgp to vgn | 19.2 fF | 11.3 fF | 11.3 fF |
+
+Commit 42c5324 is the new floorplan with the amplifier of commit bed851b, where XM10's gate is still on ibias, and commit 6f4007d the same floorplan after the amplifier's bias change, where XM10 has a bias line of its own (pb2 from XMQS, XMQN, XMQK and XMPB2, filtered by XRPB into pbf). A 0 means that Magic wrote no capacitor between the two nets.
+
+Most of these totals belong to the devices' own drawing, which no floorplan moves. Of voutp's 557 fF on commit 42c5324, 274 fF is the met4-over-met3 overlap that Magic reports across Cc and Cr (to nz and ncr), which sits in parallel with those capacitors and not to ground, 71 fF is XM9's gate wiring beside its drain columns (to o1, also in parallel with Cc), 31 fF and 30 fF are XM10's source and gate columns, and 143 fF goes to vss, mostly from the drain columns and straps of XM9 and XM10 and the bottom plates of Cc and Cr. The channel track of the old layout was only about 40 fF of it. Of vgp's 179 fF, about 90 fF is the same plate overlap inside the eight units and 27 fF is the input pair's gate wiring beside its tail and drain columns. The floorplan took the output tracks and the tail lines apart, so the 30 fF that remained between each output and its tail line on commit 42c5324 was XM10's own gate-to-drain wiring. On commit 6f4007d it sits between each output and its own pbf (29.9 fF), and the tail lines have none.
 
 The core bench (bench/core.sp) drives the phase and decision lines through 300 ohm, feeds 20 uA bias sinks built like the bias block's outputs, and loads the outputs with an sc_network and two comparators. The error is taken from conversions at x = 0.45, -0.45 and 0.2 V against x = 0, 40 ns into ph2.
 
-| Corner | Extracted core, commit aa21d21 | Extracted core, commit 2a1b5bb | Schematic, commit c6061a0 |
+| Corner | Extracted core, commit 6f4007d | Extracted core, commit 42c5324 | Extracted core, commit bed851b | Extracted core, commit aa21d21 | Schematic, commit c6061a0 |
+|---|---|---|---|---|---|
+| tt | 0.311% | 0.333% | 0.337% | 0.337% | 0.052% |
+| ss_hot | 0.357% | 0.453% | not run | 0.436% | 0.717% |
+| sf_cold | 0.343% | 0.481% | 0.468% | 0.468% | 0.260% |
+| fs_cold | 0.386% | 0.344% | not run | 0.365% | not run |
+| ff_hot | 0.388% | 0.421% | not run | 0.459% | not run |
+
+The first two columns come from `signoff run signoff/core.toml -j 1` at commits 6f4007d and 42c5324, both of which ended SIGNOFF PASS, the third from `signoff sim signoff/core.toml core --corner sf_cold,tt --samples 0` on a copy of commit bed851b. The aa21d21 column is from `signoff run signoff/core.toml --only spec` with the amplifier of commit c79035a, and the schematic one from `signoff sim signoff/core.toml core --schematic --samples 0` at commit c6061a0 (reltol 1e-4), with the amplifier of branch amp at 0e4a112. A run takes about 34 CPU-seconds a corner. Going from reltol 1e-4 to 1e-3 moved the figure by under 0.01% at tt and sf_cold, while a 0.5 ns step moved it by 0.2%, so the step stays at 0.2 ns.
+
+The residue bench at sf_cold (`signoff sim signoff/residue_stage.toml residue --corner sf_cold --samples 0`, extracted core, no mismatch) gave the figures below. With the amplifier of commit bed851b the new floorplan is worse, for the reason given under "Reset memory at sf_cold" below, and with the amplifier's bias change both figures fall to about 0.05%.
+
+| Layout and amplifier | error_pct | reset_error_pct | offset_mv |
 |---|---|---|---|
-| tt | 0.337% | 0.350% | 0.052% |
-| ss_hot | 0.436% | 0.373% | 0.717% |
-| sf_cold | 0.468% | 0.669% | 0.260% |
-| fs_cold | 0.365% | 0.381% | not run |
-| ff_hot | 0.459% | 0.498% | not run |
+| Commit bed851b | 0.221% | 0.242% | 1.88 |
+| Commit 5603e0e, amplifier of bed851b | 1.547% | 0.263% | 0.03 |
+| Commit 42c5324, amplifier of bed851b | 1.424% | 0.248% | 0.04 |
+| Commit 6f4007d, amplifier with its own second-stage bias | 0.044% | 0.057% | 0.02 |
 
-The first column comes from `signoff run signoff/core.toml --only spec` at commit aa21d21, with the amplifier of commit c79035a, where the row is met at every corner. The other extracted figures come from `signoff run signoff/core.toml -j 1` at commit 2a1b5bb, the schematic ones from `signoff sim signoff/core.toml core --schematic --samples 0` at commit c6061a0 (same bench at reltol 1e-4), both with the amplifier of branch amp at 0e4a112. The row allows 0.5%, so sf_cold misses it on the extracted core and ss_hot on the schematic. In both the error is largest for x = +0.45 V, where voutp is highest, and the amplifier's gain loss there is the first suspect. A run takes about 34 CPU-seconds a corner. Going from reltol 1e-4 to 1e-3 moved the figure by under 0.01% at tt and sf_cold, while a 0.5 ns step moved it by 0.2%, so the step stays at 0.2 ns.
-
-With core extracted in the models configuration, the residue bench at tt gave error_pct 0.375%, offset 2.37 mV, cm_gain 0.9996 and 1.98 mW (`signoff sim` of the residue bench at tt, no mismatch, commit be4c281, with sc_network included in the deck for the next-stage load, since it is no longer a listed cell).
-
-**Bench reads an old extraction.** build/extracted/core.spice is written only by `signoff extract`, so after a layout change it still holds the old netlist. `signoff sim` extracts again on its own, and its own cells.spice is the one to read.
+**Bench reads an old extraction.** build/extracted/core.spice is written only by `signoff extract`, so after a layout change it still holds the old netlist. `signoff sim` extracts again on its own, and its own cells.spice is the one to read. The residue stage's benches read build/extracted/core_fingers.spice, so `make extracted` must run after every layout change.
 
 **Via2 under the capm.** The first array had its bottom-plate vias under the capm, which Magic rejects (capm.8, 420 errors). A strip of bottom plate below each capm now carries them. A 0.94 um strip came within 1.34 um of the next row's capm (capm.11), so the strip is 0.5 um.
 
@@ -196,7 +229,21 @@ With core extracted in the models configuration, the residue bench at tt gave er
 
 **Virtual grounds in the channel.** With vgp and vgn on channel tracks, the extracted core at tt gave 1.08% with 12 mV of offset (commit fe39fe2). Each vg track lay beside other tracks for hundreds of microns and crossed every line on its way, 5 to 13 fF to ph1, amp_en and fb. Moving both to met4 rails beside their rows gave 0.41% and 2.4 mV (commit 39094b9).
 
-**vg lines over the bottom-plate strips.** The vgn line between two rows lay over the strips of the row above, which coupled each unit's bottom plate to the other side's virtual ground, about 1 fF a unit. With the rows 14 um apart the lines clear the strips, and tt went from 0.41% to 0.35% (commit c6061a0). The feedback units still see about 0.8 fF more than the sampling units, which is not found yet.
+**vg lines over the bottom-plate strips.** The vgn line between two rows lay over the strips of the row above, which coupled each unit's bottom plate to the other side's virtual ground, about 1 fF a unit. With the rows 14 um apart the lines clear the strips, and tt went from 0.41% to 0.35% (commit c6061a0).
+
+**New devices of the amplifier.** The amplifier's bias change added a bias line for XM10 (XMQS, XMQN, XMQNOFF, XMQK, XMPB2, XMPB2OFF, XRPB), a cascode of the bias diode (XMPBP) and a resistor in series with Cr (XRCR). The script first placed every device it did not list with the bias devices of its type, which would have put XRCR about 300 um from Cr. It now follows the nets from XM10's gate and from the compensation's own nodes (ncr, nz) through devices it does not list, and places what it finds beside XM10 and beside the compensation. Their nets join the quiet tracks when they reach XM10's gate.
+
+**Lone device without a tap column.** A well group of one small device (the reset switches, XMCR) used every pickup column of its span for its own terminals, so its tap had none. Such a group is now drawn 3.2 um longer.
+
+**Tail line coupling stayed at 30 fF.** The first cut of the new floorplan (commit dafb00e) separated the output tracks from the tail lines completely, and voutp to ibias1 went only from 30.0 to 29.8 fF. The coupling is inside XM10, whose gate bar and gate columns run beside its own drain columns, so it cannot leave while XM10's gate is on ibias. It goes to zero once XM10 has its own bias line (see above).
+
+**vgp to vgn inside the array.** The two lines in each row gap were 0.4 um apart and gave 19.2 fF between the virtual grounds. At 1.4 um (pitch 15.5 um) it was 13.8 fF, and with the lines in the middle of a 6.5 um gap (pitch 17.5 um) 11.3 fF.
+
+**Gain error of the feedback units.** On the first cut of the new floorplan core_function read 0.516% at sf_cold against 0.468% for commit bed851b, although every wire had become shorter (`signoff run signoff/core.toml -j 2`, commit dafb00e). The offset at x = 0 went from -1.8 mV to near zero, the x = 0.2 V conversion kept its error (-1.86 mV), and the two conversions with d = ±1 lost another 0.35 to 0.4 mV. In copies of that run's sf_cold deck with chosen C elements taken out of the extracted netlist, removing every coupling of vgp and vgn gave 0.106%, removing only their couplings to the bottom plates 0.127%, and removing all the others 0.476%. The error is therefore a capacitor ratio error. Each feedback unit carries about 0.8 fF more coupling from its bottom plate to its top plate's net than a sampling unit (11.78 against 10.98 fF on vgp), and since the gain is Cs/(Ccm1 - Ccm2), that takes about 0.32% off it at every corner. Commit bed851b has the same excess, and its d = ±1 conversions were helped by a larger coupling from the other side's bottom plates to each vg, which cancelled part of it. Moving the vg lines away from the unit edges (pitch 17.5 um, commit 5603e0e) brought sf_cold to 0.485% and the excess to 0.73 fF. A column pitch of 14 um left the excess unchanged (scratch extraction), so it does not come from the units' side walls, and its source is not found yet. Finding it would take about 0.3% off every corner.
+
+**Phase line beside the amplifiers' inner nodes.** On commit 5603e0e ph1c, which runs the whole channel to XMCR at both outer ends, lay beside o1 of amplifier p (15.9 fF), vdda of amplifier n (15.6 fF), both tails and vgc of amplifier p (5 fF each), so each ph1c edge kicked the two amplifiers differently. The phase and decision lines now take their own tracks under vss (commit 42c5324), and o1 of amplifier p has 1.0 fF to ph1c, as on commit bed851b. The residue bench at sf_cold moved only from 1.547% to 1.424%.
+
+**Reset memory at sf_cold.** On the new layout the residue bench's error comes from the two conversions at x = ±0.1 V that follow the ±0.49 V ones, which read 2.9 mV too large in the sign of the previous residue (commit 42c5324; -0.4 mV, in the other sign, on commit bed851b). The reset leaves -0.66 mV on vg after a +0.48 V residue and +0.67 mV after -0.48 V, against +0.26 and -0.24 mV on commit bed851b. Two copies of that run with the extracted netlist edited showed where it comes from. Without the C elements between each output and its tail line (XM10's own 30 fF) error_pct fell to 1.077% and reset_error_pct to 0.232%, while 21 fF added between ibias1 and ibias2 (as the old channel had them side by side) changed nothing (1.422%). So about a quarter of the memory is the output kicking the tail line through XM10, which goes once XM10 has its own bias line. The rest is the reset ring described under Amplifier (about 1 mV left on vg 50 ns after a 0.48 V residue at sf_cold): the layout moved the point of the ring at which ph1 opens, and the old layout happened to sample it nearer a zero crossing. With the amplifier's bias change merged (commit 6f4007d) the reset leaves -0.20 mV and +0.17 mV after the ±0.48 V residues, and the bench gives 0.044% and 0.057%.
 
 ## Crossings
 
