@@ -1,4 +1,5 @@
 # Layout of core: MIM array, switches and both amplifiers, drawn with klayout.db
+import math
 import re
 import sys
 from pathlib import Path
@@ -153,8 +154,11 @@ class Row:
 
 
 def mos(row, x, model, nets, params, pair=None):
-    """A multi-finger MOS at x. pair=(nets_b) interleaves a second device in units of two fingers."""
+    """A multi-finger MOS at x. pair=(nets_b) interleaves a second device in units of two fingers.
+
+    With params["replica"] only the wiring is drawn, on field oxide, so that no device is formed."""
     drain, gate, source, _ = nets
+    replica = params.get("replica", False)
     length = um(params["L"])
     fingers = int(params.get("nf", 1))
     width = um(params["W"]) / fingers
@@ -169,8 +173,11 @@ def mos(row, x, model, nets, params, pair=None):
     span = max(right, 3 * GRID + 0.6 + (2 * GRID if pair else 0))
     impl = "psdm" if pmos else "nsdm"
 
-    row.rect("diff", x, 0, x + right, width)
-    row.rect(impl, x - 0.125, -0.125, x + right + 0.125, width + 0.125)
+    if replica:
+        model = ""
+    else:
+        row.rect("diff", x, 0, x + right, width)
+        row.rect(impl, x - 0.125, -0.125, x + right + 0.125, width + 0.125)
     if "lvt" in model or "nvt" in model:
         row.rect("lvtn", x - 0.18, -0.18, x + right + 0.18, width + 0.18)
     if "nvt" in model:
@@ -187,7 +194,7 @@ def mos(row, x, model, nets, params, pair=None):
     nmcon = max(1, int((width - 0.2 + 0.19) // 0.36))
     for i in range(columns):
         cx = x + i * step + SD / 2
-        for j in range(nlicon):
+        for j in range(0 if replica else nlicon):
             ly = ymid + (j - (nlicon - 1) / 2) * 0.34
             row.rect("licon", cx - 0.085, ly - 0.085, cx + 0.085, ly + 0.085)
         row.rect("li", cx - 0.165, 0, cx + 0.165, width)
@@ -334,8 +341,13 @@ def tap_strip(row, x0, x1, y, net, pmos):
 def place_group(row, x, devices, names, pmos):
     """Devices of one well type side by side, with their body tap along the far edge."""
     start, far = x, 0.0
+    # A switch and its replica keep one grid phase, so that their pickups fall alike. They stand one
+    # more column apart because the left one's straps couple to the right one's source.
+    aligned = any(devices[name][2].get("replica") for name in names)
     for name in names:
         model, nets, params = devices[name]
+        if aligned and x > start:
+            x = start + math.ceil((x - start) / GRID - 1e-6) * GRID + GRID
         if isinstance(nets, tuple):
             end, top = mos(row, x, model, nets[0], params, pair=nets[1])
         else:
@@ -603,6 +615,13 @@ def side_devices(flat, inst, side, core_nets):
     return switches, devices, top, bottom, quiet
 
 
+def replica(switch, drain):
+    """The wiring of a switch with another drain net and its gate on the body's net."""
+    model, nets, params = switch
+    _, _, source, body = nets
+    return model, [drain, body, source, body], dict(params, replica=True)
+
+
 def build(channel):
     """Amplifier p, the array and amplifier n in a row above the channel, and the switches and the
     rest of both amplifiers in a row below it, the given channel height apart."""
@@ -624,13 +643,20 @@ def build(channel):
     lower_p = [k for k in sw_p if k != reset_p]
     lower_n = [k for k in reversed(list(sw_n)) if k != reset_n]
 
-    # upper row: amplifier p, its reset switch, the array, the n reset switch, amplifier n
+    # Each reset switch's own wiring couples its feedback net to its virtual ground by about 2 fF,
+    # which adds to Ccm1 alone. A copy of that wiring without diffusion, from the other feedback net
+    # to the same virtual ground, adds as much to Ccm2, so Ccm1 - Ccm2 keeps its two units.
+    replica_p, replica_n = reset_p + ".replica", reset_n + ".replica"
+    sw_p[replica_p] = replica(sw_p[reset_p], sw_n[reset_n][1][0])
+    sw_n[replica_n] = replica(sw_n[reset_n], sw_p[reset_p][1][0])
+
+    # upper row: amplifier p, its reset switch and replica, the array, the n replica and reset switch, amplifier n
     x_top = draw_items(row_t, 0.0, ota_p, top_p)
-    x_top = draw_items(row_t, x_top, sw_p, [reset_p])
+    x_top = draw_items(row_t, x_top, sw_p, [reset_p, replica_p])
     x_array = x_top
     x_top, _ = cap_array(row_t, x_array)
     row_t.reverse = True
-    x_top = draw_items(row_t, x_top, sw_n, [reset_n])
+    x_top = draw_items(row_t, x_top, sw_n, [replica_n, reset_n])
     draw_items(row_t, x_top, ota_n, list(reversed(top_n)))
 
     # lower row: the rest of amplifier p, both sides' switches under the array, the rest of amplifier n
