@@ -159,7 +159,7 @@ The core is two rows on either side of one routing channel, with the array in th
 
 | Row | Each amplifier, from the array outward | Middle |
 |---|---|---|
-| Upper | input pair, XMT, PMOS bias devices with XMHDR, XRR, NMOS bias devices with XM5 and XM6, XM10 with the devices of its own bias line, XMCR, XRCR, Rz, Cc, Cr | reset switch p, array, reset switch n |
+| Upper | input pair, XMT, PMOS bias devices with XMHDR, XRR, NMOS bias devices with XM5 and XM6, XM10 with the devices of its own bias line, XMCR, XRCR, Rz, Cc, Cr | reset switch p and its replica, array, replica and reset switch n |
 | Lower | XM4, XM3, XM8, XM7, XMO1OFF, XM9, XMPARK | input and reference switches, p side then n side |
 
 The 16 MIM units sit in a 4 by 4 array inside a ring of 20 dummies, at a pitch of 12.6 by 17.5 um. Each p unit has its n partner at the point reflection about the centre, and the sampling units and the feedback units of each side have their centroid there too:
@@ -173,44 +173,46 @@ The 16 MIM units sit in a 4 by 4 array inside a ring of 20 dummies, at a pitch o
 
 Each entry gives the bottom plate and, in parentheses, the top plate. The bottom plates go down to met2 lanes under each column through a 0.5 um met3 strip below the capm, because Magic's rules keep via2 out from under the capm. The top plates join met4 lines between the rows, vgp lines to a spine on the left (amplifier p's side) and vgn lines to one on the right. In each gap the vgp line runs 1.46 um above the row below and the vgn line 1.87 um below the strips of the row above, 1.5 um from each other. The dummies have their top plate shorted to their bottom plate, and the ring is tied to vss.
 
+Beside each reset switch, on the array's side, sits a replica of the switch's wiring (li and met1 columns, straps, poly finger and pickups, with no diffusion, so no device), whose drain is on the other side's feedback net and whose poly is on vss. It adds to Ccm2 the coupling that the reset switch adds to Ccm1 (see "Gain error of the feedback units" below).
+
 Every net but the virtual grounds runs in the channel on a met2 track, reached by a straight met3 line from each terminal. The rows use alternate columns, so lines from the two rows never meet. The tail lines (ibias1, ibias2 and, in each amplifier, the nets on the gate of XMT and on XM10's bias line) take the tracks nearest the upper row, and vdd's track runs below them over their whole length as a shield. The phase and decision lines (ph1, ph1c, ph1d, ph2, pos, neg, gte, lte) take the tracks nearest the lower row, where most of their switches are, with vss's track above them. Apart from XM10's own gate while it is on ibias, no tail line shares an x range with an output track. Each virtual ground runs on met4 from its array spine, 1 um above the reset switch and the input pair, to the pair's far gate bar, which carries the half of the pair on vg (the half on vx takes the gate bar beside the channel).
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, KLayout deck and Magic full rules | no violation | `signoff run signoff/core.toml -j 1`, commit 6f4007d |
-| LVS | 135 devices and 23 ports match | same run |
+| DRC, KLayout deck and Magic full rules | no violation | `signoff run signoff/core.toml -j 2`, commit f61107c (commit 6f4007d before the replicas) |
+| LVS | 116 devices and 23 ports match (135 reported at commit 6f4007d) | same run |
 | Planted faults (array_top_plates_swapped, ccm2_own_output) | both caught by LVS | same run |
-| Size | 1291 x 145 um (1160 x 142 um before the amplifier's new bias devices, 1136 x 159 um at commit bed851b) | same run |
+| Size | 1303.5 x 145 um (1291 x 145 um before the reset switch replicas, 1160 x 142 um before the amplifier's new bias devices, 1136 x 159 um at commit bed851b) | same run |
 
 The wire capacitance below is the sum of Magic's C elements on a net (wire and coupling, no device capacitance) in the extraction that `make extracted` writes, read with `python3 scripts/wire_caps.py build/extracted/core.spice vgp vgn voutp voutn --pair voutp/ibias1 --pair voutn/ibias2 --pair voutp/ibias2 --pair voutn/ibias1 --pair vgp/vgn`. The noise bench can take its vg and output loads from the same command.
 
-| Net or pair | Commit bed851b | Commit 42c5324 | Commit 6f4007d |
-|---|---|---|---|
-| vgp | 187.3 fF | 178.5 fF | 178.4 fF |
-| vgn | 195.5 fF | 181.2 fF | 181.1 fF |
-| voutp | 601.6 fF | 557.2 fF | 559.2 fF |
-| voutn | 607.2 fF | 555.3 fF | 555.0 fF |
-| voutp to ibias1 | 29.97 fF | 29.84 fF | 0 |
-| voutn to ibias2 | 29.92 fF | 30.11 fF | 0 |
-| voutp to ibias2 | 0 | 0 | 0 |
-| voutn to ibias1 | 0.04 fF | 0 | 0 |
-| vgp to vgn | 19.2 fF | 11.3 fF | 11.3 fF |
+| Net or pair | Commit bed851b | Commit 42c5324 | Commit 6f4007d | Commit f61107c |
+|---|---|---|---|---|
+| vgp | 187.3 fF | 178.5 fF | 178.4 fF | 183.2 fF |
+| vgn | 195.5 fF | 181.2 fF | 181.1 fF | 186.4 fF |
+| voutp | 601.6 fF | 557.2 fF | 559.2 fF | 559.2 fF |
+| voutn | 607.2 fF | 555.3 fF | 555.0 fF | 555.0 fF |
+| voutp to ibias1 | 29.97 fF | 29.84 fF | 0 | 0 |
+| voutn to ibias2 | 29.92 fF | 30.11 fF | 0 | 0 |
+| voutp to ibias2 | 0 | 0 | 0 | 0 |
+| voutn to ibias1 | 0.04 fF | 0 | 0 | 0 |
+| vgp to vgn | 19.2 fF | 11.3 fF | 11.3 fF | 11.3 fF |
 
-Commit 42c5324 is the new floorplan with the amplifier of commit bed851b, where XM10's gate is still on ibias, and commit 6f4007d the same floorplan after the amplifier's bias change, where XM10 has a bias line of its own (pb2 from XMQS, XMQN, XMQK and XMPB2, filtered by XRPB into pbf). A 0 means that Magic wrote no capacitor between the two nets.
+Commit 42c5324 is the new floorplan with the amplifier of commit bed851b, where XM10's gate is still on ibias, and commit 6f4007d the same floorplan after the amplifier's bias change, where XM10 has a bias line of its own (pb2 from XMQS, XMQN, XMQK and XMPB2, filtered by XRPB into pbf). Commit f61107c adds the reset switch replicas. A 0 means that Magic wrote no capacitor between the two nets.
 
 Most of these totals belong to the devices' own drawing, which no floorplan moves. Of voutp's 557 fF on commit 42c5324, 274 fF is the met4-over-met3 overlap that Magic reports across Cc and Cr (to nz and ncr), which sits in parallel with those capacitors and not to ground, 71 fF is XM9's gate wiring beside its drain columns (to o1, also in parallel with Cc), 31 fF and 30 fF are XM10's source and gate columns, and 143 fF goes to vss, mostly from the drain columns and straps of XM9 and XM10 and the bottom plates of Cc and Cr. The channel track of the old layout was only about 40 fF of it. Of vgp's 179 fF, about 90 fF is the same plate overlap inside the eight units and 27 fF is the input pair's gate wiring beside its tail and drain columns. The floorplan took the output tracks and the tail lines apart, so the 30 fF that remained between each output and its tail line on commit 42c5324 was XM10's own gate-to-drain wiring. On commit 6f4007d it sits between each output and its own pbf (29.9 fF), and the tail lines have none.
 
 The core bench (bench/core.sp) drives the phase and decision lines through 300 ohm, feeds 20 uA bias sinks built like the bias block's outputs, and loads the outputs with an sc_network and two comparators. The error is taken from conversions at x = 0.45, -0.45 and 0.2 V against x = 0, 40 ns into ph2.
 
-| Corner | Extracted core, commit 6f4007d | Extracted core, commit 42c5324 | Extracted core, commit bed851b | Extracted core, commit aa21d21 | Schematic, commit c6061a0 |
+| Corner | Extracted core, commit f61107c | Extracted core, commit 6f4007d | Extracted core, commit 42c5324 | Extracted core, commit bed851b | Extracted core, commit aa21d21 | Schematic, commit c6061a0 |
 |---|---|---|---|---|---|
-| tt | 0.311% | 0.333% | 0.337% | 0.337% | 0.052% |
-| ss_hot | 0.357% | 0.453% | not run | 0.436% | 0.717% |
-| sf_cold | 0.343% | 0.481% | 0.468% | 0.468% | 0.260% |
-| fs_cold | 0.386% | 0.344% | not run | 0.365% | not run |
-| ff_hot | 0.388% | 0.421% | not run | 0.459% | not run |
+| tt | 0.129% | 0.311% | 0.333% | 0.337% | 0.337% | 0.052% |
+| ss_hot | 0.026% | 0.357% | 0.453% | not run | 0.436% | 0.717% |
+| sf_cold | 0.039% | 0.343% | 0.481% | 0.468% | 0.468% | 0.260% |
+| fs_cold | 0.119% | 0.386% | 0.344% | not run | 0.365% | not run |
+| ff_hot | 0.105% | 0.388% | 0.421% | not run | 0.459% | not run |
 
-The first two columns come from `signoff run signoff/core.toml -j 1` at commits 6f4007d and 42c5324, both of which ended SIGNOFF PASS, the third from `signoff sim signoff/core.toml core --corner sf_cold,tt --samples 0` on a copy of commit bed851b. The aa21d21 column is from `signoff run signoff/core.toml --only spec` with the amplifier of commit c79035a, and the schematic one from `signoff sim signoff/core.toml core --schematic --samples 0` at commit c6061a0 (reltol 1e-4), with the amplifier of branch amp at 0e4a112. A run takes about 34 CPU-seconds a corner. Going from reltol 1e-4 to 1e-3 moved the figure by under 0.01% at tt and sf_cold, while a 0.5 ns step moved it by 0.2%, so the step stays at 0.2 ns.
+The first column comes from `signoff run signoff/core.toml -j 2` at commit f61107c, with the reset switch replicas, the next two from `signoff run signoff/core.toml -j 1` at commits 6f4007d and 42c5324, all of which ended SIGNOFF PASS, the third from `signoff sim signoff/core.toml core --corner sf_cold,tt --samples 0` on a copy of commit bed851b. The aa21d21 column is from `signoff run signoff/core.toml --only spec` with the amplifier of commit c79035a, and the schematic one from `signoff sim signoff/core.toml core --schematic --samples 0` at commit c6061a0 (reltol 1e-4), with the amplifier of branch amp at 0e4a112. A run takes about 34 CPU-seconds a corner. Going from reltol 1e-4 to 1e-3 moved the figure by under 0.01% at tt and sf_cold, while a 0.5 ns step moved it by 0.2%, so the step stays at 0.2 ns.
 
 The residue bench at sf_cold (`signoff sim signoff/residue_stage.toml residue --corner sf_cold --samples 0`, extracted core, no mismatch) gave the figures below. With the amplifier of commit bed851b the new floorplan is worse, for the reason given under "Reset memory at sf_cold" below, and with the amplifier's bias change both figures fall to about 0.05%.
 
@@ -220,6 +222,7 @@ The residue bench at sf_cold (`signoff sim signoff/residue_stage.toml residue --
 | Commit 5603e0e, amplifier of bed851b | 1.547% | 0.263% | 0.03 |
 | Commit 42c5324, amplifier of bed851b | 1.424% | 0.248% | 0.04 |
 | Commit 6f4007d, amplifier with its own second-stage bias | 0.044% | 0.057% | 0.02 |
+| Commit f61107c, reset switch replicas | 0.377% | 0.057% | 0.08 |
 
 **Bench reads an old extraction.** build/extracted/core.spice is written only by `signoff extract`, so after a layout change it still holds the old netlist. `signoff sim` extracts again on its own, and its own cells.spice is the one to read. The residue stage's benches read build/extracted/core_fingers.spice, so `make extracted` must run after every layout change.
 
@@ -239,7 +242,28 @@ The residue bench at sf_cold (`signoff sim signoff/residue_stage.toml residue --
 
 **vgp to vgn inside the array.** The two lines in each row gap were 0.4 um apart and gave 19.2 fF between the virtual grounds. At 1.4 um (pitch 15.5 um) it was 13.8 fF, and with the lines in the middle of a 6.5 um gap (pitch 17.5 um) 11.3 fF.
 
-**Gain error of the feedback units.** On the first cut of the new floorplan core_function read 0.516% at sf_cold against 0.468% for commit bed851b, although every wire had become shorter (`signoff run signoff/core.toml -j 2`, commit dafb00e). The offset at x = 0 went from -1.8 mV to near zero, the x = 0.2 V conversion kept its error (-1.86 mV), and the two conversions with d = ±1 lost another 0.35 to 0.4 mV. In copies of that run's sf_cold deck with chosen C elements taken out of the extracted netlist, removing every coupling of vgp and vgn gave 0.106%, removing only their couplings to the bottom plates 0.127%, and removing all the others 0.476%. The error is therefore a capacitor ratio error. Each feedback unit carries about 0.8 fF more coupling from its bottom plate to its top plate's net than a sampling unit (11.78 against 10.98 fF on vgp), and since the gain is Cs/(Ccm1 - Ccm2), that takes about 0.32% off it at every corner. Commit bed851b has the same excess, and its d = ±1 conversions were helped by a larger coupling from the other side's bottom plates to each vg, which cancelled part of it. Moving the vg lines away from the unit edges (pitch 17.5 um, commit 5603e0e) brought sf_cold to 0.485% and the excess to 0.73 fF. A column pitch of 14 um left the excess unchanged (scratch extraction), so it does not come from the units' side walls, and its source is not found yet. Finding it would take about 0.3% off every corner.
+**Gain error of the feedback units.** On the first cut of the new floorplan core_function read 0.516% at sf_cold against 0.468% for commit bed851b (`signoff run signoff/core.toml -j 2`, commit dafb00e). Copies of that run's sf_cold deck with chosen C elements taken out of the extracted netlist showed a capacitor ratio error: without the couplings of vgp and vgn to the bottom-plate nets it gave 0.127%. On commit 6eebb6b each feedback net carried about 2 fF more coupling to its own virtual ground than its three units and one cross unit would give at the sampling units' figures, and since the gain is Cs/(Ccm1 - Ccm2), that took about 0.3% off it at every corner.
+
+The array is not where it comes from. The met2 lanes of the feedback units cross fewer row gaps under the vg lines than those of the sampling units (9 gap crossings for fbp's lanes, 7 for fbn's, 10 for each side's sampling lanes), and with both reset switches left out of the drawing the feedback nets came within 0.15 fF of the sampling units' figures (a scratch copy of commit 6eebb6b extracted with the same Magic commands as `signoff extract`). With the switches back, fbp to vgp rose by 2.03 fF and fbn to vgn by 2.15 fF. XMRP joins fbp to vgp, so its own drain and source wiring is a capacitor in parallel with Ccm1 that the schematic does not have, and XMRN does the same on the n side. The two 12 um columns of the switch sit 0.33 um apart. Extracted alone the switch gives 1.82 fF, of which about 0.57 fF is the met1 columns, 0.54 fF the li columns and the rest its straps and pickups. The remaining 0.2 to 0.3 fF comes from its lines to the channel and the rail.
+
+The columns are set by the device, so the coupling is matched rather than drawn away. Beside each reset switch sits a replica of its wiring without diffusion, from the other side's feedback net to the same virtual ground (fbn to vgp on the p side, fbp to vgn on the n side). It adds to Ccm2 what the switch adds to Ccm1, so Ccm1 - Ccm2 keeps its two units. The replica keeps the switch's grid phase, so its pickups fall in the same places, and it stands one grid column further off than the usual 2 um gap, because the straps of the left one of the pair couple to the right one's source (0.31 fF of difference between switch and replica at the usual gap, 0.19 fF with one more column and also with three more).
+
+The couplings below come from `make layout extracted` and `python3 scripts/wire_caps.py build/extracted/core.spice --pair fbp/vgp --pair fbn/vgp --pair fbn/vgn --pair fbp/vgn --pair xnet_bp1/vgp ...`. The excess is Ccm1 - Ccm2 against half of Cs on the same virtual ground, both counted from wire couplings only, for example (fbp/vgp - fbn/vgp) - (sum of bp/vgp - sum of bn/vgp)/2 on vgp.
+
+| Coupling | Commit 6eebb6b | Commit f61107c (replicas) |
+|---|---|---|
+| fbp to vgp (three units) | 35.35 fF | 35.36 fF |
+| fbn to vgp (one unit) | 11.49 fF | 13.43 fF |
+| fbn to vgn (three units) | 36.26 fF | 36.24 fF |
+| fbp to vgn (one unit) | 12.07 fF | 14.09 fF |
+| each sampling unit to its own vg | 10.99 to 11.46 fF | unchanged |
+| sampling units of one side to the other vg, sum | 0.77 fF (bn to vgp), 0.83 fF (bp to vgn) | unchanged |
+| excess on vgp | 2.13 fF | 0.19 fF |
+| excess on vgn | 1.90 fF | -0.13 fF |
+
+What is left is under 0.1 fF for each of the two differential units, with opposite signs on the two sides. The replicas add 4.8 fF to vgp and 5.3 fF to vgn in all, which counts in the loop's feedback factor like any other wire on vg. core_function fell from 0.311 to 0.129% at tt and from 0.343 to 0.039% at sf_cold (table above, `signoff run signoff/core.toml -j 2`, commit f61107c, SIGNOFF PASS), and tt and fs_cold now hold most of what remains.
+
+**Residue stage gain after the replicas.** The replicas take the core bench to 0.13% at worst, but the residue bench moved the other way: at sf_cold error_pct went from 0.044% to 0.377% and at tt from 0.160% to 0.405% (`signoff sim signoff/residue_stage.toml residue --corner sf_cold,tt --samples 0`, extracted core, commits 6eebb6b and f61107c). Listed with `python3 bench/residue_figures.py --list`, every conversion at tt now reads high, +0.90 mV at x = 0.1 V and +1.34 mV at x = 0.49 V, where commit 6eebb6b read +0.05 and -0.56 mV. In the residue stage the gain is therefore about 0.35% above what the core bench gives, and on commit 6eebb6b the reset switch's coupling cancelled it. Its source is outside the core's drawing and is not found yet. The residue bench still meets its 0.5% limit at both corners, and reset_settling at sf_cold (0.057%) was already over its 0.05% limit before the change.
 
 **Phase line beside the amplifiers' inner nodes.** On commit 5603e0e ph1c, which runs the whole channel to XMCR at both outer ends, lay beside o1 of amplifier p (15.9 fF), vdda of amplifier n (15.6 fF), both tails and vgc of amplifier p (5 fF each), so each ph1c edge kicked the two amplifiers differently. The phase and decision lines now take their own tracks under vss (commit 42c5324), and o1 of amplifier p has 1.0 fF to ph1c, as on commit bed851b. The residue bench at sf_cold moved only from 1.547% to 1.424%.
 
