@@ -15,42 +15,52 @@ VREFL vref_load_src 0 {vref_level}
 RREFL vref_load_src vref_load 2
 VMID vmid 0 {vdd/2}
 
-* conversion schedule: input x and common mode, clock low time
-* Each large residue of either sign is followed by a small one, since what the reset
-* leaves of a large residue on vg weighs most on the next, small one.
-* The first conversion after ready is at zero input and gives the offset; the wake bench
-* judges that first conversion against the steady state.
-.param x0=0 cm0=0.4 low0=50n
-.param x1=0.49 cm1=0.4 low1=50n
-.param x2=0.1 cm2=0.4 low2=50n
-.param x3=-0.49 cm3=0.4 low3=50n
-.param x4=-0.1 cm4=0.4 low4=50n
-.param x5=0 cm5=0.45 low5=50n
-.param x6=0 cm6=0.35 low6=50n
+* conversion schedule: input x and common mode
+* Every decision region gives residues near +-0.1 V. A large residue of each sign is followed
+* by a small one, since what the reset leaves of a large residue on vg weighs most on the next,
+* small one. The over-range input (its residue of -0.7 V is not judged) is the large negative
+* one. The first conversion after ready is at zero input and gives the offset, and the wake
+* bench judges that first conversion against the steady state. The common-mode steps sit at
+* x and -x, where a symmetric stage has the same output common mode, and are judged for error
+* too.
+.param x0=0 cm0=0.4
+.param x1=0.49 cm1=0.4
+.param x2=-0.2 cm2=0.4
+.param x3=-0.6 cm3=0.4
+.param x4=0.2 cm4=0.4
+.param x5=0.3 cm5=0.4
+.param x6=-0.3 cm6=0.4
+.param x7=0.05 cm7=0.45
+.param x8=-0.05 cm8=0.35
 
-* wake-up edges every tw from 20 ns, the seventh (ready) at r0
-* The main pass wakes the stage at the real 10 MHz clock. With the edges 30 ns apart the
-* amplifiers had 120 ns from amp_en to ready, and at sf_cold their bias line (20 uA into
-* the mirrors' gates) and then the cascode line vbn (10 uA) take about 300 ns to come up,
-* so one mismatch draw and the extracted core still carried the start-up into the
-* zero-input conversion. Only the first, timing pass keeps 30 ns edges.
-.param tw=100n
-.param r0={20n+6*tw}
-.param r1={r0+50n+low0}
-.param r2={r1+50n+low1}
-.param r3={r2+50n+low2}
-.param r4={r3+50n+low3}
-.param r5={r4+50n+low4}
-.param r6={r5+50n+low5}
-.param r7={r6+50n+low6}
-.param tstop={r7+15n}
+* wake-up: six edges wake_step apart from 20 ns (amp_en at the third), the sixth held high for
+* wake_hold, then ready (the seventh edge, r0) after one clock low time
+* The amplifiers start up in reset during the hold, so that no conversion runs on a half-biased
+* amplifier and what the reset leaves of it cannot reach the zero-input conversion. The main pass
+* takes the spacings below, the timing pass 30 ns edges (hold 15 ns).
+.param wake_step=20n wake_hold=360n low_time=50n
+.param tw={wake_step} hold={wake_hold}
+.csparam edge_step={wake_step}
+.csparam hold_step={wake_hold}
+.param e6={20n+5*tw}
+.param r0={e6+hold+low_time}
+.param period={50n+low_time}
+.param r1={r0+1*period}
+.param r2={r0+2*period}
+.param r3={r0+3*period}
+.param r4={r0+4*period}
+.param r5={r0+5*period}
+.param r6={r0+6*period}
+.param r7={r0+7*period}
+.param r8={r0+8*period}
+.param r9={r0+9*period}
 VCLK clk_src 0 PWL(0 0
 + {20n} 0 {20n+0.3n} {vdd} {20n+tw/2} {vdd} {20n+tw/2+0.3n} 0
 + {20n+1*tw} 0 {20n+1*tw+0.3n} {vdd} {20n+1*tw+tw/2} {vdd} {20n+1*tw+tw/2+0.3n} 0
 + {20n+2*tw} 0 {20n+2*tw+0.3n} {vdd} {20n+2*tw+tw/2} {vdd} {20n+2*tw+tw/2+0.3n} 0
 + {20n+3*tw} 0 {20n+3*tw+0.3n} {vdd} {20n+3*tw+tw/2} {vdd} {20n+3*tw+tw/2+0.3n} 0
 + {20n+4*tw} 0 {20n+4*tw+0.3n} {vdd} {20n+4*tw+tw/2} {vdd} {20n+4*tw+tw/2+0.3n} 0
-+ {20n+5*tw} 0 {20n+5*tw+0.3n} {vdd} {20n+5*tw+tw/2} {vdd} {20n+5*tw+tw/2+0.3n} 0
++ {e6} 0 {e6+0.3n} {vdd} {e6+hold} {vdd} {e6+hold+0.3n} 0
 + {r0} 0 {r0+0.3n} {vdd} {r0+50n} {vdd} {r0+50.3n} 0
 + {r1} 0 {r1+0.3n} {vdd} {r1+50n} {vdd} {r1+50.3n} 0
 + {r2} 0 {r2+0.3n} {vdd} {r2+50n} {vdd} {r2+50.3n} 0
@@ -58,21 +68,27 @@ VCLK clk_src 0 PWL(0 0
 + {r4} 0 {r4+0.3n} {vdd} {r4+50n} {vdd} {r4+50.3n} 0
 + {r5} 0 {r5+0.3n} {vdd} {r5+50n} {vdd} {r5+50.3n} 0
 + {r6} 0 {r6+0.3n} {vdd} {r6+50n} {vdd} {r6+50.3n} 0
-+ {r7} 0 {r7+0.3n} {vdd})
++ {r7} 0 {r7+0.3n} {vdd} {r7+50n} {vdd} {r7+50.3n} 0
++ {r8} 0 {r8+0.3n} {vdd} {r8+50n} {vdd} {r8+50.3n} 0
++ {r9} 0 {r9+0.3n} {vdd})
 VINP inp_src 0 PWL(0 {cm0+x0/2}
 + {r1+2n} {cm0+x0/2} {r1+3n} {cm1+x1/2}
 + {r2+2n} {cm1+x1/2} {r2+3n} {cm2+x2/2}
 + {r3+2n} {cm2+x2/2} {r3+3n} {cm3+x3/2}
 + {r4+2n} {cm3+x3/2} {r4+3n} {cm4+x4/2}
 + {r5+2n} {cm4+x4/2} {r5+3n} {cm5+x5/2}
-+ {r6+2n} {cm5+x5/2} {r6+3n} {cm6+x6/2})
++ {r6+2n} {cm5+x5/2} {r6+3n} {cm6+x6/2}
++ {r7+2n} {cm6+x6/2} {r7+3n} {cm7+x7/2}
++ {r8+2n} {cm7+x7/2} {r8+3n} {cm8+x8/2})
 VINN inn_src 0 PWL(0 {cm0-x0/2}
 + {r1+2n} {cm0-x0/2} {r1+3n} {cm1-x1/2}
 + {r2+2n} {cm1-x1/2} {r2+3n} {cm2-x2/2}
 + {r3+2n} {cm2-x2/2} {r3+3n} {cm3-x3/2}
 + {r4+2n} {cm3-x3/2} {r4+3n} {cm4-x4/2}
 + {r5+2n} {cm4-x4/2} {r5+3n} {cm5-x5/2}
-+ {r6+2n} {cm5-x5/2} {r6+3n} {cm6-x6/2})
++ {r6+2n} {cm5-x5/2} {r6+3n} {cm6-x6/2}
++ {r7+2n} {cm6-x6/2} {r7+3n} {cm7-x7/2}
++ {r8+2n} {cm7-x7/2} {r8+3n} {cm8-x8/2})
 
 * sources through real impedances
 RCLK clk_src clk 50
@@ -89,7 +105,8 @@ XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 .option klu
 
 .save v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready)
-.save v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.vgp) v(xdut.vgn) v(vmid) v(vref) i(vdd) i(vref)
+.save v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.vgp) v(xdut.vgn) v(xdut.ibias1) v(xdut.ibias2)
+.save v(vmid) v(vref) i(vdd) i(vref)
 
 .control
 * A first, short pass times a wake-up conversion with the edges 30 ns apart (clock
@@ -98,36 +115,34 @@ XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 * x = 0, which neither the faster edges nor the amplifiers' start-up change.
 option reltol=1e-3
 alterparam tw=30n
+alterparam hold=15n
 reset
 tran 1n 180n
 meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=155n
 meas tran load_sample when v(lph1)=v(vmid) fall=1 td=170n
 let low = 40n + (ph2_start - 155n) - (load_sample - 170n)
-alterparam tw=100n
-alterparam low0 = $&low
-alterparam low1 = $&low
-alterparam low2 = $&low
-alterparam low3 = $&low
-alterparam low4 = $&low
-alterparam low5 = $&low
-alterparam low6 = $&low
-* ready at 620 ns, then seven conversions; the times are kept as text, since the next
-* run starts a new plot
-let period = 50n + low
-let tend = 620n + 7 * period + 15n
-let tlast = 620n + 7 * period
+alterparam tw = $&edge_step
+alterparam hold = $&hold_step
+alterparam low_time = $&low
+
+* nine conversions after ready; the times are kept as text, since the next run starts a new plot
+let ready_at = 20n + 5 * edge_step + hold_step + low
+let tlast = ready_at + 9 * (50n + low)
+let tend = tlast + 15n
+set tready_text = "$&ready_at"
 set tlast_text = "$&tlast"
 reset
 option reltol=1e-4
 tran 0.25n $&tend
-* power over the seven conversions after ready, a whole number of clock periods
-meas tran vdd_current avg i(vdd) from=620n to=$tlast_text
-meas tran vref_current avg i(vref) from=620n to=$tlast_text
-meas tran vref_volts avg v(vref) from=620n to=$tlast_text
+
+* power over the conversions after ready, a whole number of clock periods
+meas tran vdd_current avg i(vdd) from=$tready_text to=$tlast_text
+meas tran vref_current avg i(vref) from=$tready_text to=$tlast_text
+meas tran vref_volts avg v(vref) from=$tready_text to=$tlast_text
 meas tran supply find v(vmid) at=10n
 let power_mw = -(2*supply*vdd_current + vref_volts*vref_current)*1e3
 print power_mw
 set wr_singlescale
 set wr_vecnames
-wrdata residue.data v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready) v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.vgp) v(xdut.vgn) v(vmid)
+wrdata residue.data v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready) v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.vgp) v(xdut.vgn) v(xdut.ibias1) v(xdut.ibias2) v(vmid)
 .endc

@@ -36,6 +36,11 @@ COLUMNS = ("v(clk)", "v(ph2)", "v(lph1)", "v(voutp)", "v(voutn)", "v(vinp)", "v(
            "v(ldhi)", "v(ldlo)", "v(ready)", "v(xdut.xph.timeout_fall)", "v(xdut.xph.done_both)", "v(xdut.vgp)",
            "v(xdut.vgn)", "v(vmid)")
 
+# the amplifiers' tail bias lines, which only the residue bench saves
+BIAS_COLUMNS = ("v(xdut.ibias1)", "v(xdut.ibias2)")
+
+FULL_SCALE = 0.5
+
 
 def crossings(time, signal, level, rising):
     """Times where the signal crosses level upward (rising) or downward, linearly interpolated."""
@@ -138,26 +143,68 @@ def reset_errors(found, reference):
     return shares
 
 
+def over_range(found):
+    return [one for one in found if abs(one["x"]) > FULL_SCALE]
+
+
+def judged(found):
+    """Conversions held to the residue error: a residue above 50 mV from an input within full scale."""
+    return [one for one in found if abs(one["ideal"]) > 0.05 and abs(one["x"]) <= FULL_SCALE]
+
+
+def check_schedule(found):
+    """The conversions that the figures rely on, each of which fails loudly when it is missing."""
+    signals = judged(found)
+    for sign, name in ((1, "positive"), (-1, "negative")):
+        if not any(sign * previous["ideal"] > 0.3 and one in signals and abs(one["ideal"]) < 0.15
+                   for previous, one in zip(found, found[1:])):
+            raise BenchError(f"no small residue follows a large {name} one")
+    if not over_range(found):
+        raise BenchError("no over-range input")
+    for previous, one in zip(found, found[1:] + [None]):
+        if abs(previous["x"]) > FULL_SCALE and (one is None or one not in signals):
+            raise BenchError(f"the over-range input at {previous['sample'] * 1e9:.1f} ns is not followed "
+                             "by a judged conversion")
+    for d in (1, 0, -1):
+        for sign in (1, -1):
+            if not any(one["d"] == d and 0.05 < sign * one["ideal"] < 0.15 for one in signals):
+                raise BenchError(f"no residue near {sign * 0.1:+.1f} V in the decision region d = {d:+d}")
+
+
+def common_mode_steps(found, nominal):
+    """The conversions above and below the nominal common mode, at the same or the mirrored input.
+
+    The output common mode is even in x for a symmetric stage, so steps at x and -x give a
+    clean common-mode gain.
+    """
+    steps = [one for one in found if abs(one["common"] - nominal) > 25e-3]
+    high = max(steps, key=lambda one: one["common"], default=None)
+    low = min(steps, key=lambda one: one["common"], default=None)
+    if high is None or high["common"] < nominal or low["common"] > nominal:
+        raise BenchError("the common-mode steps do not lie on both sides of the nominal common mode")
+    if abs(abs(high["x"]) - abs(low["x"])) > 2e-3 or abs(high["d"]) != abs(low["d"]):
+        raise BenchError(f"the common-mode steps are at x = {high['x']:+.4f} and {low['x']:+.4f} V, "
+                         "neither the same input nor its mirror")
+    return high, low
+
+
 def figures(found, vref, expect):
     if len(found) != expect:
         raise BenchError(f"{len(found)} conversions found after ready, not {expect}")
     # the first conversion after ready counts too, as the specification's wake row asks
     nominal = float(np.median([one["common"] for one in found]))
     zeros = zero_inputs(found)
-    steps = [one for one in found if abs(one["x"]) < 2e-3 and abs(one["common"] - nominal) > 25e-3]
-    signals = [one for one in found if abs(one["ideal"]) > 0.05]
+    signals = judged(found)
     if not zeros or not signals:
         raise BenchError("no zero-input conversion at the nominal common mode, or no signal conversion")
-    high = max(steps, key=lambda one: one["common"], default=None)
-    low = min(steps, key=lambda one: one["common"], default=None)
-    if high is None or high["common"] < nominal or low["common"] > nominal:
-        raise BenchError("the common-mode steps do not lie on both sides of the nominal common mode")
-    offset = zeros[0]["residue"]
-    errors = [abs(one["residue"] - offset - one["ideal"]) / abs(one["ideal"]) for one in signals]
-    wrong = sum(1 for one in found if (want := expected_decision(one["ideal"])) is not None and one["next_d"] != want)
     settling = reset_errors(found, zeros[0])
     if not settling:
         raise BenchError("no conversion follows a large residue, so the reset settling is not seen")
+    check_schedule(found)
+    high, low = common_mode_steps(found, nominal)
+    offset = zeros[0]["residue"]
+    errors = [abs(one["residue"] - offset - one["ideal"]) / abs(one["ideal"]) for one in signals]
+    wrong = sum(1 for one in found if (want := expected_decision(one["ideal"])) is not None and one["next_d"] != want)
     return {
         "error_pct": 100 * max(errors),
         "offset_mv": 1e3 * abs(offset),
@@ -171,24 +218,45 @@ def figures(found, vref, expect):
     }
 
 
+def bias_kicks(table, found):
+    """ibias1 - ibias2 at each sampling instant, against its value at the zero-input conversion."""
+    missing = [name for name in BIAS_COLUMNS if name not in table]
+    if missing:
+        raise BenchError(f"waveforms missing: {', '.join(missing)}")
+    zeros = zero_inputs(found)
+    if not zeros:
+        raise BenchError("no zero-input conversion to take the bias lines against")
+    time, first, second = table["time"], table["v(xdut.ibias1)"], table["v(xdut.ibias2)"]
+
+    def difference(one):
+        return value_at(time, first, one["sample"]) - value_at(time, second, one["sample"])
+
+    reference = difference(zeros[0])
+    return [(one, difference(one) - reference) for one in found]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help="wrdata file (default: residue.data in $SIGNOFF_DIR)")
     parser.add_argument("--vref", type=float, default=0.5)
-    parser.add_argument("--expect", type=int, default=7, help="conversions after ready")
-    parser.add_argument("--list", action="store_true", help="print every conversion too")
+    parser.add_argument("--expect", type=int, default=9, help="conversions after ready")
     arguments = parser.parse_args(argv)
     path = arguments.data or (Path(os.environ.get("SIGNOFF_DIR", ".")) / "residue.data")
     try:
-        found = conversions(read_table(path), arguments.vref)
+        table = read_table(path)
+        found = conversions(table, arguments.vref)
         result = figures(found, arguments.vref, arguments.expect)
+        kicks = bias_kicks(table, found)
     except BenchError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    if arguments.list:
-        for one in found:
-            print(f"# x={one['x']:+.4f} cm={one['common']:.4f} d={one['d']:+d} residue={one['residue']:+.5f} "
-                  f"ideal={one['ideal']:+.5f} next_d={one['next_d']:+d} amplify={one['amplify'] * 1e9:.2f} ns")
+    result["bias_kick_mv"] = 1e3 * max(abs(kick) for _, kick in kicks)
+
+    for (one, kick) in kicks:
+        note = ", over range, left out of error_pct" if abs(one["x"]) > FULL_SCALE else ""
+        print(f"# {one['sample'] * 1e9:.1f} ns: x={one['x']:+.4f} cm={one['common']:.4f} d={one['d']:+d} "
+              f"residue={one['residue']:+.5f} ideal={one['ideal']:+.5f} next_d={one['next_d']:+d} "
+              f"amplify={one['amplify'] * 1e9:.2f} ns bias_kick={kick * 1e3:+.4f} mV{note}")
     reference = zero_inputs(found)[0]
     for one, previous, share in reset_errors(found, reference):
         print(f"# reset error on vg at {one['sample'] * 1e9:.1f} ns: {(one['vg'] - reference['vg']) * 1e6:+.1f} uV, "
