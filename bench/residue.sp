@@ -109,18 +109,19 @@ XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 .save v(vmid) v(vref) i(vdd) i(vref)
 
 .control
-* A first, short pass times a wake-up conversion with the edges 30 ns apart (clock
-* falling at 155 ns and rising at 170 ns). Every clock low time is then set so that the
-* load samples 40 ns after our ph2 rises. Both delays are gate delays and a decision at
-* x = 0, which neither the faster edges nor the amplifiers' start-up change.
+* A first, short pass times the second conversion after amp_en with the edges 30 ns apart
+* (clock falling at 125 ns and rising at 140 ns). Every clock low time is then set so that the
+* load samples 40 ns after our ph2 rises. Both delays are gate delays and a decision at x = 0,
+* which the faster edges and the amplifiers' start-up hardly change: at sf_cold ph2 came 16 ps
+* later here than one conversion on, and the load's sample 0.2 ps later.
 option reltol=1e-3
 alterparam tw=30n
 alterparam hold=15n
 reset
-tran 1n 180n
-meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=155n
-meas tran load_sample when v(lph1)=v(vmid) fall=1 td=170n
-let low = 40n + (ph2_start - 155n) - (load_sample - 170n)
+tran 1n 150n
+meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=125n
+meas tran load_sample when v(lph1)=v(vmid) fall=1 td=140n
+let low = 40n + (ph2_start - 125n) - (load_sample - 140n)
 alterparam tw = $&edge_step
 alterparam hold = $&hold_step
 alterparam low_time = $&low
