@@ -119,6 +119,35 @@ The bias attempt tried to move current toward sf_cold. With the core and output 
 
 **Ccm2 fault after the core was drawn.** The planted Ccm2 fault patches circuit/sc_network.spice, which the stage's benches no longer simulate once core is extracted from its layout, so function_tt could not catch it. It now runs in the core's configuration, where LVS finds the schematic and the layout apart.
 
+**Residue bench with small residues.** The residue bench now converts nine inputs after ready, in this order:
+
+| Conversion | x (V) | Common mode (V) | d | Ideal residue (V) | Role |
+|---|---|---|---|---|---|
+| 1 | 0 | 0.40 | 0 | 0 | offset, and the wake row's first conversion |
+| 2 | +0.49 | 0.40 | +1 | +0.48 | large positive residue |
+| 3 | -0.20 | 0.40 | -1 | +0.10 | small residue after a large one |
+| 4 | -0.60 | 0.40 | -1 | -0.70 | over range, printed and left out of error_pct, and the large negative residue |
+| 5 | +0.20 | 0.40 | +1 | -0.10 | small residue after the over-range one |
+| 6 | +0.30 | 0.40 | +1 | +0.10 | |
+| 7 | -0.30 | 0.40 | -1 | -0.10 | |
+| 8 | +0.05 | 0.45 | 0 | +0.10 | common-mode step, judged for error too |
+| 9 | -0.05 | 0.35 | 0 | -0.10 | common-mode step, judged for error too |
+
+Every decision region gives residues near +0.1 and -0.1 V, where what the reset leaves of the previous residue weighs most. The over-range input serves as the large negative residue and the two common-mode steps as the small residues of d = 0, so the schedule grew by two conversions and not five. cm_gain is taken between the two steps, at x = +0.05 and -0.05 V, because a symmetric stage has the same output common mode at x and -x. It gave 1.0029 at sf_cold, as the old steps at x = 0 did. The figure script fails when a decision region lacks a residue near either +0.1 or -0.1 V, when no small residue follows a large one of either sign, when no judged conversion follows the over-range input, or when the steps are at neither the same nor the mirrored input. Note that a step judged for error also carries the stage's offset change with common mode: in the old bench the zero-input output moved by 0.30 mV for +50 mV of common mode at sf_cold and by 0.04 mV at tt (bench runs of commit bed851b, extracted core), which is 0.3% and 0.04% of a 0.1 V residue.
+
+**Function missed at tt with the new inputs.** The harder inputs show what the reset leaves. On the extracted core at tt the residue of x = +0.2 V after the over-range input comes out 0.58% off (vg keeps 130 uV of the -0.7 V residue) and that of x = -0.2 V after x = +0.49 V 0.50%, so function_tt misses at 0.576% (bench run of commit 7458306). At sf_cold error_pct is 3.24%, again at x = +0.2 V after the over-range input, and reset_error_pct 0.557% (bench run of commit 738835a). These are the reset faults of design review R28 that the old inputs (residues of 0.2 V and more) hid, and they stand on the pending list.
+
+**Bias-line figure.** The bench saves ibias1 and ibias2 and prints bias_kick_mv, the largest change of ibias1 - ibias2 at the sampling instants against the zero-input conversion. On the extracted core it is 0.64 mV at tt and 0.97 mV at sf_cold (bench runs of commits 7458306 and 738835a), against the own row's 0.1 mV, the largest at the conversion after the over-range input, since XM10 hangs on the tail's line there. The figure script is also imported by the model bench and the datasheet plots, whose decks save no bias lines, so only the bias-line figure requires those two columns.
+
+**Residue bench CPU time with nine conversions.** Each added conversion costs about 12 s of CPU, and with 100 ns edges the wake-up took 620 ns of the main pass and about 5,600 of its 13,300 time points at sf_cold. The wake-up must leave the zero-input conversion as it would be after a long run of conversions, which three schedules tried on scratch copies of the deck at sf_cold (extracted core) did not:
+1. Edges 30 ns apart up to amp_en and 75 ns after it (ready at 430 ns) gave an offset of 1.215 mV against 1.880 mV. The wake conversions ran on half-biased amplifiers (vg 26 mV apart at 343 ns), and the reset leaves about 1% of such a step for the next conversion.
+2. The clock held high for 300 ns after amp_en, with the amplifiers in reset, and then 30 ns edges gave 1.923 mV, and a 200 ns hold 3.07 mV. In reset at sf_cold the amplifiers swing by up to 0.7 V until about 420 ns, while vbn comes up after ibias, and vg settles to 1 uV by 480 ns (a copy with a 700 ns hold).
+3. The deck now runs six edges 20 ns apart and holds the sixth high for 360 ns, so the amplifiers start up in reset and one clean conversion precedes ready (at 524 ns, against 614 ns with 100 ns edges). Against the same deck with 100 ns edges it gives, at sf_cold, an offset of 1.88264 mV against 1.87987 mV, error_pct 3.23746% against 3.23854%, reset_error_pct 0.5569% against 0.5575%, cm_gain 1.00286 against 1.00295 and bias_kick_mv 0.970 against 0.972, and at tt an offset of 2.40264 mV against 2.40779 mV and error_pct 0.5786% against 0.5815% (bench runs of scratch copies of commit 738835a).
+
+The hold costs only the largest step (4 time points a ns), but the edges around amp_en cost as much as before, so the wake-up still takes about 5,000 of 15,000 points at sf_cold. TSTEP 0.5 ns moved error_pct at sf_cold from 3.237% to 3.371% and took 236 s against 230 s, with fewer points but more iterations each, so it stays at 0.25 ns. The timing pass took 28 to 37 s at sf_cold (1,068 accepted and 407 rejected time points, 5.7 iterations each), about 15% of the run, so it now times the second conversion after amp_en and ends at 150 ns instead of 180 ns. At sf_cold ph2 comes 16 ps later there than one conversion on, and at tt the change moved error_pct by 0.002% and the amplification time by 34 ps.
+
+With old and new bench running at once at tt, each alone on a core among six to eight ngspice runs on the 8 cores (load 5.5 to 7.8), the old bench took 164 s of CPU and the new one 171 s, 4.6% more (`/usr/bin/time` on `signoff sim signoff/residue_stage.toml residue --corner tt --samples 0`, commit 7458306 and scratch copies of the old deck of commit bed851b). The same pair under a load of 4.6 to 6 took 255 s and 277 s before the timing pass was shortened. So the new bench is not yet paid for. The last 4.6% wait for a shorter hold, which the amplifier's start-up sets.
+
 ## Model
 
 model/stage.py gives the residue from the charge kept on each virtual ground between the end of phase 1 and phase 2, with every unit's own capacitance and the rule by which its bottom plate goes to VREF. The differential result is scaled by T/(1 + T) with T the loop gain in phase 2, then settled over the amplification time with the copy's slew rate and time constant, and the zero-input offset is added. model/bench.py reads the unit capacitances of the stage under test from ngspice (`@c...[capacitance]`), finds each unit's role from the switches around it in the netlist, and takes the offset from the first conversion after ready, which the comparison leaves out.
