@@ -252,7 +252,7 @@ def main(argv=None):
         return 1
     result["bias_kick_mv"] = 1e3 * max(abs(kick) for _, kick in kicks)
 
-    for (one, kick) in kicks:
+    for one, kick in kicks:
         note = ", over range, left out of error_pct" if abs(one["x"]) > FULL_SCALE else ""
         print(f"# {one['sample'] * 1e9:.1f} ns: x={one['x']:+.4f} cm={one['common']:.4f} d={one['d']:+d} "
               f"residue={one['residue']:+.5f} ideal={one['ideal']:+.5f} next_d={one['next_d']:+d} "
