@@ -148,6 +148,8 @@ The hold costs only the largest step (4 time points a ns), but the edges around 
 
 With old and new bench running at once at tt, each alone on a core among six to eight ngspice runs on the 8 cores (load 5.5 to 7.8), the old bench took 164 s of CPU and the new one 171 s, 4.6% more (`/usr/bin/time` on `signoff sim signoff/residue_stage.toml residue --corner tt --samples 0`, commit 7458306 and scratch copies of the old deck of commit bed851b). The same pair under a load of 4.6 to 6 took 255 s and 277 s before the timing pass was shortened. So the new bench is not yet paid for. The last 4.6% wait for a shorter hold, which the amplifier's start-up sets.
 
+**Residue bench after the new bias.** With the amplifier's bias referenced to a pfet_01v8_lvt, the second stage on a bias line of its own and a resistor in series with Cr (merge commit f2918b6), the drawn core no longer matches its schematic, and `signoff sim` refuses the old extraction. Until the core is redrawn the residue bench runs the schematic core (`--schematic`). On commit f2918b6 it gives error_pct 0.164%, reset_error_pct 0.013%, bias_kick_mv 0.063 mV and 2.02 mW at tt, and 0.215%, 0.018% and 0.089 mV at sf_cold. Over six mismatch draws at sf_cold (`signoff sim signoff/residue_stage.toml residue --corner sf_cold --schematic --samples 6`) error_pct is 0.128 to 0.343%, the offset 0.68 to 3.27 mV and bias_kick_mv 0.083 to 0.094 mV. The same deck with 100 ns edges gave 0.214441% against 0.215345% at sf_cold, reset_error_pct 0.0175975% against 0.0176026% and the same bias_kick_mv. The schematic without mismatch has no offset to compare (7 nV), so the hold of 360 ns, set for the old bias, stays until a run with mismatch shows a shorter one gives the same offset. The planted decoder fault still fails function_tt there, with 502% (a copy of the project with the patch, tt, schematic core).
+
 ## Model
 
 model/stage.py gives the residue from the charge kept on each virtual ground between the end of phase 1 and phase 2, with every unit's own capacitance and the rule by which its bottom plate goes to VREF. The differential result is scaled by T/(1 + T) with T the loop gain in phase 2, then settled over the amplification time with the copy's slew rate and time constant, and the zero-input offset is added. model/bench.py reads the unit capacitances of the stage under test from ngspice (`@c...[capacitance]`), finds each unit's role from the switches around it in the netlist, and takes the offset from the first conversion after ready, which the comparison leaves out.
