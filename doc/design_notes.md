@@ -202,17 +202,17 @@ Commit 42c5324 is the new floorplan with the amplifier of commit bed851b, where 
 
 Most of these totals belong to the devices' own drawing, which no floorplan moves. Of voutp's 557 fF on commit 42c5324, 274 fF is the met4-over-met3 overlap that Magic reports across Cc and Cr (to nz and ncr), which sits in parallel with those capacitors and not to ground, 71 fF is XM9's gate wiring beside its drain columns (to o1, also in parallel with Cc), 31 fF and 30 fF are XM10's source and gate columns, and 143 fF goes to vss, mostly from the drain columns and straps of XM9 and XM10 and the bottom plates of Cc and Cr. The channel track of the old layout was only about 40 fF of it. Of vgp's 179 fF, about 90 fF is the same plate overlap inside the eight units and 27 fF is the input pair's gate wiring beside its tail and drain columns. The floorplan took the output tracks and the tail lines apart, so the 30 fF that remained between each output and its tail line on commit 42c5324 was XM10's own gate-to-drain wiring. On commit 6f4007d it sits between each output and its own pbf (29.9 fF), and the tail lines have none.
 
-The core bench (bench/core.sp) drives the phase and decision lines through 300 ohm, feeds 20 uA bias sinks built like the bias block's outputs, and loads the outputs with an sc_network and two comparators. The error is taken from conversions at x = 0.45, -0.45 and 0.2 V against x = 0, 40 ns into ph2.
+The core bench (bench/core.sp) drives the phase and decision lines through 300 ohm, feeds 20 uA bias sinks built like the bias block's outputs, and loads the outputs with an sc_network and two comparators. The error is taken from conversions at x = 0.49, 0.1, -0.49 and -0.1 V, in the residue bench's order, against x = 0, 40 ns into ph2 and 0.5 ns before the load's sampling edge. Up to commit f61107c the bench used x = 0.45, -0.45 and 0.2 V (see "Gain of the whole stage" below).
 
-| Corner | Extracted core, commit f61107c | Extracted core, commit 6f4007d | Extracted core, commit 42c5324 | Extracted core, commit bed851b | Extracted core, commit aa21d21 | Schematic, commit c6061a0 |
-|---|---|---|---|---|---|
-| tt | 0.129% | 0.311% | 0.333% | 0.337% | 0.337% | 0.052% |
-| ss_hot | 0.026% | 0.357% | 0.453% | not run | 0.436% | 0.717% |
-| sf_cold | 0.039% | 0.343% | 0.481% | 0.468% | 0.468% | 0.260% |
-| fs_cold | 0.119% | 0.386% | 0.344% | not run | 0.365% | not run |
-| ff_hot | 0.105% | 0.388% | 0.421% | not run | 0.459% | not run |
+| Corner | Extracted core, commit 54eb850, new conversions | Extracted core, commit f61107c | Extracted core, commit 6f4007d | Extracted core, commit 42c5324 | Extracted core, commit bed851b | Extracted core, commit aa21d21 | Schematic, commit c6061a0 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.273% | 0.129% | 0.311% | 0.333% | 0.337% | 0.337% | 0.052% |
+| ss_hot | 0.106% | 0.026% | 0.357% | 0.453% | not run | 0.436% | 0.717% |
+| sf_cold | 0.164% | 0.039% | 0.343% | 0.481% | 0.468% | 0.468% | 0.260% |
+| fs_cold | 0.313% | 0.119% | 0.386% | 0.344% | not run | 0.365% | not run |
+| ff_hot | 0.240% | 0.105% | 0.388% | 0.421% | not run | 0.459% | not run |
 
-The first column comes from `signoff run signoff/core.toml -j 2` at commit f61107c, with the reset switch replicas, the next two from `signoff run signoff/core.toml -j 1` at commits 6f4007d and 42c5324, all of which ended SIGNOFF PASS, the third from `signoff sim signoff/core.toml core --corner sf_cold,tt --samples 0` on a copy of commit bed851b. The aa21d21 column is from `signoff run signoff/core.toml --only spec` with the amplifier of commit c79035a, and the schematic one from `signoff sim signoff/core.toml core --schematic --samples 0` at commit c6061a0 (reltol 1e-4), with the amplifier of branch amp at 0e4a112. A run takes about 34 CPU-seconds a corner. Going from reltol 1e-4 to 1e-3 moved the figure by under 0.01% at tt and sf_cold, while a 0.5 ns step moved it by 0.2%, so the step stays at 0.2 ns.
+The first column comes from `signoff sim signoff/core.toml core --corner CORNER --samples 0` at commit 54eb850, with the residue bench's conversions in its order (see "Gain of the whole stage" below). The second comes from `signoff run signoff/core.toml -j 2` at commit f61107c, with the reset switch replicas, the next two from `signoff run signoff/core.toml -j 1` at commits 6f4007d and 42c5324, all of which ended SIGNOFF PASS, and the bed851b column from `signoff sim signoff/core.toml core --corner sf_cold,tt --samples 0` on a copy of commit bed851b. The aa21d21 column is from `signoff run signoff/core.toml --only spec` with the amplifier of commit c79035a, and the schematic one from `signoff sim signoff/core.toml core --schematic --samples 0` at commit c6061a0 (reltol 1e-4), with the amplifier of branch amp at 0e4a112. A run takes about 34 CPU-seconds a corner. Going from reltol 1e-4 to 1e-3 moved the figure by under 0.01% at tt and sf_cold, while a 0.5 ns step moved it by 0.2%, so the step stays at 0.2 ns.
 
 The residue bench at sf_cold (`signoff sim signoff/residue_stage.toml residue --corner sf_cold --samples 0`, extracted core, no mismatch) gave the figures below. With the amplifier of commit bed851b the new floorplan is worse, for the reason given under "Reset memory at sf_cold" below, and with the amplifier's bias change both figures fall to about 0.05%.
 
@@ -263,11 +263,38 @@ The couplings below come from `make layout extracted` and `python3 scripts/wire_
 
 What is left is under 0.1 fF for each of the two differential units, with opposite signs on the two sides. The replicas add 4.8 fF to vgp and 5.3 fF to vgn in all, which counts in the loop's feedback factor like any other wire on vg. core_function fell from 0.311 to 0.129% at tt and from 0.343 to 0.039% at sf_cold (table above, `signoff run signoff/core.toml -j 2`, commit f61107c, SIGNOFF PASS), and tt and fs_cold now hold most of what remains.
 
-**Residue stage gain after the replicas.** The replicas take the core bench to 0.13% at worst, but the residue bench moved the other way: at sf_cold error_pct went from 0.044% to 0.377% and at tt from 0.160% to 0.405% (`signoff sim signoff/residue_stage.toml residue --corner sf_cold,tt --samples 0`, extracted core, commits 6eebb6b and f61107c). Listed with `python3 bench/residue_figures.py --list`, every conversion at tt now reads high, +0.90 mV at x = 0.1 V and +1.34 mV at x = 0.49 V, where commit 6eebb6b read +0.05 and -0.56 mV. In the residue stage the gain is therefore about 0.35% above what the core bench gives, and on commit 6eebb6b the reset switch's coupling cancelled it. Its source is outside the core's drawing and is not found yet. The residue bench still meets its 0.5% limit at both corners, and reset_settling at sf_cold (0.057%) was already over its 0.05% limit before the change.
+**Residue stage gain after the replicas.** The replicas take the core bench to 0.13% at worst, but the residue bench moved the other way: at sf_cold error_pct went from 0.044% to 0.377% and at tt from 0.160% to 0.405% (`signoff sim signoff/residue_stage.toml residue --corner sf_cold,tt --samples 0`, extracted core, commits 6eebb6b and f61107c). Listed with `python3 bench/residue_figures.py --list`, every conversion at tt now reads high, +0.90 mV at x = 0.1 V and +1.34 mV at x = 0.49 V, where commit 6eebb6b read +0.05 and -0.56 mV. In the residue stage the gain is therefore about 0.35% above what the core bench gives, and on commit 6eebb6b the reset switch's coupling cancelled it. Its source is outside the core's drawing, and "Gain of the whole stage" below takes it apart. The residue bench still meets its 0.5% limit at both corners, and reset_settling at sf_cold (0.057%) was already over its 0.05% limit before the change.
 
 **Phase line beside the amplifiers' inner nodes.** On commit 5603e0e ph1c, which runs the whole channel to XMCR at both outer ends, lay beside o1 of amplifier p (15.9 fF), vdda of amplifier n (15.6 fF), both tails and vgc of amplifier p (5 fF each), so each ph1c edge kicked the two amplifiers differently. The phase and decision lines now take their own tracks under vss (commit 42c5324), and o1 of amplifier p has 1.0 fF to ph1c, as on commit bed851b. The residue bench at sf_cold moved only from 1.547% to 1.424%.
 
 **Reset memory at sf_cold.** On the new layout the residue bench's error comes from the two conversions at x = ±0.1 V that follow the ±0.49 V ones, which read 2.9 mV too large in the sign of the previous residue (commit 42c5324; -0.4 mV, in the other sign, on commit bed851b). The reset leaves -0.66 mV on vg after a +0.48 V residue and +0.67 mV after -0.48 V, against +0.26 and -0.24 mV on commit bed851b. Two copies of that run with the extracted netlist edited showed where it comes from. Without the C elements between each output and its tail line (XM10's own 30 fF) error_pct fell to 1.077% and reset_error_pct to 0.232%, while 21 fF added between ibias1 and ibias2 (as the old channel had them side by side) changed nothing (1.422%). So about a quarter of the memory is the output kicking the tail line through XM10, which goes once XM10 has its own bias line. The rest is the reset ring described under Amplifier (about 1 mV left on vg 50 ns after a 0.48 V residue at sf_cold): the layout moved the point of the ring at which ph1 opens, and the old layout happened to sample it nearer a zero crossing. With the amplifier's bias change merged (commit 6f4007d) the reset leaves -0.20 mV and +0.17 mV after the ±0.48 V residues, and the bench gives 0.044% and 0.057%.
+
+**Gain of the whole stage.** After the replicas the residue bench read 0.405% at tt where the core bench read 0.129%, on the same extraction (commit c2b78ac, `signoff sim signoff/residue_stage.toml residue --corner tt --samples 0` and `signoff sim signoff/core.toml core --corner tt --samples 0`, extracted core; the core bench gives 0.129% on the finger-merged netlist too). Nothing in the stage's own circuit makes the difference. The two benches measured differently in two ways, and the stage's bias block adds a little at sf_cold.
+
+The residue bench takes the outputs where the next stage's lph1 crosses vdd/2, and by then that stage's sampling edge has been under way for about 0.1 ns. lph1 couples through the next stage's reset switches onto its vg, and its bottom plates follow through input switches whose resistance depends on the signal. Both of our outputs drop by 1 to 2 mV, and their difference grows by 0.66 mV at a 0.48 V residue (0.14%) up to the crossing and swings by several mV right after it. This is the next stage's own sampling error, which belongs in that stage's gain, just as our own input sampling edge is part of ours. Taken 0.5 ns before the crossing (as the core bench reads 0.5 ns before its load's edge), the same waveforms give error_pct 0.277% at tt and 0.217% at sf_cold, against 0.405% and 0.377%. Between 3 ns and 0.2 ns before the crossing the tt reading moves by under 0.03 mV, and the sf_cold one, where the amplifier is still settling, by 0.17 mV at 0.48 V, so the exact lead matters little. bench/residue_figures.py still reads at the crossing. With `outp` and `outn` taken at `read - 0.5e-9` in `conversions()`, and the amplify times left on the crossing, it gives the figures above.
+
+The order of the conversions is the second part. What the reset leaves on vg after a large residue adds to the next conversion in that residue's sign (-0.11 to -0.13 mV on vg after +0.49 V at tt). The residue bench puts x = ±0.1 V right after ±0.49 V on purpose. The old core bench read its small conversion (0.2 V) after -0.45 V, where the memory took error away, and its worst figure was the 0.45 V conversion after x = 0. A scratch core bench with twelve conversions at tt read x = 0.1 V at +0.306 mV after x = 0 and +0.527 mV after 0.49 V, and x = 0.2 V at +0.473 mV after -0.45 V and +0.778 mV after 0.45 V. The core bench now runs the residue bench's inputs in its order (0, 0, 0.49, 0.1, -0.49, -0.1 V), and the worst of its conversions is x = 0.1 V after 0.49 V at every corner we ran.
+
+The rest is the stage's own blocks. Each of the following was put into a scratch copy of the core bench alone, with the residue bench's order, or taken out of a scratch copy of the residue bench.
+
+| Block of the stage | Change at x = 0.1 V, tt | Change at x = 0.1 V, sf_cold | Change at x = 0.49 V, sf_cold |
+|---|---|---|---|
+| Bias block in place of the ideal 10 uA reference | +0.016 mV | +0.117 mV (core bench), +0.044 mV (residue bench) | +0.33 mV (core bench), +0.46 mV (residue bench) |
+| Ladder's vx in place of 0.375 V through 2 kohm and 2 pF | under 0.001 mV | under 0.001 mV | -0.005 mV |
+| Both comparators on vinp and vinn, strobed as ph1 falls | -0.001 mV (residue bench, comparators fed from copies of the inputs), +0.0015 mV at x = 0.2 V (core bench, old order) | not run | not run |
+| Next stage's comparators, fed from copies of our outputs | -0.006 mV at the crossing | not run | not run |
+
+The ladder's vx moves from 370 to 380 mV at tt between the sampling and the reading, but both amplifiers see it alike. vref is 499.97 mV at the sampling instant and 499.98 mV at the reading, so the nominal 0.5 V in the residue bench's ideal costs under 0.01%. With the bias block replaced by the core bench's reference and the outputs read 0.5 ns early, the residue bench at sf_cold gives +0.158, +0.389, +0.012 and -0.348 mV for x = 0.49, 0.1, -0.49 and -0.1 V, against +0.126, +0.327, +0.041 and -0.290 mV in the new core bench, so what remains of the phase lines, the load and the comparators is under 0.07 mV there.
+
+| Step, x = +0.1 V after +0.49 V | tt | sf_cold |
+|---|---|---|
+| Residue bench, read at the lph1 crossing | +0.810 mV, 0.405% | +0.754 mV, 0.377% |
+| Same waveforms, read 0.5 ns earlier | +0.554 mV, 0.277% | +0.433 mV, 0.217% |
+| Residue bench, read 0.5 ns earlier, bias block replaced | not run | +0.389 mV, 0.194% |
+| New core bench | +0.545 mV, 0.273% | +0.327 mV, 0.164% |
+| Scratch core bench, x = 0.1 V after x = 0 | +0.306 mV, 0.153% | not run |
+
+At tt the 0.276% between the two benches is thus 0.128% from the reading instant, 0.144% from the choice and order of the conversions (0.129% at 0.45 V after x = 0 in the old core bench, 0.273% at 0.1 V after 0.49 V in the new one) and 0.004% from the stage's blocks. On commit 6eebb6b the core's own gain was about 0.3% low, which cancelled the first two parts and gave the 0.16% that the residue bench read there. The new core bench reads 0.273% at tt and 0.164% at sf_cold (`signoff sim signoff/core.toml core --corner tt` and `--corner sf_cold`, `--samples 0`, commit 54eb850, extracted core), The core's own part is its gain at x = 0.1 V after x = 0 (0.15% at tt).
 
 ## Crossings
 
