@@ -269,7 +269,7 @@ What is left is under 0.1 fF for each of the two differential units, with opposi
 
 **Reset memory at sf_cold.** On the new layout the residue bench's error comes from the two conversions at x = ±0.1 V that follow the ±0.49 V ones, which read 2.9 mV too large in the sign of the previous residue (commit 42c5324; -0.4 mV, in the other sign, on commit bed851b). The reset leaves -0.66 mV on vg after a +0.48 V residue and +0.67 mV after -0.48 V, against +0.26 and -0.24 mV on commit bed851b. Two copies of that run with the extracted netlist edited showed where it comes from. Without the C elements between each output and its tail line (XM10's own 30 fF) error_pct fell to 1.077% and reset_error_pct to 0.232%, while 21 fF added between ibias1 and ibias2 (as the old channel had them side by side) changed nothing (1.422%). So about a quarter of the memory is the output kicking the tail line through XM10, which goes once XM10 has its own bias line. The rest is the reset ring described under Amplifier (about 1 mV left on vg 50 ns after a 0.48 V residue at sf_cold): the layout moved the point of the ring at which ph1 opens, and the old layout happened to sample it nearer a zero crossing. With the amplifier's bias change merged (commit 6f4007d) the reset leaves -0.20 mV and +0.17 mV after the ±0.48 V residues, and the bench gives 0.044% and 0.057%.
 
-**Gain of the whole stage.** After the replicas the residue bench read 0.405% at tt where the core bench read 0.129%, on the same extraction (commit c2b78ac, `signoff sim signoff/residue_stage.toml residue --corner tt --samples 0` and `signoff sim signoff/core.toml core --corner tt --samples 0`, extracted core; the core bench gives 0.129% on the finger-merged netlist too). Nothing in the stage's own circuit makes the difference. The two benches measured differently in two ways, and the stage's bias block adds a little at sf_cold.
+**Gain of the whole stage.** After the replicas the residue bench read 0.405% at tt where the core bench read 0.129%, on the same extraction (commit c2b78ac, `signoff sim signoff/residue_stage.toml residue --corner tt --samples 0` and `signoff sim signoff/core.toml core --corner tt --samples 0`, extracted core; the core bench gives 0.129% on the finger-merged netlist too). Almost all of the difference lies in how the two benches measured, in two ways, and the stage's bias block adds a little at sf_cold. The figures below come from those commands at tt and sf_cold on commit c2b78ac and from scratch copies of their run decks, each with one change.
 
 The residue bench takes the outputs where the next stage's lph1 crosses vdd/2, and by then that stage's sampling edge has been under way for about 0.1 ns. lph1 couples through the next stage's reset switches onto its vg, and its bottom plates follow through input switches whose resistance depends on the signal. Both of our outputs drop by 1 to 2 mV, and their difference grows by 0.66 mV at a 0.48 V residue (0.14%) up to the crossing and swings by several mV right after it. This is the next stage's own sampling error, which belongs in that stage's gain, just as our own input sampling edge is part of ours. Taken 0.5 ns before the crossing (as the core bench reads 0.5 ns before its load's edge), the same waveforms give error_pct 0.277% at tt and 0.217% at sf_cold, against 0.405% and 0.377%. Between 3 ns and 0.2 ns before the crossing the tt reading moves by under 0.03 mV, and the sf_cold one, where the amplifier is still settling, by 0.17 mV at 0.48 V, so the exact lead matters little. bench/residue_figures.py still reads at the crossing. With `outp` and `outn` taken at `read - 0.5e-9` in `conversions()`, and the amplify times left on the crossing, it gives the figures above.
 
@@ -294,7 +294,7 @@ The ladder's vx moves from 370 to 380 mV at tt between the sampling and the read
 | New core bench | +0.545 mV, 0.273% | +0.327 mV, 0.164% |
 | Scratch core bench, x = 0.1 V after x = 0 | +0.306 mV, 0.153% | not run |
 
-At tt the 0.276% between the two benches is thus 0.128% from the reading instant, 0.144% from the choice and order of the conversions (0.129% at 0.45 V after x = 0 in the old core bench, 0.273% at 0.1 V after 0.49 V in the new one) and 0.004% from the stage's blocks. On commit 6eebb6b the core's own gain was about 0.3% low, which cancelled the first two parts and gave the 0.16% that the residue bench read there. The new core bench reads 0.273% at tt and 0.164% at sf_cold (`signoff sim signoff/core.toml core --corner tt` and `--corner sf_cold`, `--samples 0`, commit 54eb850, extracted core), The core's own part is its gain at x = 0.1 V after x = 0 (0.15% at tt).
+At tt the 0.276% between the two benches is thus 0.128% from the reading instant, 0.144% from the choice and order of the conversions (0.129% at 0.45 V after x = 0 in the old core bench, 0.273% at 0.1 V after 0.49 V in the new one) and 0.004% from the stage's blocks. On commit 6eebb6b the core's own gain was about 0.3% low, which cancelled the first two parts and gave the 0.16% that the residue bench read there. The new core bench reads 0.273% at tt and 0.164% at sf_cold (`signoff sim signoff/core.toml core --corner tt` and `--corner sf_cold`, `--samples 0`, commit 54eb850, extracted core). The core's own part is its gain at x = 0.1 V after x = 0 (0.15% at tt).
 
 ## Crossings
 
