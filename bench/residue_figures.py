@@ -32,6 +32,8 @@ def read_table(path):
     return {name.lower(): column for name, column in zip(names, data)}
 
 
+READ_LEAD = 0.5e-9
+
 COLUMNS = ("v(clk)", "v(ph2)", "v(lph1)", "v(voutp)", "v(voutn)", "v(vinp)", "v(vinn)", "v(dhi)", "v(dlo)",
            "v(ldhi)", "v(ldlo)", "v(ready)", "v(xdut.xph.timeout_fall)", "v(xdut.xph.done_both)", "v(xdut.vgp)",
            "v(xdut.vgn)", "v(vmid)")
@@ -108,7 +110,10 @@ def conversions(table, vref):
             raise BenchError(f"conversion sampled at {sample * 1e9:.1f} ns: the comparators never both signalled done")
         x = value_at(time, table["v(vinp)"], sample) - value_at(time, table["v(vinn)"], sample)
         common = (value_at(time, table["v(vinp)"], sample) + value_at(time, table["v(vinn)"], sample)) / 2
-        outp, outn = value_at(time, table["v(voutp)"], read), value_at(time, table["v(voutn)"], read)
+        # The load's own sampling edge couples onto our outputs through its switches for about
+        # 0.1 ns before lph1 crosses mid-rail, so the residue is read just ahead of that edge.
+        held = read - READ_LEAD
+        outp, outn = value_at(time, table["v(voutp)"], held), value_at(time, table["v(voutn)"], held)
         taken = decision(value_at(time, table["v(dhi)"], read), value_at(time, table["v(dlo)"], read), mid)
         settled = read + 20e-9
         next_taken = decision(value_at(time, table["v(ldhi)"], settled), value_at(time, table["v(ldlo)"], settled), mid)

@@ -281,3 +281,18 @@ def test_file_round_trip(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "bias_kick_mv = 0.07\n" in printed
     assert "over range, left out of error_pct" in printed
+
+
+def test_residue_is_read_ahead_of_the_load_edge():
+    # the +0.49 V conversion is read where lph1 falls, 301 ns into the record
+    table = synthetic(SCHEDULE)
+    edge = (table["time"] >= 300.8e-9) & (table["time"] < 301.2e-9)
+    table["v(voutp)"][edge] += 2e-3
+    table["v(voutn)"][edge] -= 2e-3
+    assert run(table)["error_pct"] < 1e-6
+
+    moved = synthetic(SCHEDULE)
+    early = (moved["time"] >= 300.3e-9) & (moved["time"] < 301.2e-9)
+    moved["v(voutp)"][early] += 2e-3
+    moved["v(voutn)"][early] -= 2e-3
+    assert run(moved)["error_pct"] == pytest.approx(100 * 4e-3 / 0.48, rel=0.01)
