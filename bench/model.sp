@@ -26,9 +26,17 @@ VMID vmid 0 {vdd/2}
 .param x7=0.42 x8=0.26 x9=0.10 x10=-0.06 x11=-0.22 x12=-0.38
 .param cm=0.4 low=50n
 
-* wake-up edges every tw from 20 ns, the seventh (ready) at r0, then conversions every period
-.param tw=100n
-.param r0={20n+6*tw}
+* wake-up as in the residue bench: six edges wake_step apart from 20 ns (amp_en at the third),
+* the sixth held high for wake_hold so that the amplifiers start up in reset, then ready (r0)
+* after one clock low time, then conversions every period
+* With 100 ns edges the amplifiers ran wake-up conversions half biased, and what the reset left
+* of them put the zero-input conversion 3 mV off at ss_hot in one draw.
+.param wake_step=20n wake_hold=360n
+.param tw={wake_step} hold={wake_hold}
+.csparam edge_step={wake_step}
+.csparam hold_step={wake_hold}
+.param e6={20n+5*tw}
+.param r0={e6+hold+low}
 .param period={50n+low}
 .param conversions=13
 .param tstop={r0+conversions*period+15n}
@@ -38,7 +46,7 @@ VWAKE wake_src 0 PWL(0 0
 + {20n+2*tw} 0 {20n+2*tw+0.3n} {vdd} {20n+2*tw+tw/2} {vdd} {20n+2*tw+tw/2+0.3n} 0
 + {20n+3*tw} 0 {20n+3*tw+0.3n} {vdd} {20n+3*tw+tw/2} {vdd} {20n+3*tw+tw/2+0.3n} 0
 + {20n+4*tw} 0 {20n+4*tw+0.3n} {vdd} {20n+4*tw+tw/2} {vdd} {20n+4*tw+tw/2+0.3n} 0
-+ {20n+5*tw} 0 {20n+5*tw+0.3n} {vdd} {20n+5*tw+tw/2} {vdd} {20n+5*tw+tw/2+0.3n} 0)
++ {e6} 0 {e6+0.3n} {vdd} {e6+hold} {vdd} {e6+hold+0.3n} 0)
 * the running clock starts at r0, in series with the wake-up edges
 VRUN clk_src wake_src PULSE(0 {vdd} {r0} 0.3n 0.3n 49.7n {period})
 
@@ -190,14 +198,16 @@ setcirc 2
 * after our ph2 rises
 option reltol=1e-3
 alterparam tw=30n
+alterparam hold=15n
 reset
-tran 1n 180n
-meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=155n
-meas tran load_sample when v(lph1)=v(vmid) fall=1 td=170n
-let low = 40n + (ph2_start - 155n) - (load_sample - 170n)
-alterparam tw=100n
+tran 1n 150n
+meas tran ph2_start when v(ph2)=v(vmid) rise=1 td=125n
+meas tran load_sample when v(lph1)=v(vmid) fall=1 td=140n
+let low = 40n + (ph2_start - 125n) - (load_sample - 140n)
+alterparam tw = $&edge_step
+alterparam hold = $&hold_step
 alterparam low = $&low
-let tend = 620n + 13 * (50n + low) + 15n
+let tend = 20n + 5 * edge_step + hold_step + low + 13 * (50n + low) + 15n
 reset
 * @recheck@
 option reltol=1e-4

@@ -26,10 +26,12 @@ XMQNOFF nq enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.
 XMQK pb2 nq vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB2 pb2 pb2 vdda vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMPB2OFF pb2 en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* XM10's gate is fed through about 20 kohm, which with its own gate capacitance filters the
-* mirror devices' noise above about 3 MHz. Without it XMQK and XMQN each put 60 uV into
-* the phase-1 noise at tt.
-XRPB pb2 pbf vss sky130_fd_pr__res_high_po W=0.35 L=21
+* XM10's gate is fed through about 40 kohm, which with its own gate capacitance filters the
+* mirror devices' noise above about 1 MHz. The output's swing reaches this gate through about
+* 30 fF of XM10's own drawn gate-drain wiring, and a slow line carries that kick through
+* phase 1 as a near constant, where a fast one (1 to 5 kohm) moved XM10's current while the
+* reset settled. Much above 40 kohm the line is not up by the end of the wake-up.
+XRPB pb2 pbf vss sky130_fd_pr__res_high_po W=0.35 L=42
 
 * pmos cascode bias
 * The replica stack runs at the pair's and the cascode's current density, so d1 and d2
