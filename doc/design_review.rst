@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the residue stage was read against the specification by reviewers who had no part in it, and each fault they could show with a worked case was fixed in the plan before design started. A second reading of the plan added R10 to R12, and a review of the first cut R13 to R23. The table keeps every finding with the bench or run that now covers it. A status of "open" means the bench runs but the row is not met yet, and the row stands on the pending list with its best figure. Figures of R1 to R12 are from the schematic, from the `.ci/run` run on a clean clone of commit dddea99 unless a cell names a scratch run (a deck copied and run by hand in ngspice) or a bench run (`signoff sim` of one bench). Figures of R13 to R23 name their runs.
+The plan of the residue stage was read against the specification by reviewers who had no part in it, and each fault they could show with a worked case was fixed in the plan before design started. A second reading of the plan added R10 to R12, a review of the first cut R13 to R23, the model and flow work R24 to R27, a review of the corners and the drawn core R28 to R34, and a reading of the plan revised with them R35 to R39. The table keeps every finding with the bench or run that now covers it. A status of "open" means the bench runs but the row is not met yet, and the row stands on the pending list with its best figure. Figures of R1 to R12 are from the schematic, from the `.ci/run` run on a clean clone of commit dddea99 unless a cell names a scratch run (a deck copied and run by hand in ngspice) or a bench run (`signoff sim` of one bench). Figures of R13 to R23 name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ The plan of the residue stage was read against the specification by reviewers wh
    * - R23
      - high
      - What the reset leaves of a large residue on vg is sampled into the next, smaller residue.
-     - The residue bench orders its inputs 0, +0.49, +0.1, -0.49, -0.1 V and prints the differential vg at each clock falling edge as a share of the previous residue.
-     - Row reset_settling. Open: 0.242% at sf_cold and 0.053% at fs_cold on the extracted core (run D of the README, commit 30607cf), 0.069% and 0.058% on the schematic (residue bench runs at commit a017c49), where the reset loop rings, three recorded attempts in the design notes.
+     - The residue bench converts 0, +0.49, -0.2, -0.6 (over range), +0.2, +0.3, -0.3, +0.05 and -0.05 V, so every decision region gives residues near 0.1 V of both signs and each large residue is followed by a small one, and prints the differential vg at each clock falling edge as a share of the previous residue.
+     - Row reset_settling. Open: 0.111% at sf_cold and 0.059% at fs_cold on the extracted core with the new inputs (bench runs of commit 1744258), see R28.
    * - R24
      - medium
      - The model's noise parameter sums the copy's vg noise in reset and its output noise in phase 2 through the MIM units alone, without the vg parasitics, the amplifier's input capacitance or the charge factor of the noise bench, so it reads lower than the noise bench.
@@ -147,3 +147,63 @@ The plan of the residue stage was read against the specification by reviewers wh
      - The PDK has its 1.35 V slow library only at -40 C, outside the 0 to 70 C range, and the flow has one set of extraction rules for both corners.
      - The flow times ss_n40C_1v35 and ff_n40C_1v65, which bracket the supply, with a 5% derate. The clock period is 100 ns and the sequencer holds a three-bit counter, so the temperature is not expected to matter, but no 0 to 70 C library was timed.
      - Rows flow_setup and flow_hold.
+   * - R28
+     - high
+     - The reset does not settle at sf_cold. Each vg jumps by about 60 mV at the start of phase 1 and rings at 25 to 35 MHz, leaving 0.3 to 0.5 mV of vgp - vgn at the sampling instant without mismatch (reset_settling 0.242%) and up to 1.5 mV with it (residue 2.05%). The NMOS-referenced bias gives 13 uA at sf_cold.
+     - The bias is a beta multiplier on two pfet_01v8_lvt at the pair's L and density, and the tail's diode closes through a copy of the pair, so the pair's gm rises from 1.25 to 1.45 mS at sf_cold. Cr sits behind about 430 ohm, which puts the Cr branch's zero near the second pole and adds 4 to 10 degrees of reset margin. The 4 ns target for Cr,tot/gm1 is not reached (4.93 ns at sf_cold, 5.00 ns at ss_hot), for the reason given in the design notes.
+     - Rows reset_settling and residue. Open: on the old inputs the extracted core gave 0.057% at sf_cold. The new inputs (R23 below, and a 0.1 V residue after the over-range input) give 0.030 to 0.048% at tt, ss_hot and ff_hot and 0.059% and 0.111% at fs_cold and sf_cold (bench runs of commit 1744258, extracted core). The floor at sf_cold, Cr,tot/gm1 under about 3.7 ns, and three recorded attempts are in the design notes.
+   * - R29
+     - high
+     - XM10 hangs on the tail's line, and each output also runs beside its own ibias line (30 fF in the extraction of commit bed851b), so the output's swing kicks the two tails' lines in opposite directions.
+     - XM10 has a bias line of its own (XMQS, XMQN, XMQK, XMPB2) behind about 40 kohm, and the tail's lines run on their own channel tracks under a vdd shield. Each output's coupling to its tail line is 0 in the extraction.
+     - Row bias_kick on the residue bench's bias_kick_mv. Open: 0.17 to 0.35 mV on the extracted core (bench runs of commit 1744258), 0.06 to 0.09 mV on the schematic. The remaining kick is XM10's own gate-drain wiring (30 fF), which moves XM10's line and reaches ibias through vdda.
+   * - R30
+     - high
+     - The noise row has no floor to stand against.
+     - To be taken with the noise work on the amplifier that the reset work leaves.
+     - Noise bench, next work. The row stands on the pending list (383 to 509 uV, run E).
+   * - R31
+     - medium
+     - The noise bench estimates on the schematic core, without the drawn core's wire capacitance on vg and the outputs.
+     - scripts/wire_caps.py reads the wire capacitance of named nets and pairs from the extraction. The noise deck is to take it at run time.
+     - Noise bench, next work. The wire capacitance of the new floorplan is in the design notes (178 and 181 fF on vgp and vgn).
+   * - R32
+     - medium
+     - The kit's on-switch noise is 0.82 to 0.87 of kT/C, so the switches' share reads low.
+     - The switches' term divided by the measured ratio, and an own row on the resistor copy.
+     - Noise bench, next work. Row noise_known_answer stays on the pending list.
+   * - R33
+     - medium
+     - No planted circuit fault is judged in CI on a figure of the model.
+     - A short own model row at tt and a fault aimed at it (R39).
+     - Next work. The decoder fault is still judged on function_tt, which is met again at 0.26% (bench run of commit 1744258).
+   * - R34
+     - low
+     - The array sat at one end of a 1136 by 159 um strip, with each output carrying 0.6 pF of wire and each vg 0.19 pF.
+     - The array sits between the two amplifiers, each amplifier runs outward from its input pair to its compensation beside its second stage, and the vg lines are short. A replica of each reset switch's wiring from the other feedback net balances the coupling that the reset switch adds in parallel with Ccm1.
+     - DRC, LVS and core_function (signoff/core.toml). Closed: 1303.5 by 145 um, vgp and vgn 183 and 186 fF, voutp and voutn 559 and 555 fF, core_function 0.11 to 0.31% with the residue bench's order of inputs (design notes).
+   * - R35
+     - high
+     - The noise floor was taken with gamma = 0.5, F = 1.8 and beta 0.21; with the drawn core's vg and gamma = 0.65 it is near 230 uV at fs_cold.
+     - The floor goes in the design notes with the design's own figures.
+     - Noise bench and design notes, next work.
+   * - R36
+     - high
+     - A decoupling capacitor that holds ibias to 0.1 mV must be about 75 pF, which the bias current cannot charge within the wake-up.
+     - No decoupling capacitor. XM10 on its own line, the tail's lines away from the outputs.
+     - Wake rows at every corner (run E) and the bias_kick row, see R29.
+   * - R37
+     - high
+     - Raising Cr,tot for noise slows the reset, and paying with current breaks the power and headroom rows.
+     - Cr,tot stays at 6.4 pF and the pair's gm is held by the bias. A band limit switched in late in phase 1 was tried on the loop bench and left 3 to 12 degrees of reset margin without Cr, so none is added.
+     - Rows reset_settling and residue, loop bench margins (55.6 to 59.5 degrees for the reset on the extracted core).
+   * - R38
+     - medium
+     - A bleed of two thirds of the pair's current cuts a cascode off at every reset.
+     - No bleed is built. At most half, if one is tried for noise.
+     - Next work, with the noise.
+   * - R39
+     - medium
+     - A fault on model_agreement reruns four model benches, about 20 CPU-minutes.
+     - An own model row at tt on one draw and a short ramp.
+     - Next work.

@@ -109,6 +109,36 @@ Active power at tt is 2.03 mW (1.98 mW before) and one amplifier draws 655 uA th
 
 **Residue with mismatch at sf_cold and fs_cold.** `signoff sim signoff/residue_stage.toml residue --corner sf_cold,fs_cold --samples 6` on commit 8df39c8 (extracted core, the CI seed) gives 0.036 to 0.143% at fs_cold and 0.088 to 0.556% at sf_cold, where draw 4 misses (0.21, 0.16, 0.09, 0.56, 0.24 and 0.25% for draws 1 to 6). On commit bed851b six of those 30 draws missed, up to 2.05% at sf_cold. In draw 4 the reset leaves 425 uV on vg after the +0.48 V residue and 358 uV after the -0.48 V one (0.089% and 0.075%), and the following 0.2 V residues read 0.55% and 0.41% large, while its zero-input conversions move from -3.62 to -4.06 mV over the run. The mismatch thus enlarges the same two parts seen without it, the lines still settling after wake-up and the vbn and XM10 gate lines' slow tails after each large residue. The residue row at ss_hot, tt and ff_hot with mismatch was not run for this change.
 
+**Reset memory on the drawn core with the new inputs.** The residue bench's new inputs judge residues of 0.1 V right after residues of 0.48 V and after the over-range input (-0.7 V), so what the reset leaves of the previous residue on vg now sets the figure. On the extracted core (merge commit cdfdeec, `signoff run signoff/residue_stage.toml -j 6`, run E) error_pct was 0.74% at tt and 2.96% at sf_cold, reset_error_pct 0.065% and 0.148%, and bias_kick_mv 0.27 and 0.46 mV, against 0.164%, 0.215%, 0.013 to 0.018% and 0.06 to 0.09 mV on the schematic core. At sf_cold the reset after the over-range input starts from -437 mV of differential vg, slews for about 10 ns at about 21 V/us a side, overshoots to +108 mV and leaves +1.04 mV at the sampling instant (bench waveforms of run E). Copies of the sf_cold deck of commit cdfdeec with chosen C elements of the extraction taken out showed where the drawn core adds its share:
+
+| C elements taken out | error_pct | reset_error_pct | bias_kick_mv |
+|---|---|---|---|
+| none (run E) | 2.96 | 0.148 | 0.46 |
+| every coupling of an amplifier's inner net, except to vdd and vss | 0.99 | 0.061 | 0.09 |
+| inner nets to vgp, vgn, voutp, voutn, fbp, fbn, vx, ibias1, ibias2 | 1.64 | 0.094 | 0.09 |
+| inner nets among themselves | 2.41 | 0.127 | 0.47 |
+| voutp and voutn to XM10's gate line (pbf), 30 fF each | 2.04 | 0.112 | 0.10 |
+| tail to ibias (30 fF each) | 2.74 | 0.138 | 0.44 |
+| every coupling of ibias1 and ibias2 to inner nets | 2.69 | 0.136 | 0.45 |
+| vg to tail, d1 and d2 (27 fF a side) | 2.81 | 0.142 | 0.46 |
+| vgc and vbn to anything but the rails | 2.73 | 0.142 | 0.47 |
+| o1 to anything but the rails | 2.81 | 0.142 | 0.46 |
+
+No one coupling carries it except XM10's gate-drain wiring, which alone accounts for the bias-line figure: the output's swing kicks pbf, and pbf reaches ibias through vdda (32 fF and 38 fF). The rest is spread over the amplifiers' many-finger devices, whose gate and drain columns run side by side.
+
+**Bias lines, three attempts.** Each attempt is a bench run of the residue bench at tt and sf_cold on the extracted core, against run E.
+
+| Attempt | error_pct tt, sf_cold | reset_error_pct tt, sf_cold | bias_kick_mv tt, sf_cold |
+|---|---|---|---|
+| Run E, XRPB about 20 kohm | 0.74, 2.96 | 0.066, 0.148 | 0.27, 0.46 |
+| ibias at 40 uA (bias outputs and XMPB doubled) and vbn at 20 uA | 0.83, 3.21 | 0.069, 0.172 | 0.27, 0.48 |
+| XRPB about 1 kohm, 5 kohm, 60 kohm, 80 kohm (sf_cold, copies of the same deck) | 4.81, 4.56, 2.24, 834 | 0.205, 0.202, 0.119, 307 | 0.34, 0.43, 0.27, 3.2 |
+| XRPB about 40 kohm (kept, commit 1744258, read 0.5 ns ahead of the load's edge) | 0.26, 1.89 | 0.048, 0.111 | 0.21, 0.35 |
+
+Stiffer tail and cascode lines changed nothing, so the lines' impedance is not what holds the memory. A fast XM10 line follows the kick while the reset settles and moves XM10's current then, which is worse, and a slow one carries the kick through phase 1 as a near constant. At about 80 kohm the line is not up when the first conversion runs. With about 40 kohm the copy of that deck gave 2.06% against 2.96%, the wake bench 0.0068 to 0.0083% at ss_hot and sf_cold, and the noise bench at tt 428 uV against 431 uV (bench runs of commit 1744258).
+
+**Floor of the reset after the over-range input.** The residue of 0.1 V that follows the over-range input may carry at most about 0.3 mV of reset memory once gain, mismatch and charge injection have their 0.2%. What vg keeps reaches the output about 3.7 times larger, so the reset must leave under about 80 uV of a differential vg that starts at up to 0.44 V, which is 8.6 time constants. At sf_cold about 10 ns of the 42 ns from ph1 rising to the sampling instant go to slewing, so the linear part needs Cr,tot/gm1 under about 3.7 ns there. The ota bench gives 4.93 ns (Cr,tot 7.2 pF with the MIM high, gm1 1.45 mS), which leaves e^-6.5 of 0.44 V, about 0.66 mV, close to the 0.8 mV the stage leaves now. Reaching 3.7 ns asks for gm1 near 1.95 mS at sf_cold, a third more than now, which in moderate inversion costs about 80% more tail current and breaks the 700 uA row at tt and the 59 mV top margin at sf_cold, or for Cr near 2.5 pF, which the second pole (XM9's gate on o1) cannot carry (Cr = 3.4 pF gave 0.306% of reset error, above). At tt (3.64 ns) and ff_hot (2.70 ns) the same estimate stays under the limit, as the bench shows. The slow-PMOS corners stay on the pending list with this floor. The layout lever (couplings of the amplifiers' inner nodes, above) is the next work.
+
 ## Phases
 
 **Phase-2 timeout shorter than the comparators.** With three dlygate4sd3 cells the timeout came 0.19 ns after both comparators were done at tt, and before them at ss_hot, ss_cold and ff_hot (scratch run of the phases block with both comparators and the ladder, input 25 mV past the threshold). Six such cells gave 2.5 ns at ff_hot, 4.1 ns at tt, 3.4 ns at ss_hot and 9.0 ns at sf_cold in the same scratch run, which left ss_hot only 0.06 ns of margin, because the kit's delay cells are slow where the PMOS is slow while the comparators are slowest at ss. The six cells are now clkdlybuf4s50 (see the leaky delay cell below), giving 2.6 ns at ff_hot, 4.1 ns at tt, 6.9 ns at ss_hot and 9.1 ns at sf_cold, at least 1.1 ns behind the comparators at each.
