@@ -6,6 +6,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from merge_fingers import logical_lines
+
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "meg": 1e6, "k": 1e3, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt]?)f?$")
@@ -16,18 +18,6 @@ def value(text):
     if not match:
         raise ValueError(f"unreadable capacitance '{text}'")
     return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise ValueError("continuation line before any statement")
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
 
 
 def read_caps(text):
