@@ -58,9 +58,9 @@ In phase 1 (clk high) both amplifiers are unity-gain buffers that hold their vir
 
 | Mode | en | Clock | Current sources | Outputs | Consumption |
 |---|---|---|---|---|---|
-| Power-down | low | stopped by the clock gate | off (Vgs = 0) | voutp, voutn pulled to vss; dhi, dlo, ready low | 0.29 uA at most (1.65 V, 70 C, ff_hot, clock running) |
+| Power-down | low | stopped by the clock gate | off (Vgs = 0) | voutp, voutn pulled to vss; dhi, dlo, ready low | 0.42 uA at most (1.65 V, 70 C, fs_cold, clock running) |
 | Waking | high | running | bias from the first clock, amplifiers from the third | not valid until ready | |
-| Active | high, ready high | running | on | residue each period | 1.98 mW from vdd and vref at 1.5 V, 27 C, tt |
+| Active | high, ready high | running | on | residue each period | 2.02 mW from vdd and vref at 1.5 V, 27 C, tt |
 
 ### Wake-up sequence
 
@@ -71,7 +71,7 @@ In phase 1 (clk high) both amplifiers are unity-gain buffers that hold their vir
 | 7 | ready |
 | 8 | first residue with ready high, about 800 ns after en |
 
-en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. The first residue with ready high lies within 0.002% of full scale of the steady-state residue at every corner (wake row).
+en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. The first residue with ready high lies within 0.01% of full scale of the steady-state residue at every corner (wake row, run C).
 
 The plot is a wake bench run at tt without mismatch, on commit f8e5358 (the first step of `make plots`), with the extracted core.
 
@@ -79,46 +79,47 @@ The plot is a wake bench run at tt without mismatch, on commit f8e5358 (the firs
 
 ## Performance
 
-Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run D is the whole `signoff run signoff/residue_stage.toml` of commit 30607cf. Run M is `signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` of commit 5e71f96, and run F is the flow bench of commit 7e0d4c4. The whole sign-off of commit a14134e on a clean clone gave the same figures for every row.
+Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run C is `.ci/run` on a clean clone of commit a81d913, the whole `signoff run` of signoff/residue_stage.toml and signoff/core.toml.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| Residue error, typical corner | ≤ 0.5% | 0.137% | tt | extracted | D | met |
-| Residue error, every corner | ≤ 0.5% | 0.302% | fs_cold | extracted | D | met |
-| Residue error with mismatch | ≤ 0.5% | 2.05% | sf_cold, draw 6 | extracted | D | missed (6 of 30 draws) |
-| Output offset, untrimmed | ≤ 110 mV | 4.23 mV | ff_hot, draw 6 | extracted | D | met |
-| Comparator threshold error, untrimmed | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | D | met |
-| Threshold error plus offset | ≤ 110 mV | 45.1 mV | | | D | met |
-| Common-mode gain | 0.8 to 1.2 | 1.0007 to 1.0036 | fs_cold | extracted | D | met |
-| First residue after enable against steady state | ≤ 0.5% | 0.0013% | fs_cold | extracted | D | met |
-| Time from enable to the first residue with ready | ≤ 1000 ns | 800 ns | ss_hot | extracted | D | met |
-| Active power, 1.5 V, 27 C, tt | ≤ 2.4 mW | 1.98 mW | tt | extracted | D | met |
-| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.286 uA | ff_hot | extracted | D | met |
-| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 498 uV | fs_cold | schematic | D | missed |
-| Phase margin, differential loop | ≥ 60 deg | 69.2 deg | ff_hot | extracted | D | met |
-| Phase margin, common-mode loop | ≥ 45 deg | 55.3 deg | ff_hot | extracted | D | met |
-| Phase margin, reset | ≥ 45 deg | 47.0 deg | ff_hot | extracted | D | met |
-| Bias start-up to 1% | ≤ 200 ns | 144.5 ns | fs_cold | schematic | D | met |
-| Model against transistors, slow ramp | ≤ 1 mV rms | 0.392 mV | tt, draw 1 | model and extracted | M | met |
-| Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | 56.19 dB | ss_hot, draw 1 | model | M | met |
-| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | Icarus | D | met |
-| Router violations | 0 | 0 | | flow | F | met |
-| Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.93 ns | fast, recovery of en | flow | F | met |
-| Hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.26 ns | fast | flow | F | met |
-| Amplifier supply current, tt (own row) | ≤ 700 uA | 638 uA | tt | schematic | D | met |
-| Power-down current, clock running less stopped (own row) | ≤ 0.2 uA | 0.079 uA | sf_cold | extracted | D | met |
-| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.0008 mV | ff_hot | extracted | D | met |
-| Noise known answer, one unit between two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | D | missed |
-| Next-stage wrong decisions (own row) | 0 | 0 | | extracted | D | met |
-| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.23 ns | ss_hot | extracted | D | met |
-| Reset error left on vg (own row) | ≤ 0.05% | 0.242% | sf_cold | extracted | D | missed |
-| Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | D | met |
-| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.043% | sf_cold | extracted | D | met |
-| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 64.8 mV | fs_cold | schematic | D | met |
-| Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | D | met |
-| Core alone, residue error | ≤ 0.5% | 0.468% | sf_cold | extracted | D | met |
+| Residue error, typical corner | ≤ 0.5% | 0.256% | tt | extracted | C | met |
+| Residue error, every corner | ≤ 0.5% | 1.89% | sf_cold | extracted | C | missed at sf_cold, ss_hot (0.58%), fs_cold (0.50%) |
+| Residue error with mismatch | ≤ 0.5% | 3.36% | sf_cold, draw 4 | extracted | C | missed (12 of 30 draws, none at tt or ff_hot) |
+| Output offset, untrimmed | ≤ 110 mV | 3.41 mV | fs_cold, draw 6 | extracted | C | met |
+| Comparator threshold error, untrimmed | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | C | met |
+| Threshold error plus offset | ≤ 110 mV | 44.3 mV | | | C | met |
+| Common-mode gain | 0.8 to 1.2 | 0.996 to 0.998 | ff_hot | extracted | C | met |
+| First residue after enable against steady state | ≤ 0.5% | 0.0083% | ss_hot | extracted | C | met |
+| Time from enable to the first residue with ready | ≤ 1000 ns | 800 ns | sf_cold | extracted | C | met |
+| Active power, 1.5 V, 27 C, tt | ≤ 2.4 mW | 2.02 mW | tt | extracted | C | met |
+| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.42 uA | fs_cold | extracted | C | met |
+| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 507 uV | fs_cold | schematic | C | missed |
+| Phase margin, differential loop | ≥ 60 deg | 69.8 deg | ff_hot | extracted | C | met |
+| Phase margin, common-mode loop | ≥ 45 deg | 55.4 deg | ff_hot | extracted | C | met |
+| Phase margin, reset | ≥ 45 deg | 56.4 deg | ff_hot | extracted | C | met |
+| Bias start-up to 1% | ≤ 200 ns | 111 ns | fs_cold | schematic | C | met |
+| Model against transistors, slow ramp | ≤ 1 mV rms | 0.528 mV | ss_hot, draw 1 | model and extracted | C | met |
+| Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | 56.33 dB | ss_hot, draw 2 | model | C | met |
+| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | Icarus | C | met |
+| Router violations | 0 | 0 | | flow | C | met |
+| Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.93 ns | fast, recovery of en | flow | C | met |
+| Hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.26 ns | fast | flow | C | met |
+| Amplifier supply current, tt (own row) | ≤ 700 uA | 655 uA | tt | schematic | C | met |
+| Power-down current, clock running less stopped (own row) | ≤ 0.2 uA | 0.079 uA | ff_hot | extracted | C | met |
+| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.003 mV | fs_cold | extracted | C | met |
+| Noise known answer, one unit between two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | C | missed |
+| Next-stage wrong decisions (own row) | 0 | 0 | | extracted | C | met |
+| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.22 ns | ss_hot | extracted | C | met |
+| Reset error left on vg (own row) | ≤ 0.05% | 0.111% | sf_cold | extracted | C | missed at sf_cold and fs_cold |
+| Tail bias lines' difference at the sampling instants (own row) | ≤ 0.1 mV | 0.35 mV | sf_cold | extracted | C | missed |
+| Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | C | met |
+| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.034% | sf_cold | extracted | C | met |
+| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 59.0 mV | sf_cold | schematic | C | met |
+| Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | C | met |
+| Core alone, residue error | ≤ 0.5% | 0.152% | fs_cold | extracted | C | met |
 
-The missed rows stand on the project's pending list with their best figures. The residue row misses where the two amplifiers' mismatch leaves up to 1.5 mV on the virtual grounds after a large residue (reset error row), and the noise row misses because the amplifier's NMOS mirror and second stage make about twice the amplifier's share of the budget.
+The missed rows stand on the project's pending list with their best figures. The residue rows are judged on residues of 0.1 V that follow residues of 0.48 V and an over-range input of -0.6 V, and they miss at the slow-PMOS corners, where the reset leaves up to 0.8 mV of the previous residue on the virtual grounds (reset error row). The reset's time constant Cr,tot/gm1 is 4.9 ns at sf_cold, where about 3.7 ns would be needed, and the drawn core's couplings around the amplifiers add to it. The noise row misses because the amplifier's NMOS mirror and second stage make about twice the amplifier's share of the budget.
 
 ### Residue transfer
 
@@ -130,7 +131,7 @@ The Python model in model/ gives the residue from the capacitor values, the loop
 
 ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise in each phase. The phase-1 term is the charge left on the virtual grounds when ph1 opens, summed over every capacitor on them and referred to the input, and it already holds the switches' sampled kT/C. The phase-2 term is the amplifiers' noise at the output, divided by the gain.
 
-The breakdown is a noise bench run at tt and 70 C on commit f8e5358 (the second step of `make plots`), on the schematic blocks. It gives 338 uV for phase 1 and 237 uV for phase 2, 414 uV in all, where the row's worst corner, fs_cold, gives 498 uV.
+The breakdown is a noise bench run at tt and 70 C on commit f8e5358 (the second step of `make plots`), on the schematic blocks. It gives 338 uV for phase 1 and 237 uV for phase 2, 414 uV in all, where the row's worst corner, fs_cold, gives 498 uV. On commit a81d913, with the new bias, XM10's own line and the resistor in series with Cr, the noise bench gives 379 to 507 uV (run C).
 
 ![Noise breakdown](noise_breakdown.png)
 

@@ -426,21 +426,23 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 
 The limits are 50 mV of headroom, 80 dB of gain, 60, 45 and 45 degrees of margin, 200 ns of start-up, 200 uV of noise, 110 mV for the threshold error and 10 ns for the timeout. Two crossings miss the amplifier's rows and stand on the pending list. At fs, 1.35 V and 70 C the PMOS cascodes are 21 to 28 mV out of saturation and A0 falls to 68 to 70 dB, because the hot pair's Vsg falls more than x and o1 do. At ff, 1.35 V and 70 C the headroom is 39 to 42 mV and A0 79.0 dB with the passives low. The noise misses everywhere, as it does at the locked corners.
 
-The residue bench ran at the same twelve crossings on the merged extraction of the core (`signoff sim sweeps/crossings.toml residue --corner ... --samples 0`, commit 30607cf, 44 CPU-minutes for the twelve runs). The limits are 0.5% for error_pct and 0.05% for reset_error_pct.
+The residue bench ran at the same twelve crossings on the merged extraction of the core (`signoff sim sweeps/crossings.toml residue --corner ... --samples 0`, commit 1744258, with the new inputs, the new bias and XM10's own line; the first run, on commit 30607cf with the old inputs, missed only at sf_hot and ff_hot_lowv_phigh with 1.35% and 1.32%). The limits are 0.5% for error_pct, 0.05% for reset_error_pct and 0.1 mV for bias_kick_mv.
 
-| Crossing | error_pct | offset_mv | reset_error_pct | power_mw | amplify_max_ns |
-|---|---|---|---|---|---|
-| ss_cold | 0.158 | 1.86 | 0.010 | 1.23 | 40.21 |
-| ss_cold_plow | 0.354 | 2.35 | 0.051 | 1.90 | 40.20 |
-| ss_hot_plow | 0.102 | 2.38 | 0.007 | 2.32 | 40.16 |
-| ff_hot_lowv | 0.176 | 2.46 | 0.020 | 2.33 | 40.16 |
-| ff_hot_lowv_phigh | 1.323 | 1.92 | 0.158 | 1.50 | 40.17 |
-| fs_hot | 0.142 | 2.46 | 0.008 | 2.42 | 40.20 |
-| fs_hot_phigh | 0.167 | 1.93 | 0.021 | 1.62 | 40.19 |
-| fs_cold_phigh | 0.092 | 1.92 | 0.017 | 1.30 | 40.21 |
-| sf_hot | 1.345 | 1.88 | 0.154 | 1.44 | 40.19 |
-| sf_hot_plow | 0.182 | 2.39 | 0.021 | 2.16 | 40.15 |
-| ff_cold | 0.263 | 3.11 | 0.005 | 2.62 | 40.10 |
-| ff_cold_phigh | 0.257 | 2.42 | 0.108 | 1.68 | 40.11 |
+| Crossing | error_pct | offset_mv | reset_error_pct | bias_kick_mv | power_mw | amplify_max_ns |
+|---|---|---|---|---|---|---|
+| ss_cold | 2.930 | 0.06 | 0.206 | 0.32 | 1.30 | 40.22 |
+| ss_cold_plow | 1.356 | 0.08 | 0.093 | 0.45 | 1.80 | 40.20 |
+| ss_hot_plow | 0.826 | 0.08 | 0.051 | 0.33 | 2.13 | 40.18 |
+| ff_hot_lowv | 0.125 | 0.08 | 0.032 | 0.21 | 2.35 | 40.17 |
+| ff_hot_lowv_phigh | 0.382 | 0.06 | 0.037 | 0.15 | 1.69 | 40.18 |
+| fs_hot | 0.263 | 0.08 | 0.024 | 0.20 | 2.47 | 40.23 |
+| fs_hot_phigh | 0.628 | 0.06 | 0.048 | 0.14 | 1.78 | 40.23 |
+| fs_cold_phigh | 0.368 | 0.06 | 0.061 | 0.18 | 1.47 | 40.21 |
+| sf_hot | 0.409 | 0.06 | 0.057 | 0.23 | 1.51 | 40.18 |
+| sf_hot_plow | 0.772 | 0.08 | 0.052 | 0.33 | 2.09 | 40.18 |
+| ff_cold | 0.273 | 0.11 | 0.036 | 0.20 | 2.82 | 40.10 |
+| ff_cold_phigh | 0.119 | 0.08 | 0.043 | 0.15 | 2.07 | 40.11 |
 
-Two crossings miss the residue row, both at 1.35 V and 70 C with the passives high (sf_hot 1.35%, ff_hot_lowv_phigh 1.32%), where the high poly resistors give the lowest bias current and the reset loop rings as it does at sf_cold. Four miss reset_settling. next_stage_wrong is 0 and cm_gain 1.001 to 1.004 at every crossing. The power is only a row at tt and 1.5 V; at ff, 1.65 V it reaches 2.62 mW. The misses stand on the pending list.
+Five crossings miss the residue row, all where the PMOS is slow or the bias current is low (ss_cold 2.93%, ss_cold_plow 1.36%, ss_hot_plow 0.83%, sf_hot_plow 0.77%, fs_hot_phigh 0.63%), for the reason given under "Floor of the reset after the over-range input". Six miss reset_settling and all twelve the bias-line row. next_stage_wrong is 0 and cm_gain 0.996 to 0.998 at every crossing. The power is only a row at tt and 1.5 V; at ff, 1.65 V it reaches 2.82 mW. The misses stand on the pending list.
+
+The amplifier and loop benches ran again at the four crossings at 1.35 V and 70 C with the fast PMOS or both fast (`signoff sim sweeps/crossings.toml ota loop --corner fs_hot,fs_hot_phigh,ff_hot_lowv,ff_hot_lowv_phigh --samples 0`, commit 1744258). The headroom is -20.2 and -25.5 mV at fs_hot (passives low and high) with A0 68.7 and 70.1 dB, and 42.4 and 41.3 mV at ff_hot_lowv with 79.2 and 80.4 dB, as before the bias change. The margins are 69.0 to 72.8 degrees differential, 54.3 to 60.6 common mode and 53.9 to 63.2 in reset.
