@@ -380,7 +380,7 @@ What is left is under 0.1 fF for each of the two differential units, with opposi
 
 **Gain of the whole stage.** After the replicas the residue bench read 0.405% at tt where the core bench read 0.129%, on the same extraction (commit c2b78ac, `signoff sim signoff/residue_stage.toml residue --corner tt --samples 0` and `signoff sim signoff/core.toml core --corner tt --samples 0`, extracted core; the core bench gives 0.129% on the finger-merged netlist too). Almost all of the difference lies in how the two benches measured, in two ways, and the stage's bias block adds a little at sf_cold. The figures below come from those commands at tt and sf_cold on commit c2b78ac and from scratch copies of their run decks, each with one change.
 
-The residue bench takes the outputs where the next stage's lph1 crosses vdd/2, and by then that stage's sampling edge has been under way for about 0.1 ns. lph1 couples through the next stage's reset switches onto its vg, and its bottom plates follow through input switches whose resistance depends on the signal. Both of our outputs drop by 1 to 2 mV, and their difference grows by 0.66 mV at a 0.48 V residue (0.14%) up to the crossing and swings by several mV right after it. This is the next stage's own sampling error, which belongs in that stage's gain, just as our own input sampling edge is part of ours. Taken 0.5 ns before the crossing (as the core bench reads 0.5 ns before its load's edge), the same waveforms give error_pct 0.277% at tt and 0.217% at sf_cold, against 0.405% and 0.377%. Between 3 ns and 0.2 ns before the crossing the tt reading moves by under 0.03 mV, and the sf_cold one, where the amplifier is still settling, by 0.17 mV at 0.48 V, so the exact lead matters little. bench/residue_figures.py still reads at the crossing. With `outp` and `outn` taken at `read - 0.5e-9` in `conversions()`, and the amplify times left on the crossing, it gives the figures above.
+The residue bench takes the outputs where the next stage's lph1 crosses vdd/2, and by then that stage's sampling edge has been under way for about 0.1 ns. lph1 couples through the next stage's reset switches onto its vg, and its bottom plates follow through input switches whose resistance depends on the signal. Both of our outputs drop by 1 to 2 mV, and their difference grows by 0.66 mV at a 0.48 V residue (0.14%) up to the crossing and swings by several mV right after it. This is the next stage's own sampling error, which belongs in that stage's gain, just as our own input sampling edge is part of ours. Taken 0.5 ns before the crossing (as the core bench reads 0.5 ns before its load's edge), the same waveforms give error_pct 0.277% at tt and 0.217% at sf_cold, against 0.405% and 0.377%. Between 3 ns and 0.2 ns before the crossing the tt reading moves by under 0.03 mV, and the sf_cold one, where the amplifier is still settling, by 0.17 mV at 0.48 V, so the exact lead matters little. bench/residue_figures.py now takes the outputs 0.5 ns before the crossing (READ_LEAD, commit 98d2ff2, with a test whose output step starts 0.2 ns before the crossing), and leaves the amplification times on the crossing.
 
 The order of the conversions is the second part. What the reset leaves on vg after a large residue adds to the next conversion in that residue's sign (-0.11 to -0.13 mV on vg after +0.49 V at tt). The residue bench puts x = ±0.1 V right after ±0.49 V on purpose. The old core bench read its small conversion (0.2 V) after -0.45 V, where the memory took error away, and its worst figure was the 0.45 V conversion after x = 0. A scratch core bench with twelve conversions at tt read x = 0.1 V at +0.306 mV after x = 0 and +0.527 mV after 0.49 V, and x = 0.2 V at +0.473 mV after -0.45 V and +0.778 mV after 0.45 V. The core bench now runs the residue bench's inputs in its order (0, 0, 0.49, 0.1, -0.49, -0.1 V), and the worst of its conversions is x = 0.1 V after 0.49 V at every corner we ran.
 
