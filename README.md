@@ -77,7 +77,7 @@ The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left ou
 
 Both planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 504%), and both of the core by LVS. The core's DRC found no violation and LVS matched 116 devices and 23 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
 
-Run C took 35.4 minutes of wall time and 245 CPU-minutes in all (238.5 for the stage, 6.3 for the core). That is over the budget of 150 CPU-minutes and over the 200 CPU-minutes of the clean-clone run of commit bed851b (pending row signoff_time), and it takes about 2 hours on a 2-core machine. The benches whose circuits and decks did not change took about 27% longer than in the clean-clone run of commit a14134e (comparator 25 s against 19 s at tt), so part of the rise is the machine. The residue bench, with two more conversions than before, took 4.6% more CPU time than the old bench when both ran at once under the same load (design notes, "Residue bench CPU time with nine conversions"). The time of one run of each bench at tt in run C, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
+Run C took 35.4 minutes of wall time and 245 CPU-minutes in all (238.5 for the stage, 6.3 for the core). A second clean-clone run, on commit 09055e5 (only documents and the pending list's wording changed), gave the same figures and verdicts and exit status 0 in 36.1 minutes and 244 CPU-minutes (235.0 for the stage, 8.7 for the core). That is over the budget of 150 CPU-minutes and over the 200 CPU-minutes of the clean-clone run of commit bed851b (pending row signoff_time), and it takes about 2 hours on a 2-core machine. The benches whose circuits and decks did not change took about 27% longer than in the clean-clone run of commit a14134e (comparator 25 s against 19 s at tt), so part of the rise is the machine. The residue bench, with two more conversions than before, took 4.6% more CPU time than the old bench when both ran at once under the same load (design notes, "Residue bench CPU time with nine conversions"). The time of one run of each bench at tt in run C, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 
 | Bench | One run at tt | Runs | CPU-minutes |
 |---|---|---|---|
