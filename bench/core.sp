@@ -24,8 +24,8 @@ XMB2B ibias2 nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8
 * Conversion k starts at t(k) = 20n + k*100n. Phase 1 (reset and tracking) takes the first
 * 48 ns, ph2 rises at 55 ns with the decision lines and the load samples 40 ns later.
 * k = 0 warms the loops up, k = 1 is the x = 0 reference.
-* The inputs are the residue bench's, in its order. Each small residue follows a large one
-* of its own sign, since what the reset leaves on vg then adds to its error (about 0.1%).
+* Each small residue follows a large one of its own sign, as in the residue bench, since
+* what the reset leaves on vg then adds to its error (about 0.1%).
 .param x0=0 x1=0 x2=0.49 x3=0.1 x4=-0.49 x5=-0.1
 .param t0=20n t1=120n t2=220n t3=320n t4=420n t5=520n tstop=620n
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the stage, with its cause and the fix. Each entry names its run, and its figures are from the schematic unless it names the extracted core. Run A is the first cut's whole signoff run on commit 4fbad96, run D the whole run of commit 30607cf that the README describes, the CI run is `.ci/run` on a clean clone of commit dddea99, a bench run is `signoff sim` of the named bench with `--samples 0`, and a scratch run is a copy of a deck run by hand in ngspice outside the project.
+Each entry is a failure met while building the stage, with its cause and the fix. Each entry names its run, and its figures are from the schematic unless it names the extracted core. Run A is the first cut's whole signoff run on commit 4fbad96, run D the whole run of commit 30607cf, the CI run is `.ci/run` on a clean clone of commit dddea99, a bench run is `signoff sim` of the named bench with `--samples 0`, and a scratch run is a copy of a deck run by hand in ngspice outside the project. Run E is the whole `signoff run signoff/residue_stage.toml -j 6` of merge commit cdfdeec, and run C `.ci/run` on a clean clone of commit a81d913.
 
 ## Amplifier
 
@@ -139,6 +139,20 @@ Stiffer tail and cascode lines changed nothing, so the lines' impedance is not w
 
 **Floor of the reset after the over-range input.** The residue of 0.1 V that follows the over-range input may carry at most about 0.3 mV of reset memory once gain, mismatch and charge injection have their 0.2%. What vg keeps reaches the output about 3.7 times larger, so the reset must leave under about 80 uV of a differential vg that starts at up to 0.44 V, which is 8.6 time constants. At sf_cold about 10 ns of the 42 ns from ph1 rising to the sampling instant go to slewing, so the linear part needs Cr,tot/gm1 under about 3.7 ns there. The ota bench gives 4.93 ns (Cr,tot 7.2 pF with the MIM high, gm1 1.45 mS), which leaves e^-6.5 of 0.44 V, about 0.66 mV, close to the 0.8 mV the stage leaves now. Reaching 3.7 ns asks for gm1 near 1.95 mS at sf_cold, a third more than now, which in moderate inversion costs about 80% more tail current and breaks the 700 uA row at tt and the 59 mV top margin at sf_cold, or for Cr near 2.5 pF, which the second pole (XM9's gate on o1) cannot carry (Cr = 3.4 pF gave 0.306% of reset error, above). At tt (3.64 ns) and ff_hot (2.70 ns) the same estimate stays under the limit, as the bench shows. The slow-PMOS corners stay on the pending list with this floor. The layout lever (couplings of the amplifiers' inner nodes, above) is the next work.
 
+## Floors of the pending rows
+
+Each row that stays on the pending list is set against what the design's own figures allow, to first order.
+
+| Row | Best figure | What sets it, and whether the limit can be reached |
+|---|---|---|
+| residue, function, reset_settling, crossing_residue | 3.36%, 1.89%, 0.111% (run C) | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
+| bias_kick | 0.35 mV (run C) | The output's swing of about 0.35 V a side reaches XM10's gate line through 30 fF of XM10's own gate-drain wiring, a 2.6 mV kick on about 4 pF of gate, and pbf couples on to ibias through vdda (32 and 38 fF). Taking that one coupling out of the extraction gave 0.099 mV at sf_cold, just inside the limit, so the row can be reached only by cancelling that coupling (for example a matching capacitor from the opposite output, which sees the opposite swing), not by the bias lines' impedance (doubling their currents changed nothing). |
+| noise | 507 uV at fs_cold (run C) | With kT at 70 C (4.74e-21 J), gamma 0.65, alpha about 3.4, Cc = 2 pF, Cr,tot = 6.4 pF, the drawn core's F of about 2.15 and beta_d of about 0.19 at fs_cold, the first stage alone gives about 190 uV in phase 2 (kT gamma (1 + alpha)/(beta_d Cc)) and about 200 uV in phase 1 (F^2 4kT gamma (1 + alpha)/Cr,tot), and the switches about 155 uV once corrected to full kT/C, 315 uV before the second stage. Even alpha = 1, Cc = 3 pF and Cr,tot = 8 pF leave about 230 uV, and raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. |
+| noise_known_answer | 0.826 (run C) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
+| crossing_fs_hot | -20.2 mV, 68.7 dB | At fs, 1.35 V and 70 C the pair's Vsg falls more than x and o1, so the first stage's window is about 70 mV short. It needs a cascode bias that follows the pair's Vsg with temperature, not yet tried. |
+| crossing_ff_hot_low_supply | 42.4 mV, 79.2 dB | The same window at ff, 1.35 V and 70 C, 8 mV short of the 50 mV margin. |
+| signoff_time | 245 CPU-minutes (run C) | The locked rows ask for 35 residue bench runs and 4 model runs. At 3.9 and 6.5 minutes each in run C they alone take 164 CPU-minutes, so 150 cannot be reached without a faster residue deck. |
+
 ## Phases
 
 **Phase-2 timeout shorter than the comparators.** With three dlygate4sd3 cells the timeout came 0.19 ns after both comparators were done at tt, and before them at ss_hot, ss_cold and ff_hot (scratch run of the phases block with both comparators and the ladder, input 25 mV past the threshold). Six such cells gave 2.5 ns at ff_hot, 4.1 ns at tt, 3.4 ns at ss_hot and 9.0 ns at sf_cold in the same scratch run, which left ss_hot only 0.06 ns of margin, because the kit's delay cells are slow where the PMOS is slow while the comparators are slowest at ss. The six cells are now clkdlybuf4s50 (see the leaky delay cell below), giving 2.6 ns at ff_hot, 4.1 ns at tt, 6.9 ns at ss_hot and 9.1 ns at sf_cold, at least 1.1 ns behind the comparators at each.
@@ -243,6 +257,10 @@ model/stage.py gives the residue from the charge kept on each virtual ground bet
 **Same draw after reset.** The model reads the stage's unit capacitances before the timing pass, and the ramp runs after two resets. The bench reads the first unit again after the last reset and stops if it moved, so a reset that drew the mismatch anew could not pass unseen. In the run of commit 2914f36 at ss_hot with two draws it had not moved.
 
 **Planted decoder fault.** tests/faults/gte_decoded_without_inversion.patch decodes gte with a plain and2. A model bench run at tt with the patch gave 336 mV rms between model and transistors, against 0.31 mV without it, and the typical-corner function row read 103% in `signoff run --only faults`. The fault is judged on function_tt, one residue bench run, because on model_agreement it would rerun four model benches, about 30 CPU-minutes.
+
+**Offset of the model bench after the new bias.** In run E the model row read 3.30 mV rms at ss_hot, draw 1, against 1 mV, with every ramp point 2 to 4.5 mV above the model. The model takes the stage's offset from the first conversion after ready, and with 100 ns wake edges the amplifiers ran wake-up conversions half biased, whose reset memory moved that conversion by about 3 mV. model.sp now wakes the stage as the residue bench does (edges 20 ns apart, the sixth clock held high for 360 ns so that the amplifiers start up in reset), and the row reads 0.16 to 0.53 mV (`signoff sim signoff/residue_stage.toml model --corner tt,ss_hot --samples 2` on commit 1744258, and run C). The ±1 mV scatter of the ramp points about the model is the reset memory, which the model does not carry.
+
+**Planted decoder fault without a passing row.** In run E function_tt missed (0.74%), and the sign-off reported that the decoder fault aimed at it could catch nothing. Once the XM10 line's resistor and the reading instant brought function_tt to 0.256%, the fault was caught again (504% in run C). The fault stays on function_tt.
 
 ## Sequencer
 
@@ -382,7 +400,7 @@ What is left is under 0.1 fF for each of the two differential units, with opposi
 
 The residue bench takes the outputs where the next stage's lph1 crosses vdd/2, and by then that stage's sampling edge has been under way for about 0.1 ns. lph1 couples through the next stage's reset switches onto its vg, and its bottom plates follow through input switches whose resistance depends on the signal. Both of our outputs drop by 1 to 2 mV, and their difference grows by 0.66 mV at a 0.48 V residue (0.14%) up to the crossing and swings by several mV right after it. This is the next stage's own sampling error, which belongs in that stage's gain, just as our own input sampling edge is part of ours. Taken 0.5 ns before the crossing (as the core bench reads 0.5 ns before its load's edge), the same waveforms give error_pct 0.277% at tt and 0.217% at sf_cold, against 0.405% and 0.377%. Between 3 ns and 0.2 ns before the crossing the tt reading moves by under 0.03 mV, and the sf_cold one, where the amplifier is still settling, by 0.17 mV at 0.48 V, so the exact lead matters little. bench/residue_figures.py now takes the outputs 0.5 ns before the crossing (READ_LEAD, commit 98d2ff2, with a test whose output step starts 0.2 ns before the crossing), and leaves the amplification times on the crossing.
 
-The order of the conversions is the second part. What the reset leaves on vg after a large residue adds to the next conversion in that residue's sign (-0.11 to -0.13 mV on vg after +0.49 V at tt). The residue bench puts x = ±0.1 V right after ±0.49 V on purpose. The old core bench read its small conversion (0.2 V) after -0.45 V, where the memory took error away, and its worst figure was the 0.45 V conversion after x = 0. A scratch core bench with twelve conversions at tt read x = 0.1 V at +0.306 mV after x = 0 and +0.527 mV after 0.49 V, and x = 0.2 V at +0.473 mV after -0.45 V and +0.778 mV after 0.45 V. The core bench now runs the residue bench's inputs in its order (0, 0, 0.49, 0.1, -0.49, -0.1 V), and the worst of its conversions is x = 0.1 V after 0.49 V at every corner we ran.
+The order of the conversions is the second part. What the reset leaves on vg after a large residue adds to the next conversion in that residue's sign (-0.11 to -0.13 mV on vg after +0.49 V at tt). The residue bench puts x = ±0.1 V right after ±0.49 V on purpose. The old core bench read its small conversion (0.2 V) after -0.45 V, where the memory took error away, and its worst figure was the 0.45 V conversion after x = 0. A scratch core bench with twelve conversions at tt read x = 0.1 V at +0.306 mV after x = 0 and +0.527 mV after 0.49 V, and x = 0.2 V at +0.473 mV after -0.45 V and +0.778 mV after 0.45 V. The core bench now runs the residue bench's inputs of that commit in their order (0, 0, 0.49, 0.1, -0.49, -0.1 V; the residue bench has since moved to nine conversions with an over-range input), and the worst of its conversions is x = 0.1 V after 0.49 V at every corner we ran.
 
 The rest is the stage's own blocks. Each of the following was put into a scratch copy of the core bench alone, with the residue bench's order, or taken out of a scratch copy of the residue bench.
 
