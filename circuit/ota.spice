@@ -6,9 +6,9 @@
 XMINVP enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINVN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Every PMOS current source is lvt and sits on vdda, so the plain pfet_01v8 header
-* holds the supply in power-down and no lvt device leaks across it.
-XMHDR vdda enb vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; about 13 mV drop at 640 uA
+* The first stage's and the bias lines' PMOS current sources are lvt and sit on vdda, so the
+* plain pfet_01v8 header holds the supply in power-down and none of them leaks across it.
+XMHDR vdda enb vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; about 7 mV drop at 340 uA
 XMPOFF ibias en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ibias to its off rail
 
 * bias diode, 32 um per 20 uA in the mirrors on ibias
@@ -24,7 +24,7 @@ XMQS nq ibias vdda vdd sky130_fd_pr__pfet_01v8_lvt W=14.4 L=1 nf=2 ad=4.176 as=4
 XMQN nq nq vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNOFF nq enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMQK pb2 nq vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB2 pb2 pb2 vdda vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMPB2 pb2 pb2 vddo vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMPB2OFF pb2 en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XM10's gate is fed through about 40 kohm, which with its own gate capacitance filters the
 * mirror devices' noise above about 1 MHz. The output's swing reaches this gate through about
@@ -62,7 +62,12 @@ XMO1OFF o1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.
 
 * second stage
 XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1080 L=1 nf=108 ad=313.2 as=313.2 pd=2222.64 ps=2222.64 ; wide, so its low Vgs keeps o1 under d2 at fs
-XM10 out pbf vdda vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, 30 times XMPB2, the pull-up sets the rising slew into about 4 pF
+* XM10 and its diode sit behind a header of their own. The output's swing kicks pbf through
+* XM10's drawn gate-drain wiring (about 30 fF), and on vdda the change of XM10's current moved
+* vdda, and with it the tail's line, by 0.3 mV after a large residue. Straight on vdd, XM10
+* leaked 1.9 uA in power-down at fs, 1.65 V and 70 C.
+XMHDRO vddo enb vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; about 6 mV drop at 310 uA
+XM10 out pbf vddo vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, 30 times XMPB2, the pull-up sets the rising slew into about 4 pF
 XMPARK out enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation

@@ -137,6 +137,21 @@ No one coupling carries it except XM10's gate-drain wiring, which alone accounts
 
 Stiffer tail and cascode lines changed nothing, so the lines' impedance is not what holds the memory. A fast XM10 line follows the kick while the reset settles and moves XM10's current then, which is worse, and a slow one carries the kick through phase 1 as a near constant. At about 80 kohm the line is not up when the first conversion runs. With about 40 kohm the copy of that deck gave 2.06% against 2.96%, the wake bench 0.0068 to 0.0083% at ss_hot and sf_cold, and the noise bench at tt 428 uV against 431 uV (bench runs of commit 1744258).
 
+**XM10 behind a header of its own.** A copy of the residue deck of commit 8686144 at sf_cold that also wrote vdda and pbf of both amplifiers showed where bias_kick_mv came from. At the +0.2 V conversion after the over-range input, pbf differed between the amplifiers by 3.2 mV, vdda by 0.27 mV and ibias by 0.35 mV, while the tails' Vsg differed by only 0.08 mV. The tail's line follows vdda because XMPB is referenced to it, and XM10, then on vdda, changed its current by about 11 uA with the kick on its gate, which the header (about 20 ohm) turned into a step of vdda. Copies of the same deck with one change each (extracted core, no mismatch):
+
+| Change | bias_kick_mv | error_pct | Other |
+|---|---|---|---|
+| none (commit 8686144) | 0.350 | 1.89 | |
+| header three times wider (W = 600 um) | 0.136 | 1.89 | |
+| 10 pF from pbf to vdda, XRPB about 10 kohm | 0.280 | 181 | the 10 uA line slews 10 pF at only 1 V/us, so XM10 was not up for the conversions |
+| ideal 30, 45, 60 fF from the other output to pbf | 0.080, 0.068, 0.174 | 1.42, 1.17, 0.91 | |
+| drawn 40 fF MIM from the other output (W = 8, L = 2.5 um), header W = 600 um, other output through the channel | 0.035 | 2.15 | each output's track now ran beside the other amplifier's inner nets (12 fF to d2, 10 fF to vgc) |
+| as above with the two outputs on met4 over the upper row, 6 um apart | 0.033 | 1.76 | wake bench at sf_cold 62%: amplifier n's reset rang during the wake-up conversions; with L = 1.6 um the first residue was still wrong |
+| XM10 and XMPB2 on vdd | 0.022 | 1.76 | power-down bench 2.36 uA at fs, 1.65 V, 70 C, against 2 uA |
+| XM10 and XMPB2 behind their own header (XMHDRO, kept) | 0.023 | 1.83 | power-down 0.50 uA, wake bench 0.0078% |
+
+A capacitor from the other output cancels the kick, since the two outputs swing apart, but it ties the two amplifiers' loops together, and while the bias lines were still settling after enable the reset of one amplifier rang. The same neutralisation on two of the CI's mismatch draws of the old extraction gave 3.00% and 3.39% against 2.61% and 3.36%, so it did not help the residue row with mismatch either. The 30 fF itself is part of XM10's drawing. XM10 extracted alone in a scratch cell gives 29.3 fF from drain to gate, about 21 fF of it between the li of the drain columns and the poly fingers beside them, so it scales with W and no finger arrangement removes it. With XM10 on its own header the kick still reaches pbf, but XM10's current change no longer moves vdda. The tail lines then differ by 0.009 mV at tt and 0.023 mV at sf_cold (bench runs of this change on the extracted core).
+
 **Floor of the reset after the over-range input.** The residue of 0.1 V that follows the over-range input may carry at most about 0.3 mV of reset memory once gain, mismatch and charge injection have their 0.2%. What vg keeps reaches the output about 3.7 times larger, so the reset must leave under about 80 uV of a differential vg that starts at up to 0.44 V, which is 8.6 time constants. At sf_cold about 10 ns of the 42 ns from ph1 rising to the sampling instant go to slewing, so the linear part needs Cr,tot/gm1 under about 3.7 ns there. The ota bench gives 4.93 ns (Cr,tot 7.2 pF with the MIM high, gm1 1.45 mS), which leaves e^-6.5 of 0.44 V, about 0.66 mV, close to the 0.8 mV the stage leaves now. Reaching 3.7 ns asks for gm1 near 1.95 mS at sf_cold, a third more than now, which in moderate inversion costs about 80% more tail current and breaks the 700 uA row at tt and the 59 mV top margin at sf_cold, or for Cr near 2.5 pF, which the second pole (XM9's gate on o1) cannot carry (Cr = 3.4 pF gave 0.306% of reset error, above). At tt (3.64 ns) and ff_hot (2.70 ns) the same estimate stays under the limit, as the bench shows. The slow-PMOS corners stay on the pending list with this floor. The layout lever (couplings of the amplifiers' inner nodes, above) is the next work.
 
 ## Floors of the pending rows
@@ -146,7 +161,6 @@ Each row that stays on the pending list is set against what the design's own fig
 | Row | Best figure | What sets it, and whether the limit can be reached |
 |---|---|---|
 | residue, function, reset_settling, crossing_residue | 3.36%, 1.89%, 0.111% (run C) | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
-| bias_kick | 0.35 mV (run C) | The output's swing of about 0.35 V a side reaches XM10's gate line through 30 fF of XM10's own gate-drain wiring, a 2.6 mV kick on about 4 pF of gate, and pbf couples on to ibias through vdda (32 and 38 fF). Taking that one coupling out of the extraction gave 0.099 mV at sf_cold, just inside the limit, so the row can be reached only by cancelling that coupling (for example a matching capacitor from the opposite output, which sees the opposite swing), not by the bias lines' impedance (doubling their currents changed nothing). |
 | noise | 507 uV at fs_cold (run C) | With kT at 70 C (4.74e-21 J), gamma 0.65, alpha about 3.4, Cc = 2 pF, Cr,tot = 6.4 pF, the drawn core's F of about 2.15 and beta_d of about 0.19 at fs_cold, the first stage alone gives about 190 uV in phase 2 (kT gamma (1 + alpha)/(beta_d Cc)) and about 200 uV in phase 1 (F^2 4kT gamma (1 + alpha)/Cr,tot), and the switches about 155 uV once corrected to full kT/C, 315 uV before the second stage. Even alpha = 1, Cc = 3 pF and Cr,tot = 8 pF leave about 230 uV, and raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. |
 | noise_known_answer | 0.826 (run C) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
 | crossing_fs_hot | -20.2 mV, 68.7 dB | At fs, 1.35 V and 70 C the pair's Vsg falls more than x and o1, so the first stage's window is about 70 mV short. It needs a cascode bias that follows the pair's Vsg with temperature, not yet tried. |
