@@ -155,8 +155,8 @@ The plan of the residue stage was read against the specification by reviewers wh
    * - R29
      - high
      - XM10 hangs on the tail's line, and each output also runs beside its own ibias line (30 fF in the extraction of commit bed851b), so the output's swing kicks the two tails' lines in opposite directions.
-     - XM10 has a bias line of its own (XMQS, XMQN, XMQK, XMPB2) behind about 40 kohm, and the tail's lines run on their own channel tracks under a vdd shield. Each output's coupling to its tail line is 0 in the extraction.
-     - Row bias_kick on the residue bench's bias_kick_mv. Open: 0.17 to 0.35 mV on the extracted core (bench runs of commit 1744258), 0.06 to 0.09 mV on the schematic. The remaining kick is XM10's own gate-drain wiring (30 fF), which moves XM10's line and reaches ibias through vdda.
+     - XM10 has a bias line of its own (XMQS, XMQN, XMQK, XMPB2) behind about 40 kohm, and the tail's lines run on their own channel tracks under a vdd shield. Each output's coupling to its tail line is 0 in the extraction. XM10 and XMPB2 sit behind a header of their own (XMHDRO), since the kick that XM10's own gate-drain wiring (30 fF) puts on pbf changed XM10's current and, through the shared header, vdda, which the tail's line follows.
+     - Row bias_kick on the residue bench's bias_kick_mv. Met: 0.005 to 0.038 mV on the extracted core over the five corners with three mismatch draws each (bench runs of commit c8cb94d), against 0.17 to 0.42 mV before.
    * - R30
      - high
      - The noise row has no floor to stand against.

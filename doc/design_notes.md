@@ -320,26 +320,26 @@ Every net but the virtual grounds runs in the channel on a met2 track, reached b
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, KLayout deck and Magic full rules | no violation | `signoff run signoff/core.toml -j 2`, commit f61107c (commit 6f4007d before the replicas) |
-| LVS | 116 devices and 23 ports match (135 reported at commit 6f4007d) | same run |
+| DRC, KLayout deck and Magic full rules | no violation | `signoff run signoff/core.toml -j 2`, commit f61107c (commit 6f4007d before the replicas); `signoff run signoff/core.toml --only drc,lvs`, commit c8cb94d |
+| LVS | 118 devices and 23 ports match at commit c8cb94d (116 at commit f61107c, 135 reported at commit 6f4007d) | same runs |
 | Planted faults (array_top_plates_swapped, ccm2_own_output) | both caught by LVS | same run |
-| Size | 1303.5 x 145 um (1291 x 145 um before the reset switch replicas, 1160 x 142 um before the amplifier's new bias devices, 1136 x 159 um at commit bed851b) | same run |
+| Size | 1334.5 x 145 um with XM10's own header (commit c8cb94d), 1303.5 x 145 um (1291 x 145 um before the reset switch replicas, 1160 x 142 um before the amplifier's new bias devices, 1136 x 159 um at commit bed851b) | same run |
 
 The wire capacitance below is the sum of Magic's C elements on a net (wire and coupling, no device capacitance) in the extraction that `make extracted` writes, read with `python3 scripts/wire_caps.py build/extracted/core.spice vgp vgn voutp voutn --pair voutp/ibias1 --pair voutn/ibias2 --pair voutp/ibias2 --pair voutn/ibias1 --pair vgp/vgn`. The noise bench can take its vg and output loads from the same command.
 
-| Net or pair | Commit bed851b | Commit 42c5324 | Commit 6f4007d | Commit f61107c |
-|---|---|---|---|---|
-| vgp | 187.3 fF | 178.5 fF | 178.4 fF | 183.2 fF |
-| vgn | 195.5 fF | 181.2 fF | 181.1 fF | 186.4 fF |
-| voutp | 601.6 fF | 557.2 fF | 559.2 fF | 559.2 fF |
-| voutn | 607.2 fF | 555.3 fF | 555.0 fF | 555.0 fF |
-| voutp to ibias1 | 29.97 fF | 29.84 fF | 0 | 0 |
-| voutn to ibias2 | 29.92 fF | 30.11 fF | 0 | 0 |
-| voutp to ibias2 | 0 | 0 | 0 | 0 |
-| voutn to ibias1 | 0.04 fF | 0 | 0 | 0 |
-| vgp to vgn | 19.2 fF | 11.3 fF | 11.3 fF | 11.3 fF |
+| Net or pair | Commit bed851b | Commit 42c5324 | Commit 6f4007d | Commit f61107c | Commit c8cb94d |
+|---|---|---|---|---|---|
+| vgp | 187.3 fF | 178.5 fF | 178.4 fF | 183.2 fF | 183.3 fF |
+| vgn | 195.5 fF | 181.2 fF | 181.1 fF | 186.4 fF | 186.4 fF |
+| voutp | 601.6 fF | 557.2 fF | 559.2 fF | 559.2 fF | 557.0 fF |
+| voutn | 607.2 fF | 555.3 fF | 555.0 fF | 555.0 fF | 552.8 fF |
+| voutp to ibias1 | 29.97 fF | 29.84 fF | 0 | 0 | 0 |
+| voutn to ibias2 | 29.92 fF | 30.11 fF | 0 | 0 | 0 |
+| voutp to ibias2 | 0 | 0 | 0 | 0 | 0 |
+| voutn to ibias1 | 0.04 fF | 0 | 0 | 0 | 0 |
+| vgp to vgn | 19.2 fF | 11.3 fF | 11.3 fF | 11.3 fF | 11.3 fF |
 
-Commit 42c5324 is the new floorplan with the amplifier of commit bed851b, where XM10's gate is still on ibias, and commit 6f4007d the same floorplan after the amplifier's bias change, where XM10 has a bias line of its own (pb2 from XMQS, XMQN, XMQK and XMPB2, filtered by XRPB into pbf). Commit f61107c adds the reset switch replicas. A 0 means that Magic wrote no capacitor between the two nets.
+Commit 42c5324 is the new floorplan with the amplifier of commit bed851b, where XM10's gate is still on ibias, and commit 6f4007d the same floorplan after the amplifier's bias change, where XM10 has a bias line of its own (pb2 from XMQS, XMQN, XMQK and XMPB2, filtered by XRPB into pbf). Commit f61107c adds the reset switch replicas, and commit c8cb94d XM10's own header beside XM10. A 0 means that Magic wrote no capacitor between the two nets.
 
 Most of these totals belong to the devices' own drawing, which no floorplan moves. Of voutp's 557 fF on commit 42c5324, 274 fF is the met4-over-met3 overlap that Magic reports across Cc and Cr (to nz and ncr), which sits in parallel with those capacitors and not to ground, 71 fF is XM9's gate wiring beside its drain columns (to o1, also in parallel with Cc), 31 fF and 30 fF are XM10's source and gate columns, and 143 fF goes to vss, mostly from the drain columns and straps of XM9 and XM10 and the bottom plates of Cc and Cr. The channel track of the old layout was only about 40 fF of it. Of vgp's 179 fF, about 90 fF is the same plate overlap inside the eight units and 27 fF is the input pair's gate wiring beside its tail and drain columns. The floorplan took the output tracks and the tail lines apart, so the 30 fF that remained between each output and its tail line on commit 42c5324 was XM10's own gate-to-drain wiring. On commit 6f4007d it sits between each output and its own pbf (29.9 fF), and the tail lines have none.
 
@@ -458,23 +458,23 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 
 The limits are 50 mV of headroom, 80 dB of gain, 60, 45 and 45 degrees of margin, 200 ns of start-up, 200 uV of noise, 110 mV for the threshold error and 10 ns for the timeout. Two crossings miss the amplifier's rows and stand on the pending list. At fs, 1.35 V and 70 C the PMOS cascodes are 21 to 28 mV out of saturation and A0 falls to 68 to 70 dB, because the hot pair's Vsg falls more than x and o1 do. At ff, 1.35 V and 70 C the headroom is 39 to 42 mV and A0 79.0 dB with the passives low. The noise misses everywhere, as it does at the locked corners.
 
-The residue bench ran at the same twelve crossings on the merged extraction of the core (`signoff sim sweeps/crossings.toml residue --corner ... --samples 0`, commit 1744258, with the new inputs, the new bias and XM10's own line; the first run, on commit 30607cf with the old inputs, missed only at sf_hot and ff_hot_lowv_phigh with 1.35% and 1.32%). The limits are 0.5% for error_pct, 0.05% for reset_error_pct and 0.1 mV for bias_kick_mv.
+The residue bench ran at the same twelve crossings on the merged extraction of the core (`signoff sim sweeps/crossings.toml ota residue --corner ... --samples 0`, commit c8cb94d, with XM10 behind its own header; on commit 1744258, before that change, error_pct and reset_error_pct were within 0.15% and 0.01% of the figures below and bias_kick_mv was 0.14 to 0.45 mV, and the first run, on commit 30607cf with the old inputs, missed only at sf_hot and ff_hot_lowv_phigh with 1.35% and 1.32%). The limits are 0.5% for error_pct, 0.05% for reset_error_pct and 0.1 mV for bias_kick_mv.
 
 | Crossing | error_pct | offset_mv | reset_error_pct | bias_kick_mv | power_mw | amplify_max_ns |
 |---|---|---|---|---|---|---|
-| ss_cold | 2.930 | 0.06 | 0.206 | 0.32 | 1.30 | 40.22 |
-| ss_cold_plow | 1.356 | 0.08 | 0.093 | 0.45 | 1.80 | 40.20 |
-| ss_hot_plow | 0.826 | 0.08 | 0.051 | 0.33 | 2.13 | 40.18 |
-| ff_hot_lowv | 0.125 | 0.08 | 0.032 | 0.21 | 2.35 | 40.17 |
-| ff_hot_lowv_phigh | 0.382 | 0.06 | 0.037 | 0.15 | 1.69 | 40.18 |
-| fs_hot | 0.263 | 0.08 | 0.024 | 0.20 | 2.47 | 40.23 |
-| fs_hot_phigh | 0.628 | 0.06 | 0.048 | 0.14 | 1.78 | 40.23 |
-| fs_cold_phigh | 0.368 | 0.06 | 0.061 | 0.18 | 1.47 | 40.21 |
-| sf_hot | 0.409 | 0.06 | 0.057 | 0.23 | 1.51 | 40.18 |
-| sf_hot_plow | 0.772 | 0.08 | 0.052 | 0.33 | 2.09 | 40.18 |
-| ff_cold | 0.273 | 0.11 | 0.036 | 0.20 | 2.82 | 40.10 |
-| ff_cold_phigh | 0.119 | 0.08 | 0.043 | 0.15 | 2.07 | 40.11 |
+| ss_cold | 2.788 | 0.09 | 0.199 | 0.007 | 1.30 | 40.19 |
+| ss_cold_plow | 1.309 | 0.12 | 0.090 | 0.010 | 1.80 | 40.17 |
+| ss_hot_plow | 0.803 | 0.12 | 0.050 | 0.011 | 2.13 | 40.18 |
+| ff_hot_lowv | 0.132 | 0.12 | 0.032 | 0.009 | 2.36 | 40.16 |
+| ff_hot_lowv_phigh | 0.390 | 0.09 | 0.036 | 0.025 | 1.70 | 40.17 |
+| fs_hot | 0.248 | 0.12 | 0.023 | 0.010 | 2.48 | 40.23 |
+| fs_hot_phigh | 0.618 | 0.09 | 0.048 | 0.028 | 1.78 | 40.23 |
+| fs_cold_phigh | 0.370 | 0.09 | 0.060 | 0.017 | 1.48 | 40.21 |
+| sf_hot | 0.369 | 0.09 | 0.057 | 0.026 | 1.51 | 40.18 |
+| sf_hot_plow | 0.765 | 0.12 | 0.053 | 0.013 | 2.09 | 40.19 |
+| ff_cold | 0.272 | 0.14 | 0.035 | 0.004 | 2.83 | 40.10 |
+| ff_cold_phigh | 0.111 | 0.10 | 0.042 | 0.013 | 2.08 | 40.11 |
 
-Five crossings miss the residue row, all where the PMOS is slow or the bias current is low (ss_cold 2.93%, ss_cold_plow 1.36%, ss_hot_plow 0.83%, sf_hot_plow 0.77%, fs_hot_phigh 0.63%), for the reason given under "Floor of the reset after the over-range input". Six miss reset_settling and all twelve the bias-line row. next_stage_wrong is 0 and cm_gain 0.996 to 0.998 at every crossing. The power is only a row at tt and 1.5 V; at ff, 1.65 V it reaches 2.82 mW. The misses stand on the pending list.
+Five crossings miss the residue row, all where the PMOS is slow or the bias current is low (ss_cold 2.79%, ss_cold_plow 1.31%, ss_hot_plow 0.80%, sf_hot_plow 0.77%, fs_hot_phigh 0.62%), for the reason given under "Floor of the reset after the over-range input". Five miss reset_settling. The bias-line row is met at all twelve (0.004 to 0.028 mV). next_stage_wrong is 0 and cm_gain 0.996 to 0.998 at every crossing. The power is only a row at tt and 1.5 V; at ff, 1.65 V it reaches 2.82 mW. The misses stand on the pending list.
 
-The amplifier and loop benches ran again at the four crossings at 1.35 V and 70 C with the fast PMOS or both fast (`signoff sim sweeps/crossings.toml ota loop --corner fs_hot,fs_hot_phigh,ff_hot_lowv,ff_hot_lowv_phigh --samples 0`, commit 1744258). The headroom is -20.2 and -25.5 mV at fs_hot (passives low and high) with A0 68.7 and 70.1 dB, and 42.4 and 41.3 mV at ff_hot_lowv with 79.2 and 80.4 dB, as before the bias change. The margins are 69.0 to 72.8 degrees differential, 54.3 to 60.6 common mode and 53.9 to 63.2 in reset.
+The amplifier and loop benches ran again at the four crossings at 1.35 V and 70 C with the fast PMOS or both fast (`signoff sim sweeps/crossings.toml ota loop --corner fs_hot,fs_hot_phigh,ff_hot_lowv,ff_hot_lowv_phigh --samples 0`, commit 1744258). The headroom is -20.2 and -25.5 mV at fs_hot (passives low and high) with A0 68.7 and 70.1 dB, and 42.4 and 41.3 mV at ff_hot_lowv with 79.2 and 80.4 dB, as before the bias change, and commit c8cb94d gives the same to within 0.2 mV and 0.1 dB. The margins are 69.0 to 72.8 degrees differential, 54.3 to 60.6 common mode and 53.9 to 63.2 in reset.
