@@ -62,10 +62,9 @@ XMO1OFF o1 enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.
 
 * second stage
 XM9 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1080 L=1 nf=108 ad=313.2 as=313.2 pd=2222.64 ps=2222.64 ; wide, so its low Vgs keeps o1 under d2 at fs
-* XM10 and its diode sit behind a header of their own. The output's swing kicks pbf through
-* XM10's drawn gate-drain wiring (about 30 fF), and on vdda the change of XM10's current moved
-* vdda, and with it the tail's line, by 0.3 mV after a large residue. Straight on vdd, XM10
-* leaked 1.9 uA in power-down at fs, 1.65 V and 70 C.
+* XM10 and its diode sit behind a header of their own. On vdda the change of XM10's current
+* that the kick on pbf brings moved vdda, and with it the tail's line, by 0.3 mV after a large
+* residue. Straight on vdd, XM10 leaked 1.9 uA in power-down at fs, 1.65 V and 70 C.
 XMHDRO vddo enb vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; about 6 mV drop at 310 uA
 XM10 out pbf vddo vdd sky130_fd_pr__pfet_01v8_lvt W=480 L=1 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8 ; 300 uA, 30 times XMPB2, the pull-up sets the rising slew into about 4 pF
 XMPARK out enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -137,7 +137,7 @@ No one coupling carries it except XM10's gate-drain wiring, which alone accounts
 
 Stiffer tail and cascode lines changed nothing, so the lines' impedance is not what holds the memory. A fast XM10 line follows the kick while the reset settles and moves XM10's current then, which is worse, and a slow one carries the kick through phase 1 as a near constant. At about 80 kohm the line is not up when the first conversion runs. With about 40 kohm the copy of that deck gave 2.06% against 2.96%, the wake bench 0.0068 to 0.0083% at ss_hot and sf_cold, and the noise bench at tt 428 uV against 431 uV (bench runs of commit 1744258).
 
-**XM10 behind a header of its own.** A copy of the residue deck of commit 8686144 at sf_cold that also wrote vdda and pbf of both amplifiers showed where bias_kick_mv came from. At the +0.2 V conversion after the over-range input, pbf differed between the amplifiers by 3.2 mV, vdda by 0.27 mV and ibias by 0.35 mV, while the tails' Vsg differed by only 0.08 mV. The tail's line follows vdda because XMPB is referenced to it, and XM10, then on vdda, changed its current by about 11 uA with the kick on its gate, which the header (about 20 ohm) turned into a step of vdda. Copies of the same deck with one change each (extracted core, no mismatch):
+**XM10 behind a header of its own.** A copy of the residue deck of commit 8686144 at sf_cold that also wrote vdda and pbf of both amplifiers showed where bias_kick_mv came from. At the +0.2 V conversion after the over-range input, pbf differed between the amplifiers by 3.2 mV, vdda by 0.27 mV and ibias by 0.35 mV, while the tails' Vsg differed by only 0.08 mV. The tail's line follows vdda because XMPB is referenced to it, and XM10, then on vdda, changed its current by about 11 uA with the kick on its gate, which the header (about 20 ohm) turned into a step of vdda. Each row below changes one thing, on the extracted core without mismatch at sf_cold. The rows up to the ideal capacitors are that deck and copies of it with the extraction edited, and the others residue bench runs of scratch variants of the circuit and layout, the last one committed as c8cb94d:
 
 | Change | bias_kick_mv | error_pct | Other |
 |---|---|---|---|
@@ -150,7 +150,7 @@ Stiffer tail and cascode lines changed nothing, so the lines' impedance is not w
 | XM10 and XMPB2 on vdd | 0.022 | 1.76 | power-down bench 2.36 uA at fs, 1.65 V, 70 C, against 2 uA |
 | XM10 and XMPB2 behind their own header (XMHDRO, kept) | 0.023 | 1.83 | power-down 0.50 uA, wake bench 0.0078% |
 
-A capacitor from the other output cancels the kick, since the two outputs swing apart, but it ties the two amplifiers' loops together, and while the bias lines were still settling after enable the reset of one amplifier rang. The same neutralisation on two of the CI's mismatch draws of the old extraction gave 3.00% and 3.39% against 2.61% and 3.36%, so it did not help the residue row with mismatch either. The 30 fF itself is part of XM10's drawing. XM10 extracted alone in a scratch cell gives 29.3 fF from drain to gate, about 21 fF of it between the li of the drain columns and the poly fingers beside them, so it scales with W and no finger arrangement removes it. With XM10 on its own header the kick still reaches pbf, but XM10's current change no longer moves vdda. The tail lines then differ by 0.009 mV at tt and 0.023 mV at sf_cold (bench runs of this change on the extracted core).
+A capacitor from the other output cancels the kick, since the two outputs swing apart, but it ties the two amplifiers' loops together, and while the bias lines were still settling after enable the reset of one amplifier rang. The same neutralisation on two of the CI's mismatch draws of the old extraction gave 3.00% and 3.39% against 2.61% and 3.36%, so it did not help the residue row with mismatch either. The 30 fF itself is part of XM10's drawing. XM10 extracted alone in a scratch cell gives 29.3 fF from drain to gate, about 21 fF of it between the li of the drain columns and the poly fingers beside them, so it scales with W and no finger arrangement removes it. With XM10 on its own header the kick still reaches pbf, but XM10's current change no longer moves vdda. The tail lines then differ by 0.009 mV at tt and 0.023 mV at sf_cold, and by at most 0.038 mV over the five corners with three mismatch draws each (residue bench runs of commit c8cb94d, extracted core).
 
 **Floor of the reset after the over-range input.** The residue of 0.1 V that follows the over-range input may carry at most about 0.3 mV of reset memory once gain, mismatch and charge injection have their 0.2%. What vg keeps reaches the output about 3.7 times larger, so the reset must leave under about 80 uV of a differential vg that starts at up to 0.44 V, which is 8.6 time constants. At sf_cold about 10 ns of the 42 ns from ph1 rising to the sampling instant go to slewing, so the linear part needs Cr,tot/gm1 under about 3.7 ns there. The ota bench gives 4.93 ns (Cr,tot 7.2 pF with the MIM high, gm1 1.45 mS), which leaves e^-6.5 of 0.44 V, about 0.66 mV, close to the 0.8 mV the stage leaves now. Reaching 3.7 ns asks for gm1 near 1.95 mS at sf_cold, a third more than now, which in moderate inversion costs about 80% more tail current and breaks the 700 uA row at tt and the 59 mV top margin at sf_cold, or for Cr near 2.5 pF, which the second pole (XM9's gate on o1) cannot carry (Cr = 3.4 pF gave 0.306% of reset error, above). At tt (3.64 ns) and ff_hot (2.70 ns) the same estimate stays under the limit, as the bench shows. The slow-PMOS corners stay on the pending list with this floor. The layout lever (couplings of the amplifiers' inner nodes, above) is the next work.
 
