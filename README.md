@@ -33,69 +33,69 @@ Every block is a hand-written SPICE subcircuit, and the wake-up sequencer is syn
 
 ## Results
 
-Run C is `.ci/run` on a clean clone of commit a81d913 with an empty HOME: `signoff run` whole on signoff/residue_stage.toml and then on signoff/core.toml, 8 runs at a time on 8 cores. It exited 0, with SIGNOFF OPEN for the stage (every failed item stands on signoff/pending) and SIGNOFF PASS for the core. Each figure is the worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, over 6 mismatch draws a corner. The core (both amplifiers, the capacitor array and its switches) is simulated from its extracted layout with the fingers merged (column Netlist: extracted); the other blocks from their schematics. The comparator, decision, start-up, amplifier and noise benches hold no extracted core (the noise bench builds the core from its schematics), so their rows are from schematics, the logic rows run in Icarus and the flow rows time the routed sequencer with the flow's own extraction on the ss_n40C_1v35 and ff_n40C_1v65 libraries.
+Run F is `.ci/run` on a clean clone of commit d5d35b3 with an empty HOME: `signoff run` whole on signoff/residue_stage.toml and then on signoff/core.toml, 8 runs at a time on 8 cores. It exited 0, with SIGNOFF OPEN for the stage (every failed item stands on signoff/pending) and SIGNOFF PASS for the core. Each figure is the worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, over 6 mismatch draws a corner. The core (both amplifiers, the capacitor array and its switches) is simulated from its extracted layout with the fingers merged (column Netlist: extracted); the other blocks from their schematics. The comparator, decision, start-up, amplifier and noise benches hold no extracted core (the noise bench builds the core from its schematics), so their rows are from schematics, the logic rows run in Icarus and the flow rows time the routed sequencer with the flow's own extraction on the ss_n40C_1v35 and ff_n40C_1v65 libraries.
 
 The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left out of error_pct), +0.2, +0.3, -0.3, +0.05 and -0.05 V after ready, so its rows judge residues of 0.1 V right after residues of 0.48 V and after the over-range input. On those inputs the extracted core keeps too much of the previous residue on the virtual grounds at the slow-PMOS corners, and the residue rows miss there (see doc/design_notes.md, "Reset memory on the drawn core with the new inputs" and "Floor of the reset after the over-range input").
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Residue error, typical corner (function_tt) | ≤ 0.5% | 0.256% | tt | extracted | met |
-| Residue error, every corner (function) | ≤ 0.5% | 1.89% | sf_cold | extracted | missed at sf_cold, ss_hot, fs_cold |
-| Residue error with mismatch (residue) | ≤ 0.5% | 3.36% | sf_cold, draw 4 | extracted | missed (12 of 30 draws) |
-| Output offset | ≤ 110 mV | 3.41 mV | fs_cold, draw 6 | extracted | met |
+| Residue error, typical corner (function_tt) | ≤ 0.5% | 0.246% | tt | extracted | met |
+| Residue error, every corner (function) | ≤ 0.5% | 1.83% | sf_cold | extracted | missed at sf_cold, ss_hot, fs_cold |
+| Residue error with mismatch (residue) | ≤ 0.5% | 2.78% | sf_cold, draw 1 | extracted | missed (14 of 30 draws) |
+| Output offset | ≤ 110 mV | 5.72 mV | sf_cold, draw 2 | extracted | met |
 | Comparator threshold error | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | met |
-| Threshold error plus offset (goal) | ≤ 110 mV | 44.3 mV | | | met |
+| Threshold error plus offset (goal) | ≤ 110 mV | 46.6 mV | | | met |
 | Common-mode gain | 0.8 to 1.2 | 0.996 to 0.998 | ff_hot | extracted | met |
-| Wake error | ≤ 0.5% | 0.0083% | ss_hot | extracted | met |
-| Wake time | ≤ 1000 ns | 800 ns | sf_cold | extracted | met |
-| Active power | ≤ 2.4 mW | 2.02 mW | tt | extracted | met |
-| Amplifier current (own row) | ≤ 700 uA | 655 uA | tt | schematic | met |
-| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.42 uA | fs_cold | extracted | met |
-| Power-down current, clock running less stopped | ≤ 0.2 uA | 0.079 uA | ff_hot | extracted | met |
-| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.003 mV | fs_cold | extracted | met |
-| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 507 uV | fs_cold | schematic | missed |
+| Wake error | ≤ 0.5% | 0.0093% | ss_hot | extracted | met |
+| Wake time | ≤ 1000 ns | 800 ns | ss_hot | extracted | met |
+| Active power | ≤ 2.4 mW | 2.03 mW | tt | extracted | met |
+| Amplifier current (own row) | ≤ 700 uA | 656 uA | tt | schematic | met |
+| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.50 uA | fs_cold | extracted | met |
+| Power-down current, clock running less stopped | ≤ 0.2 uA | 0.080 uA | tt | extracted | met |
+| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.005 mV | fs_cold | extracted | met |
+| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 506 uV | fs_cold | schematic | missed |
 | Noise known answer, one unit and two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | missed |
 | Phase margin, differential | ≥ 60 deg | 69.8 deg | ff_hot | extracted | met |
-| Phase margin, common mode | ≥ 45 deg | 55.4 deg | ff_hot | extracted | met |
-| Phase margin, reset | ≥ 45 deg | 56.4 deg | ff_hot | extracted | met |
+| Phase margin, common mode | ≥ 45 deg | 55.5 deg | ff_hot | extracted | met |
+| Phase margin, reset | ≥ 45 deg | 56.5 deg | ff_hot | extracted | met |
 | Bias start-up | ≤ 200 ns | 111 ns | fs_cold | schematic | met |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | Icarus | | met |
 | Next-stage wrong decisions (own row) | 0 | 0 | | extracted | met |
-| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.22 ns | ss_hot | extracted | met |
-| Reset error left on vg (own row) | ≤ 0.05% | 0.111% | sf_cold | extracted | missed at sf_cold and fs_cold |
-| Tail bias lines' difference at the sampling instants (own row bias_kick) | ≤ 0.1 mV | 0.35 mV | sf_cold | extracted | missed |
+| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.24 ns | ss_hot | extracted | met |
+| Reset error left on vg (own row) | ≤ 0.05% | 0.109% | sf_cold | extracted | missed at sf_cold and fs_cold |
+| Tail bias lines' difference at the sampling instants (own row bias_kick) | ≤ 0.1 mV | 0.023 mV | sf_cold | extracted | met |
 | Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | met |
 | Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.034% | sf_cold | extracted | met |
-| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 59.0 mV | sf_cold | schematic | met |
+| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 59.9 mV | fs_cold | schematic | met |
 | Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | met |
-| Core alone, residue error (core_function) | ≤ 0.5% | 0.152% | fs_cold | extracted | met |
+| Core alone, residue error (core_function) | ≤ 0.5% | 0.153% | fs_cold | extracted | met |
 | Sequencer router violations, OpenROAD flow (flow_routing) | 0 | 0 | | routed | met |
 | Sequencer setup slack, slow and fast libraries, 5% derate (flow_setup) | ≥ 0 ns | 0.93 ns | fast, recovery of en | routed | met |
 | Sequencer hold slack, slow and fast libraries, 5% derate (flow_hold) | ≥ 0 ns | 0.26 ns | fast | routed | met |
-| Model against transistors, slow ramp (model_agreement) | ≤ 1 mV rms | 0.528 mV | ss_hot, draw 1 | model and extracted | met |
-| Ten-bit pipeline of model stages, ss_hot with mismatch (pipeline_sndr, stretch) | ≥ 52 dB | 56.33 dB | ss_hot, draw 2 | model | met |
+| Model against transistors, slow ramp (model_agreement) | ≤ 1 mV rms | 0.525 mV | ss_hot, draw 1 | model and extracted | met |
+| Ten-bit pipeline of model stages, ss_hot with mismatch (pipeline_sndr, stretch) | ≥ 52 dB | 56.34 dB | ss_hot, draw 2 | model | met |
 
-Both planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 504%), and both of the core by LVS. The core's DRC found no violation and LVS matched 116 devices and 23 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
+Both planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 503%), and both of the core by LVS. The core's DRC found no violation and LVS matched 118 devices and 23 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves; its rows still quote run C of commit a81d913, before XM10's own header. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
 
-Run C took 35.4 minutes of wall time and 245 CPU-minutes in all (238.5 for the stage, 6.3 for the core). A second clean-clone run, on commit 09055e5 (only documents and the pending list's wording changed), gave the same figures and verdicts and exit status 0 in 36.1 minutes and 244 CPU-minutes (235.0 for the stage, 8.7 for the core). That is over the budget of 150 CPU-minutes and over the 200 CPU-minutes of the clean-clone run of commit bed851b (pending row signoff_time), and it takes about 2 hours on a 2-core machine. The benches whose circuits and decks did not change took about 27% longer than in the clean-clone run of commit a14134e (comparator 25 s against 19 s at tt), so part of the rise is the machine. The residue bench, with two more conversions than before, took 4.6% more CPU time than the old bench when both ran at once under the same load (design notes, "Residue bench CPU time with nine conversions"). The time of one run of each bench at tt in run C, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
+Run F took 41.7 minutes of wall time and 286.8 CPU-minutes in all (278.0 for the stage, 8.8 for the core). That is over the budget of 150 CPU-minutes and over the 200 CPU-minutes of the clean-clone run of commit bed851b (pending row signoff_time), and it takes well over 2 hours on a 2-core machine. Run C, on commit a81d913, took 245 CPU-minutes, and the clean-clone run of commit 8686144 218.5. The change between 8686144 and d5d35b3 (XM10's own header) does not account for the rise: the residue deck of each commit at tt, run side by side afterwards with ngspice's `rusage`, needs 66547 and 66225 transient iterations over 17794 and 17723 time points, while its CPU time read 251 s and 313 s in one pair of runs and 327 s and 289 s in the next. This machine's speed moved by about a quarter within the hour, so CPU times here compare only runs made side by side. The time of one run of each bench at tt in run F, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 
 | Bench | One run at tt | Runs | CPU-minutes |
 |---|---|---|---|
-| residue | 3.9 min | 35 (5 corners, 6 draws at each) | 137.2 |
-| model | 6.5 min | 4 (tt and ss_hot, 2 draws at each) | 27.0 |
-| wake | 3.6 min | 5 | 19.3 |
-| powerdown | 2.6 min | 5 | 14.0 |
-| decision | 3.1 min | 5 | 13.9 |
-| comparator | 25 s | 30 | 12.3 |
-| kick | 1.6 min | 5 | 7.7 |
-| noise | 15 s | 5 | 1.3 |
-| flow | 73 s | 1 | 1.2 |
-| startup | 10 s | 5 | 0.8 |
-| loop | 8 s | 5 | 0.6 |
-| ota | 1 s | 5 | 0.1 |
+| residue | 5.2 min | 35 (5 corners, 6 draws at each) | 180.8 |
+| model | 7.6 min | 4 (tt and ss_hot, 2 draws at each) | 30.5 |
+| decision | 3.6 min | 5 | 17.8 |
+| wake | 3.4 min | 5 | 17.1 |
+| powerdown | 3.0 min | 5 | 14.8 |
+| comparator | 22 s | 30 | 11.0 |
+| kick | 2.0 min | 5 | 10.0 |
+| noise | 14 s | 5 | 1.2 |
+| flow | 75 s | 1 | 1.3 |
+| startup | 11 s | 5 | 0.9 |
+| loop | 5 s | 5 | 0.4 |
+| ota | under 1 s | 5 | 0.0 |
 | logic | under 1 s | 1 | 0.0 |
 
-The two planted faults of the stage rerun the logic bench and one residue bench run at tt (200 s in all).
+The two planted faults of the stage rerun the logic bench and one residue bench run at tt (222 s in all in run F).
 
 ## Set-up and use
 

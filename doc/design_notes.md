@@ -160,12 +160,12 @@ Each row that stays on the pending list is set against what the design's own fig
 
 | Row | Best figure | What sets it, and whether the limit can be reached |
 |---|---|---|
-| residue, function, reset_settling, crossing_residue | 3.36%, 1.89%, 0.111% (run C) | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
-| noise | 507 uV at fs_cold (run C) | With kT at 70 C (4.74e-21 J), gamma 0.65, alpha about 3.4, Cc = 2 pF, Cr,tot = 6.4 pF, the drawn core's F of about 2.15 and beta_d of about 0.19 at fs_cold, the first stage alone gives about 190 uV in phase 2 (kT gamma (1 + alpha)/(beta_d Cc)) and about 200 uV in phase 1 (F^2 4kT gamma (1 + alpha)/Cr,tot), and the switches about 155 uV once corrected to full kT/C, 315 uV before the second stage. Even alpha = 1, Cc = 3 pF and Cr,tot = 8 pF leave about 230 uV, and raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. |
-| noise_known_answer | 0.826 (run C) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
+| residue, function, reset_settling, crossing_residue | 2.78%, 1.83%, 0.109% (run F, commit d5d35b3) | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
+| noise | 506 uV at fs_cold (run F) | With kT at 70 C (4.74e-21 J), gamma 0.65, alpha about 3.4, Cc = 2 pF, Cr,tot = 6.4 pF, the drawn core's F of about 2.15 and beta_d of about 0.19 at fs_cold, the first stage alone gives about 190 uV in phase 2 (kT gamma (1 + alpha)/(beta_d Cc)) and about 200 uV in phase 1 (F^2 4kT gamma (1 + alpha)/Cr,tot), and the switches about 155 uV once corrected to full kT/C, 315 uV before the second stage. Even alpha = 1, Cc = 3 pF and Cr,tot = 8 pF leave about 230 uV, and raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. |
+| noise_known_answer | 0.826 (run F) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
 | crossing_fs_hot | -20.2 mV, 68.7 dB | At fs, 1.35 V and 70 C the pair's Vsg falls more than x and o1, so the first stage's window is about 70 mV short. It needs a cascode bias that follows the pair's Vsg with temperature, not yet tried. |
 | crossing_ff_hot_low_supply | 42.4 mV, 79.2 dB | The same window at ff, 1.35 V and 70 C, 8 mV short of the 50 mV margin. |
-| signoff_time | 245 CPU-minutes (run C) | The locked rows ask for 35 residue bench runs and 4 model runs. At 3.9 and 6.5 minutes each in run C they alone take 164 CPU-minutes, so 150 cannot be reached without a faster residue deck. |
+| signoff_time | 286.8 CPU-minutes (run F) | The locked rows ask for 35 residue bench runs and 4 model runs. At 5.2 and 7.6 minutes each in run F (3.9 and 6.5 minutes in run C, 245 CPU-minutes in all) they alone take 211 CPU-minutes, so 150 cannot be reached without a faster residue deck. The residue deck of commits 8686144 and d5d35b3 needs 66547 and 66225 transient iterations (ngspice `rusage`, tt), while their CPU times side by side read 251 and 313 s in one pair of runs and 327 and 289 s in the next, so the machine's speed, not the circuit, moved the total. |
 
 ## Phases
 
