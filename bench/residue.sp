@@ -133,7 +133,11 @@ let tend = tlast + 15n
 set tready_text = "$&ready_at"
 set tlast_text = "$&tlast"
 reset
-option reltol=1e-4
+* trtol 21 lets the step control take three times the default truncation error, while
+* Newton still converges to reltol 1e-4. It takes a third fewer time points. At sf_cold
+* error_pct reads 1.805%, 1.825% and 1.860% at trtol 2, 7 and 21, so the longer steps
+* overstate the error, and elsewhere they move it by under 0.003% (see the design notes).
+option reltol=1e-4 trtol=21
 tran 0.25n $&tend
 
 * power over the conversions after ready, a whole number of clock periods

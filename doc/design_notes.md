@@ -203,6 +203,18 @@ Each row that stays on the pending list is set against what the design's own fig
 
 **Residue bench CPU time with the real wake-up.** Waking the stage at the real clock added 420 ns to the residue bench's main pass, so the two conversions at x = +-0.45 V were dropped (a residue of 0.4 V tells nothing that 0.48 V does not) and the warm-up conversion after ready too, since the specification's wake row already holds the first conversion after ready to the steady state. The main pass is now 1.33 us with seven conversions. ngspice's statistics of a scratch copy of the sf_cold deck (old schedule, schematic, run alone) put 74% of the time into device evaluation and 13% into factoring, with 14,819 accepted and 5,193 rejected time points. Three ways to take fewer points were tried on that copy: RELTOL 1e-3 halved the points but moved error_pct from 0.741% to 0.690%, RELTOL 3e-4 took a third fewer points and gave 0.725%, and a maximum step of 0.5 ns or 1 ns saved only 11 to 16% of the points and moved error_pct to 0.774% and 0.889%. The looser RELTOLs err towards a smaller error and the longer steps move it by up to 0.15%, so RELTOL stays at 1e-4 and the step at 0.25 ns. About 44% of the points now fall in the wake-up, and about three quarters of the devices are kit-cell transistors (the sequencer 245, the phases block 308, the load's logic about 200, against 98 in the core). The bench takes 4.4 CPU-minutes at tt on the merged extraction (bench run of commit 30607cf, six other runs sharing the machine).
 
+**Residue bench CPU time against the sign-off budget.** Run F spent 180.8 of its 286.8 CPU-minutes in the 35 residue bench runs. ngspice's statistics of the tt deck (commit 0bdad42, run by hand with `rusage all`) put 239 of 334 s into device evaluation and 33 s into factoring, over 17,723 time points. Each clock edge costs 150 to 300 points at steps near 15 ps, while the kit cells, the comparators and the load switch, and the rest of the period runs at the 0.25 ns maximum step. Each variant below changes one setting of the main pass of a copy of the deck. Device bypass (`option bypass=1`) cut the load time by a third but gave error_pct 0.803% at tt against 0.246%, so ngspice's bypass is not usable with these models. A hold of 160 ns in place of 360 ns before ready left the amplifiers unsettled (offset 3.7 mV, error_pct 4.06%). Changing RELTOL in the middle of a run (stop, option, resume) has no effect, since the options are read when the analysis starts. CHGTOL 1e-13 took half the points but moved sf_cold by +0.107%. What remains is the truncation-error allowance, TRTOL:
+
+| Main pass | tt | sf_cold | sf_cold, draw 1 | fs_cold | ss_hot | ff_hot | CPU at tt | CPU at sf_cold |
+|---|---|---|---|---|---|---|---|---|
+| TRTOL 2 | | 1.805% | | | | | | 408 s |
+| TRTOL 7 (before) | 0.2462% | 1.8251% | 2.777% | 0.5123% | 0.6065% | 0.2062% | 333 s | 328 s |
+| TRTOL 21 (now) | 0.2480% | 1.8599% | | 0.5145% | 0.6040% | 0.2062% | 209 s | 251 s |
+| RELTOL 3e-4 | 0.2484% | 1.8579% | 2.814% | | | | 195 s | 253 s |
+| maximum step 0.125 ns | 0.2433% | | | | | | 327 s | |
+
+The figures are error_pct without mismatch unless a draw is named. The CPU times are ngspice's user time in runs that shared the machine with other work, and only the TRTOL 7 and 21 runs at sf_cold ran at the same time, so the times are rough. The longer steps overstate the error where the reset's memory of the over-range residue dominates (sf_cold, the conversion after x = -0.6 V: 761 uV left on vg at TRTOL 7, 772 uV at 21 and 757 uV at 2), and move the other corners by under 0.003%. The residue bench now runs its main pass at TRTOL 21 with RELTOL kept at 1e-4 for Newton's iterations. The wake, kick and model decks keep their own settings.
+
 **Reset error hidden by the input order.** The residue bench ran its inputs as 0.1, -0.1, 0.45, -0.45, 0.49, -0.49 V, so no small residue followed a large one and what the reset leaves of a large residue never weighed on a small one. The schedule is now 0, 0.49, 0.1, -0.49, -0.1, 0.45, -0.45 V after the warm-up, and the figure script prints the differential vg left at each sampling instant as a share of the previous residue. We first read vg where ph1 crosses half supply. By then the reset switches are off and vg has moved by up to 1 mV with the input switches' own charge, in proportion to the input, which gave 0.48% at tt. vg is now read where the clock falls, before ph1 moves, and the figure is 0.004% at tt (residue bench run, commit c5a67f6). At fs_cold the new order shows what the old one hid: error_pct is 2.12% (1.25% with the old order), the residue of x = 0.1 V after x = 0.49 V comes out 4.2 mV high, and vg keeps up to 0.20% of the previous residue when the clock falls (residue bench run, commit d71dbd1). That is the amplifier's settling at fs_cold, where its first stage leaves saturation.
 
 **Decision bench off the comparators' thresholds.** The decision bench put its inputs 0.1 mV from the nominal thresholds, so at tt both comparators were about 3 mV past their own thresholds and decided long before the timeout, and the timeout path went untested. The deck now bisects each comparator's threshold first, on the same evaluation that the timing runs use, and then steps 0.1 mV either side of it. At tt the thresholds are 128.16 mV and -128.59 mV, and ph2 now comes from the timeout, 4.37 ns after the clock against a timeout of 4.22 ns (decision bench run, commit c5a67f6). Vectors made with let after a tran are lost at the next reset, so the deck makes every vector that outlives a run before the first one. Over the corners the timeout is 4.22 ns at tt, 7.01 ns at ss_hot, 9.41 ns at sf_cold, 5.82 ns at fs_cold and 2.62 ns at ff_hot (decision bench runs, commit d71dbd1).
