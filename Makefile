@@ -70,11 +70,21 @@ build/gds/core.gds: layout/core.py circuit/core.spice circuit/ota.spice circuit/
 	$(PYTHON_EXE) layout/core.py $@
 
 # extracted core with each device's fingers merged, for the residue stage's benches
-extracted: build/extracted/core_fingers.spice
+extracted: build/extracted/core_fingers.spice build/extracted/noise_wire.spice
 
 build/extracted/core_fingers.spice: build/gds/core.gds scripts/merge_fingers.py
 	signoff extract signoff/core.toml core
 	python3 scripts/merge_fingers.py build/extracted/core.spice -o $@
+
+# drawn wire on vg and the outputs for the noise bench, with the feedback plates on the outputs
+# as the stage ties them
+NOISE_WIRE := vgp vgn voutp voutn --tie voutp=fbp --tie voutn=fbn \
+	--pair vgp/vgn --pair vgp/voutp --pair vgp/voutn --pair vgn/voutn --pair vgn/voutp \
+	--pair voutp/xap_ncr2 --pair voutp/xap_nz --pair voutp/xap_o1 --pair voutp/xap_pbf \
+	--pair voutn/xan_ncr2 --pair voutn/xan_nz --pair voutn/xan_o1 --pair voutn/xan_pbf
+
+build/extracted/noise_wire.spice: build/extracted/core_fingers.spice scripts/wire_caps.py
+	python3 scripts/wire_caps.py $< $(NOISE_WIRE) --spice $@
 
 # sequencer through the stock OpenROAD flow, in build/flow
 flow:

@@ -1,6 +1,7 @@
 Input-referred noise of the residue stage at the sampling instant and in amplification
 .include ../circuit/ota.spice
 .include ../circuit/sc_network.spice
+.include ../build/extracted/noise_wire.spice
 
 * The figure is an estimate. ngspice has no periodic noise analysis, so each phase
 * is analysed as a stationary circuit and the sampled powers are added.
@@ -53,6 +54,40 @@ XC vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 vdd ph1 ph1c 
 RDCP voutp vgp 1G noisy=0
 RDCN voutn vgn 1G noisy=0
 
+* drawn wire of vg and the outputs, from the core's extraction (make extracted)
+* vg keeps its couplings to the other vg and to both outputs, and each output those to
+* Cr, Cc, o1 and XM10's gate, which lie across the compensation or carry the kick. The rest
+* (rails, bottom plates, the amplifier's other inner nets, the other output) is lumped to
+* ground. The lumps to ground are checked in the control block, since an include written
+* for another layout could leave one negative.
+.param wire_vgp_ground = {wire_vgp - wire_vgp_vgn - wire_vgp_voutp - wire_vgp_voutn}
+.param wire_vgn_ground = {wire_vgn - wire_vgp_vgn - wire_vgn_voutn - wire_vgn_voutp}
+.param wire_voutp_ground = {wire_voutp - wire_vgp_voutp - wire_vgn_voutp - wire_voutp_xap_ncr2
++ - wire_voutp_xap_nz - wire_voutp_xap_o1 - wire_voutp_xap_pbf}
+.param wire_voutn_ground = {wire_voutn - wire_vgn_voutn - wire_vgp_voutn - wire_voutn_xan_ncr2
++ - wire_voutn_xan_nz - wire_voutn_xan_o1 - wire_voutn_xan_pbf}
+.subckt drawn_wire vgp vgn voutp voutn ncr2p nzp o1p pbfp ncr2n nzn o1n pbfn
+CGP vgp 0 {wire_vgp_ground}
+CGN vgn 0 {wire_vgn_ground}
+CGG vgp vgn {wire_vgp_vgn}
+COWNP vgp voutp {wire_vgp_voutp}
+COWNN vgn voutn {wire_vgn_voutn}
+COTHERP vgp voutn {wire_vgp_voutn}
+COTHERN vgn voutp {wire_vgn_voutp}
+COP voutp 0 {wire_voutp_ground}
+CON voutn 0 {wire_voutn_ground}
+CCRP voutp ncr2p {wire_voutp_xap_ncr2}
+CCCP voutp nzp {wire_voutp_xap_nz}
+CO1P voutp o1p {wire_voutp_xap_o1}
+CPBP voutp pbfp {wire_voutp_xap_pbf}
+CCRN voutn ncr2n {wire_voutn_xan_ncr2}
+CCCN voutn nzn {wire_voutn_xan_nz}
+CO1N voutn o1n {wire_voutn_xan_o1}
+CPBN voutn pbfn {wire_voutn_xan_pbf}
+.ends drawn_wire
+XWIRE vgp vgn voutp voutn xc.xap.ncr2 xc.xap.nz xc.xap.o1 xc.xap.pbf xc.xan.ncr2 xc.xan.nz xc.xan.o1 xc.xan.pbf
++ drawn_wire
+
 * capacitance probes
 VUNIT unit_top 0 dc 0 ac 1
 XUNIT unit_top 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
@@ -75,14 +110,18 @@ XKNOWNCAPR known_top_r known_bottom_r sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 
 * Charge held on the virtual grounds when ph1 opens, summed over every capacitor on
 * vg and divided by the sampling capacitance, p side minus n side. The sampling
-* units end on their bottom plates, Ccm1 on the own output and Ccm2 on the other.
+* units end on their bottom plates, Ccm1 on the own output and Ccm2 on the other,
+* and the wire on ground, the other vg and both outputs.
 BCHARGE charge 0 V = ({unit_cap}*(8*v(vgp) - v(xc.xnet.bp1) - v(xc.xnet.bp2) - v(xc.xnet.bp3) - v(xc.xnet.bp4)
 + - 3*v(voutp) - v(voutn)) + {parasitic_cap}*v(vgp)
++ + {wire_vgp}*v(vgp) - {wire_vgp_vgn}*v(vgn) - {wire_vgp_voutp}*v(voutp) - {wire_vgp_voutn}*v(voutn)
 + - {unit_cap}*(8*v(vgn) - v(xc.xnet.bn1) - v(xc.xnet.bn2) - v(xc.xnet.bn3) - v(xc.xnet.bn4)
-+ - 3*v(voutn) - v(voutp)) - {parasitic_cap}*v(vgn)) / (4*{unit_cap})
++ - 3*v(voutn) - v(voutp)) - {parasitic_cap}*v(vgn)
++ - {wire_vgn}*v(vgn) + {wire_vgp_vgn}*v(vgp) + {wire_vgn_voutn}*v(voutn) + {wire_vgn_voutp}*v(voutp))
++ / (4*{unit_cap})
 
 * Referral factor copy. The core ties both amplifiers' reference inputs to vx, so
-* this copy is built from the core's own cells and wire loads with the two
+* this copy is built from the core's own cells and drawn wire with the two
 * references apart, and shift moves them during phase 1 only.
 RCOPYREF vref_src vref_copy 2
 RCOPYINP inp_src vinp_copy {rsource}
@@ -95,12 +134,8 @@ XCOPYAP vdd 0 vgp_copy vxp_copy voutp_copy ibias1_copy vdd ph1c_copy ota
 XCOPYAN vdd 0 vgn_copy vxn_copy voutn_copy ibias2_copy vdd ph1c_copy ota
 XCOPYNET vinp_copy vinn_copy vgp_copy vgn_copy voutp_copy voutn_copy vref_copy 0 ph1_copy ph1d_copy ph2_copy
 + pos_copy neg_copy gte_copy lte_copy sc_network
-CCOPYVGP vgp_copy 0 30f
-CCOPYVGN vgn_copy 0 30f
-CCOPYFBP voutp_copy 0 20f
-CCOPYFBN voutn_copy 0 20f
-CCOPYOP voutp_copy 0 50f
-CCOPYON voutn_copy 0 50f
+XCOPYWIRE vgp_copy vgn_copy voutp_copy voutn_copy xcopyap.ncr2 xcopyap.nz xcopyap.o1 xcopyap.pbf
++ xcopyan.ncr2 xcopyan.nz xcopyan.o1 xcopyan.pbf drawn_wire
 CCOPYVX vx_copy 0 40f
 
 * one conversion at d = 0: ph1 opens at 100 ns, ph1d and ph1c 1 ns later, ph2 at 104 ns
@@ -129,6 +164,8 @@ set parasitic_text = 0
 set caps_read = 0
 let unit = -imag(i(vunit)) / (2*pi*real(frequency))
 let held = unit * (8*v(vgp) - v(xc.xnet.bp1) - v(xc.xnet.bp2) - v(xc.xnet.bp3) - v(xc.xnet.bp4) - 3*v(voutp) - v(voutn))
+let wire_vg = @c.xwire.cgp[capacitance] + @c.xwire.cgg[capacitance] + @c.xwire.cownp[capacitance] + @c.xwire.cotherp[capacitance]
+let held = held + wire_vg*v(vgp) - @c.xwire.cgg[capacitance]*v(vgn) - @c.xwire.cownp[capacitance]*v(voutp) - @c.xwire.cotherp[capacitance]*v(voutn)
 let parasitic = real((1u / j(2*pi*real(frequency)) - held) / v(vgp))
 if unit > 0.15p
   if parasitic > 0.05p
@@ -154,7 +191,57 @@ set temperature_text = "$&temperature_c"
 if $temperature_text < -100
   echo Error: simulator temperature not read
   set failed = 1
+else
+  echo temperature_c = $temperature_text
 end
+
+* drawn wire as placed, in fF
+let wire_vgp_ff = 1e15 * (@c.xwire.cgp[capacitance] + @c.xwire.cgg[capacitance] + @c.xwire.cownp[capacitance]
++ + @c.xwire.cotherp[capacitance])
+let wire_vgn_ff = 1e15 * (@c.xwire.cgn[capacitance] + @c.xwire.cgg[capacitance] + @c.xwire.cownn[capacitance]
++ + @c.xwire.cothern[capacitance])
+let wire_compp_ff = 1e15 * (@c.xwire.ccrp[capacitance] + @c.xwire.cccp[capacitance] + @c.xwire.co1p[capacitance]
++ + @c.xwire.cpbp[capacitance])
+let wire_compn_ff = 1e15 * (@c.xwire.ccrn[capacitance] + @c.xwire.cccn[capacitance] + @c.xwire.co1n[capacitance]
++ + @c.xwire.cpbn[capacitance])
+let wire_voutp_ff = 1e15 * (@c.xwire.cop[capacitance] + @c.xwire.cownp[capacitance] + @c.xwire.cothern[capacitance]) + wire_compp_ff
+let wire_voutn_ff = 1e15 * (@c.xwire.con[capacitance] + @c.xwire.cownn[capacitance] + @c.xwire.cotherp[capacitance]) + wire_compn_ff
+let wire_vg_vg_ff = 1e15 * @c.xwire.cgg[capacitance]
+let wire_vg_own_ff = 1e15 * @c.xwire.cownp[capacitance]
+let wire_vg_other_ff = 1e15 * @c.xwire.cotherp[capacitance]
+let lumps_negative = (@c.xwire.cgp[capacitance] lt 0) + (@c.xwire.cgn[capacitance] lt 0)
++ + (@c.xwire.cop[capacitance] lt 0) + (@c.xwire.con[capacitance] lt 0)
+echo wire_vgp_ff = $&wire_vgp_ff
+echo wire_vgn_ff = $&wire_vgn_ff
+echo wire_voutp_ff = $&wire_voutp_ff
+echo wire_voutn_ff = $&wire_voutn_ff
+echo wire_vg_vg_ff = $&wire_vg_vg_ff
+echo wire_vg_own_ff = $&wire_vg_own_ff
+echo wire_vg_other_ff = $&wire_vg_other_ff
+set wire_read = 0
+if lumps_negative > 0
+  echo Error: a part of the drawn wire lumped to ground is negative
+  set failed = 1
+else
+  if wire_vgp_ff < 1
+    echo Error: no drawn wire on vg
+    set failed = 1
+  else
+    set wire_read = 1
+  end
+end
+set wire_vg_text = "$&wire_vgp_ff"
+set wire_own_text = "$&wire_vg_own_ff"
+set wire_other_text = "$&wire_vg_other_ff"
+set wire_pair_text = "$&wire_vg_vg_ff"
+
+* pair's gm and the compensation, amplifier p
+let gm1_ms = 1e3 * @m.xc.xap.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let cc_instance_pf = 1e12 * @c.xc.xap.xcc.c1[capacitance]
+let cr_instance_pf = 1e12 * @c.xc.xap.xcr.c1[capacitance]
+echo gm1_ms = $&gm1_ms
+set cc_text = "$&cc_instance_pf"
+set cr_text = "$&cr_instance_pf"
 
 * Integrals start at 10 kHz, since the reset auto-zeroes slower noise and the
 * 1 Gohm path shapes the response below about 1 kHz. The decade above each upper
@@ -315,10 +402,10 @@ else
   end
 end
 
-* Terms in V^2 at the input, each given only when it was measured. The switches'
-* sampled noise is already in the phase-1 charge, so no kT/C term is added.
+* Terms at the input, each given only when it was measured. The switches' sampled
+* noise is in the phase-1 charge, and the post script scales their share to full kT/C
+* by known_ratio and adds the terms into input_uv.
 let kt = boltz * ($temperature_text - kelvin)
-let input_power = 0
 
 if $known_power > 0
   if $known_tail >= 0
@@ -334,13 +421,35 @@ else
   set failed = 1
 end
 
+* Figures of the first-order floor, from the measured unit and vg parasitic, the drawn
+* wire and amplifier p's instances. In reset the own output sits on vg and the other vg
+* and output move against it, and in amplification the outputs move apart.
+if $caps_read
+  if $wire_read
+    let cp = $parasitic_text + 1e-15 * ($wire_vg_text - $wire_own_text + $wire_other_text + $wire_pair_text)
+    let charge_factor = (6 * $unit_text + cp) / (4 * $unit_text)
+    let vg_total = 8 * $unit_text + $parasitic_text + 1e-15 * ($wire_vg_text + $wire_pair_text)
+    let beta_d = (2 * $unit_text + 1e-15 * ($wire_own_text - $wire_other_text)) / vg_total
+    let cp_ff = cp * 1e15
+    echo cp_ff = $&cp_ff
+    echo charge_factor = $&charge_factor
+    echo beta_d = $&beta_d
+  end
+end
+
+* Cc with the drawn wire across it (out to nz and o1), and Cr,tot as the reset loop sees
+* it, Cc and Cr with the wire from out to Cr's plate
+let cc_pf = $cc_text + 1e12 * (@c.xwire.cccp[capacitance] + @c.xwire.co1p[capacitance])
+let cr_tot_pf = cc_pf + $cr_text + 1e12 * @c.xwire.ccrp[capacitance]
+echo cc_pf = $&cc_pf
+echo cr_tot_pf = $&cr_tot_pf
+
 if $amplify_power > 0
   let amplify = $amplify_power^2 / 4
   let amplify_uv = 1e6 * sqrt(amplify)
   let amplify_tail_pct = 100 * $amplify_tail^2 / $amplify_power^2
   echo amplify_uv = $&amplify_uv
   echo amplify_tail_pct = $&amplify_tail_pct
-  let input_power = input_power + amplify
   if amplify_tail_pct > 2
     echo Error: amplification-phase integral not converged at 10 GHz
     set failed = 1
@@ -357,7 +466,6 @@ if $charge_power > 0
     let phase1_tail_pct = 100 * $charge_tail^2 / $charge_power^2
     echo phase1_charge_uv = $&phase1_charge_uv
     echo phase1_tail_pct = $&phase1_tail_pct
-    let input_power = input_power + charge
     if phase1_tail_pct > 2
       echo Error: reset charge integral not converged at 100 GHz
       set failed = 1
@@ -379,10 +487,7 @@ else
 end
 
 if $failed
-  echo Error: input_uv not given because a noise term failed
-else
-  let input_uv = 1e6 * sqrt(input_power)
-  echo input_uv = $&input_uv
+  echo Error: a noise term failed, so input_uv is not given
 end
 .endc
 

@@ -20,8 +20,13 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def read_caps(text):
-    """Capacitance between each pair of nets, in F, keyed by the sorted pair."""
+def read_caps(text, ties=None):
+    """Capacitance between each pair of nets, in F, keyed by the sorted pair.
+
+    ties maps a net onto the net it is joined to outside the cell, so couplings between the
+    two vanish and the rest add up on the joined net.
+    """
+    ties = {other.lower(): kept.lower() for other, kept in (ties or {}).items()}
     pairs = defaultdict(float)
     for line in logical_lines(text):
         fields = line.split(";")[0].split()
@@ -29,7 +34,7 @@ def read_caps(text):
             continue
         if len(fields) < 4 or any("=" not in f for f in fields[4:]):
             raise ValueError(f"capacitor this script cannot read: {line}")
-        a, b = fields[1].lower(), fields[2].lower()
+        a, b = (ties.get(net.lower(), net.lower()) for net in fields[1:3])
         if a == b:
             continue
         pairs[tuple(sorted((a, b)))] += value(fields[3])
@@ -46,20 +51,36 @@ def totals(pairs):
     return dict(total)
 
 
-def measure(text, nets, couplings):
-    """Lines 'name = fF' for each net's total and each pair's coupling."""
-    pairs = read_caps(text)
+def figures(text, nets, couplings, ties=None):
+    """(name, F) for each net's total and each pair's coupling, in the order asked."""
+    pairs = read_caps(text, ties)
     total = totals(pairs)
+    tied = {n.lower() for n in (ties or {})}
     wanted = [n.lower() for n in nets] + [n.lower() for pair in couplings for n in pair]
+    joined = sorted({n for n in wanted if n in tied})
+    if joined:
+        raise ValueError("net tied to another, name the kept one: " + ", ".join(joined))
     unknown = sorted({n for n in wanted if n not in total})
     if unknown:
         raise ValueError("no capacitor touches net " + ", ".join(unknown))
 
-    lines = [f"{net} = {total[net.lower()] * 1e15:.3f}" for net in nets]
+    found = [(net, total[net.lower()]) for net in nets]
     for a, b in couplings:
-        c = pairs.get(tuple(sorted((a.lower(), b.lower()))), 0.0)
-        lines.append(f"{a}/{b} = {c * 1e15:.3f}")
-    return lines
+        found.append((f"{a}/{b}", pairs.get(tuple(sorted((a.lower(), b.lower()))), 0.0)))
+    return found
+
+
+def measure(text, nets, couplings, ties=None):
+    """Lines 'name = fF' for each net's total and each pair's coupling."""
+    return [f"{name} = {c * 1e15:.3f}" for name, c in figures(text, nets, couplings, ties)]
+
+
+def spice_params(found, source):
+    """An include with one .param a figure, wire_NET or wire_A_B, in fF."""
+    lines = [f"* wire capacitance from {source}, written by wire_caps.py"]
+    for name, c in found:
+        lines.append(f".param wire_{re.sub(r'[^a-z0-9_]', '_', name.lower())} = {c * 1e15:.3f}f")
+    return "\n".join(lines) + "\n"
 
 
 def pair_argument(text):
@@ -69,20 +90,40 @@ def pair_argument(text):
     return tuple(parts)
 
 
+def tie_argument(text):
+    parts = text.split("=")
+    if len(parts) != 2 or not all(parts) or parts[0] == parts[1]:
+        raise argparse.ArgumentTypeError(f"a tie is two different nets as KEPT=OTHER, not '{text}'")
+    return tuple(parts)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
     parser.add_argument("nets", nargs="*", help="nets whose total wire capacitance is printed")
     parser.add_argument("--pair", action="append", type=pair_argument, default=[], metavar="A/B",
                         help="print the coupling between A and B (repeatable)")
-    args = parser.parse_args()
+    parser.add_argument("--tie", action="append", type=tie_argument, default=[], metavar="KEPT=OTHER",
+                        help="count OTHER as part of KEPT, as the cell's user joins them (repeatable)")
+    parser.add_argument("--spice", type=Path, metavar="FILE",
+                        help="write the figures as .param lines to FILE instead of printing them")
+    args = parser.parse_intermixed_args()
     if not args.nets and not args.pair:
         parser.error("name at least one net or pair")
+
+    # A stale include would hand a deck the old layout's figures, so it goes before anything is read.
+    if args.spice:
+        args.spice.unlink(missing_ok=True)
+    ties = {other: kept for kept, other in args.tie}
     try:
-        lines = measure(args.netlist.read_text(), args.nets, args.pair)
+        found = figures(args.netlist.read_text(), args.nets, args.pair, ties)
     except (OSError, UnicodeDecodeError, ValueError) as error:
         sys.exit(f"Error: {args.netlist}: {error}")
-    print("\n".join(lines))
+
+    if args.spice:
+        args.spice.write_text(spice_params(found, args.netlist.name))
+    else:
+        print("\n".join(f"{name} = {c * 1e15:.3f}" for name, c in found))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,18 @@ import noise_devices as nd  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PHASE1 = CASES / "noise_phase1_integrated.txt"
+PHASE2 = CASES / "noise_phase2_integrated.txt"
+RUN_LOG = CASES / "noise_run.log"
+
+# figures of RUN_LOG, worked by hand
+FIGURES = {"temperature_c": 70, "unit_cap_ff": 250, "charge_factor": 2, "beta_d": 0.2, "cc_pf": 2,
+           "cr_tot_pf": 8, "known_ratio": 0.8, "amplify_uv": 200, "phase1_charge_uv": 500}
+
+
+def bench_folder(folder, log_text=None):
+    shutil.copy(PHASE1, folder / "noise_phase1.raw")
+    shutil.copy(PHASE2, folder / "noise_phase2.raw")
+    (folder / "run.log").write_text(RUN_LOG.read_text() if log_text is None else log_text)
 
 
 def test_device_powers_sum_elements_once():
@@ -35,13 +47,68 @@ def test_shares_by_prefix():
 
 
 def test_main_prints_both_phases(tmp_path, monkeypatch, capsys):
-    shutil.copy(PHASE1, tmp_path / "noise_phase1.raw")
-    shutil.copy(PHASE1, tmp_path / "noise_phase2.raw")
+    bench_folder(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert nd.main() == 0
     out = capsys.readouterr().out
-    assert "phase 2 largest devices: xc.xap.xrz 250.0 uV" in out
+    assert "phase 2 largest devices: xc.xap.xm7 40.0 uV" in out
     assert "phase1_switch_uv = 100.000" in out
+    assert "alpha = 4.000" in out
+    # 100 uV of switches over 0.8 in power, on a 500 uV charge term and 200 uV in phase 2
+    assert "phase1_switch_corrected_uv = 111.803" in out
+    assert "phase1_charge_corrected_uv = 502.494" in out
+    assert "input_uv = 540.833" in out
+
+
+def test_alpha_is_load_over_pair_in_power():
+    powers = nd.device_powers(nd.read_raw(PHASE2))
+    assert nd.alpha(powers) == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        nd.alpha(nd.device_powers(nd.read_raw(PHASE1)))
+
+
+def test_floors_known_answer():
+    # kT at 70 C is 4.7377e-21 J, gamma 0.65, alpha 3
+    floor = nd.floors(FIGURES, 3.0)
+    assert floor["phase2"] == pytest.approx(175.49, rel=1e-3)  # kT 2.6 / (0.2 * 2 pF)
+    assert floor["phase1"] == pytest.approx(156.96, rel=1e-3)  # 4 * 4kT 2.6 / 8 pF
+    assert floor["switch"] == pytest.approx(137.66, rel=1e-3)  # 2kT * 2 / 1 pF
+
+
+def test_switch_correction_raises_only_the_switches():
+    estimate = nd.corrected({"known_ratio": 0.8, "phase1_charge_uv": 300, "amplify_uv": 200}, 120)
+    assert estimate["switch"] == pytest.approx(134.164, rel=1e-5)
+    assert estimate["charge"] == pytest.approx(305.941, rel=1e-5)
+    assert estimate["input"] == pytest.approx(365.513, rel=1e-5)
+    with pytest.raises(ValueError):
+        nd.corrected({"known_ratio": 0.8, "phase1_charge_uv": 100, "amplify_uv": 200}, 120)
+
+
+def test_log_figures_read():
+    figures = nd.read_log(RUN_LOG)
+    assert {name: figures[name] for name in FIGURES} == FIGURES
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("beta_d = 0.2\n", ""),
+    lambda text: text.replace("cc_pf = 2", "cc_pf = two"),
+    lambda text: text.replace("known_ratio = 0.8", "known_ratio = -0.8"),
+    lambda text: text + "Error: reset charge noise integral missing\n",
+])
+def test_log_without_a_figure_or_with_an_error_fails(tmp_path, monkeypatch, capsys, change):
+    bench_folder(tmp_path, change(RUN_LOG.read_text()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nd.main() == 1
+    out = capsys.readouterr().out
+    assert "Error" in out and "input_uv" not in out
+
+
+def test_missing_log_fails(tmp_path, monkeypatch, capsys):
+    bench_folder(tmp_path)
+    (tmp_path / "run.log").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nd.main() == 1
+    assert "input_uv" not in capsys.readouterr().out
 
 
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):

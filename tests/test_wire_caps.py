@@ -87,3 +87,44 @@ def test_capacitor_with_a_model_fails(tmp_path):
 def test_pair_must_name_two_nets():
     assert run(CASE, "--pair", "out").returncode != 0
     assert run(CASE, "--pair", "out/out").returncode != 0
+
+
+def test_tie_joins_two_nets():
+    # bias joins out: the 1.5 fF between them vanishes, the rest of bias adds to out
+    found = figures(wire_caps.measure(CASE.read_text(), ["out", "vg"], [("vg", "out"), ("out", "vdd")],
+                                      {"bias": "out"}))
+    assert found["out"] == pytest.approx(27.0 + 4.0)
+    assert found["vg"] == pytest.approx(12.0)
+    assert found["vg/out"] == pytest.approx(2.0)
+    assert found["out/vdd"] == pytest.approx(4.0)
+
+
+def test_tied_net_cannot_be_asked_for():
+    with pytest.raises(ValueError):
+        wire_caps.measure(CASE.read_text(), ["bias"], [], {"bias": "out"})
+
+
+def test_spice_include_holds_one_param_a_figure(tmp_path):
+    include = tmp_path / "wire.spice"
+    result = run(CASE, "out", "vg", "--tie", "out=bias", "--pair", "vg/out", "--spice", include)
+    assert result.returncode == 0 and result.stdout == ""
+    params = [line for line in include.read_text().splitlines() if not line.startswith("*")]
+    assert params == [".param wire_out = 31.000f", ".param wire_vg = 12.000f", ".param wire_vg_out = 2.000f"]
+
+
+def test_spice_include_removed_when_the_netlist_fails(tmp_path):
+    include = tmp_path / "wire.spice"
+    include.write_text(".param wire_out = 31.000f\n")
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt x a b\nC0 a b 1.2x5\n.ends x\n")
+    result = run(bad, "a", "--spice", include)
+    assert result.returncode != 0 and not include.exists()
+    result = run(tmp_path / "none.spice", "a", "--spice", include)
+    assert result.returncode != 0 and not include.exists()
+    result = run(CASE, "vgx", "--spice", include)
+    assert result.returncode != 0 and not include.exists()
+
+
+def test_tie_must_name_two_nets():
+    assert run(CASE, "out", "--tie", "out").returncode != 0
+    assert run(CASE, "out", "--tie", "out=out").returncode != 0
