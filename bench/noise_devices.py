@@ -125,9 +125,10 @@ def floors(figures, load_ratio, gamma=GAMMA):
     factor = figures["charge_factor"]
     sampling = 4 * figures["unit_cap_ff"] * 1e-15
 
-    # kT/C of the charge on both virtual grounds, referred through the sampling units
     phase2 = kt * excess / (figures["beta_d"] * figures["cc_pf"] * 1e-12)
     phase1 = factor ** 2 * 4 * kt * excess / (figures["cr_tot_pf"] * 1e-12)
+
+    # kT/C of the charge on both virtual grounds, referred through the sampling units
     switches = 2 * kt * factor / sampling
     return {name: 1e6 * math.sqrt(power)
             for name, power in (("phase2", phase2), ("phase1", phase1), ("switch", switches))}

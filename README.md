@@ -33,7 +33,7 @@ Every block is a hand-written SPICE subcircuit, and the wake-up sequencer is syn
 
 ## Results
 
-Run F is `.ci/run` on a clean clone of commit d5d35b3 with an empty HOME: `signoff run` whole on signoff/residue_stage.toml and then on signoff/core.toml, 8 runs at a time on 8 cores. It exited 0, with SIGNOFF OPEN for the stage (every failed item stands on signoff/pending) and SIGNOFF PASS for the core. Each figure is the worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, over 6 mismatch draws a corner. The core (both amplifiers, the capacitor array and its switches) is simulated from its extracted layout with the fingers merged (column Netlist: extracted); the other blocks from their schematics. The comparator, decision, start-up, amplifier and noise benches hold no extracted core (the noise bench builds the core from its schematics), so their rows are from schematics, the logic rows run in Icarus and the flow rows time the routed sequencer with the flow's own extraction on the ss_n40C_1v35 and ff_n40C_1v65 libraries.
+Run F is `.ci/run` on a clean clone of commit d5d35b3 with an empty HOME: `signoff run` whole on signoff/residue_stage.toml and then on signoff/core.toml, 8 runs at a time on 8 cores. It exited 0, with SIGNOFF OPEN for the stage (every failed item stands on signoff/pending) and SIGNOFF PASS for the core. Each figure is the worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, over 6 mismatch draws a corner. The core (both amplifiers, the capacitor array and its switches) is simulated from its extracted layout with the fingers merged (column Netlist: extracted); the other blocks from their schematics. The comparator, decision, start-up, amplifier and noise benches hold no extracted core (the noise bench builds the core from its schematics and adds the drawn core's wire capacitance on vg and the outputs), so their rows are from schematics, the logic rows run in Icarus and the flow rows time the routed sequencer with the flow's own extraction on the ss_n40C_1v35 and ff_n40C_1v65 libraries.
 
 The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left out of error_pct), +0.2, +0.3, -0.3, +0.05 and -0.05 V after ready, so its rows judge residues of 0.1 V right after residues of 0.48 V and after the over-range input. On those inputs the extracted core keeps too much of the previous residue on the virtual grounds at the slow-PMOS corners, and the residue rows miss there (see doc/design_notes.md, "Reset memory on the drawn core with the new inputs" and "Floor of the reset after the over-range input").
 
@@ -53,8 +53,9 @@ The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left ou
 | Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.50 uA | fs_cold | extracted | met |
 | Power-down current, clock running less stopped | ≤ 0.2 uA | 0.080 uA | tt | extracted | met |
 | dhi and dlo in power-down (own row) | ≤ 100 mV | 0.005 mV | fs_cold | extracted | met |
-| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 506 uV | fs_cold | schematic | missed |
+| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 514 uV | fs_cold | schematic with drawn wire (note) | missed |
 | Noise known answer, one unit and two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | missed |
+| Noise known answer, one unit and two resistors (own row, note) | 0.9 to 1.1 | 0.991 | fs_cold | schematic | met |
 | Phase margin, differential | ≥ 60 deg | 69.8 deg | ff_hot | extracted | met |
 | Phase margin, common mode | ≥ 45 deg | 55.5 deg | ff_hot | extracted | met |
 | Phase margin, reset | ≥ 45 deg | 56.5 deg | ff_hot | extracted | met |
@@ -75,7 +76,7 @@ The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left ou
 | Model against transistors, slow ramp (model_agreement) | ≤ 1 mV rms | 0.525 mV | ss_hot, draw 1 | model and extracted | met |
 | Ten-bit pipeline of model stages, ss_hot with mismatch (pipeline_sndr, stretch) | ≥ 52 dB | 56.34 dB | ss_hot, draw 2 | model | met |
 
-Both planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 503%), and both of the core by LVS. The core's DRC found no violation and LVS matched 118 devices and 23 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves; its rows still quote run C of commit a81d913, before XM10's own header. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
+Both planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 503%), and both of the core by LVS. The core's DRC found no violation and LVS matched 118 devices and 23 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The noise row and the resistor known-answer row are from noise bench runs of commit 423eb6e, made after run F, where the bench adds the drawn core's wire capacitance to its schematic core and counts the switches at full kT/C. Run F gave 506 uV on the schematic core alone, and the bench's own first-order floor is 258 to 340 uV (Design notes, "Noise on the drawn core's wire, and its floor by corner"). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves; its rows still quote run C of commit a81d913, before XM10's own header. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
 
 Run F took 41.7 minutes of wall time and 286.8 CPU-minutes in all (278.0 for the stage, 8.8 for the core). That is over the budget of 150 CPU-minutes and over the 200 CPU-minutes of the clean-clone run of commit bed851b (pending row signoff_time), and it takes well over 2 hours on a 2-core machine. Run C, on commit a81d913, took 245 CPU-minutes, and the clean-clone run of commit 8686144 218.5. The change between 8686144 and d5d35b3 (XM10's own header) does not account for the rise: the residue deck of each commit at tt, run side by side afterwards with ngspice's `rusage`, needs 66547 and 66225 transient iterations over 17794 and 17723 time points, while its CPU time read 251 s and 313 s in one pair of runs and 327 s and 289 s in the next. This machine's speed moved by about a quarter within the hour, so CPU times here compare only runs made side by side. The time of one run of each bench at tt in run F, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 

@@ -154,6 +154,18 @@ A capacitor from the other output cancels the kick, since the two outputs swing 
 
 **Floor of the reset after the over-range input.** The residue of 0.1 V that follows the over-range input may carry at most about 0.3 mV of reset memory once gain, mismatch and charge injection have their 0.2%. What vg keeps reaches the output about 3.7 times larger, so the reset must leave under about 80 uV of a differential vg that starts at up to 0.44 V, which is 8.6 time constants. At sf_cold about 10 ns of the 42 ns from ph1 rising to the sampling instant go to slewing, so the linear part needs Cr,tot/gm1 under about 3.7 ns there. The ota bench gives 4.93 ns (Cr,tot 7.2 pF with the MIM high, gm1 1.45 mS), which leaves e^-6.5 of 0.44 V, about 0.66 mV, close to the 0.8 mV the stage leaves now. Reaching 3.7 ns asks for gm1 near 1.95 mS at sf_cold, a third more than now, which in moderate inversion costs about 80% more tail current and breaks the 700 uA row at tt and the 59 mV top margin at sf_cold, or for Cr near 2.5 pF, which the second pole (XM9's gate on o1) cannot carry (Cr = 3.4 pF gave 0.306% of reset error, above). At tt (3.64 ns) and ff_hot (2.70 ns) the same estimate stays under the limit, as the bench shows. The slow-PMOS corners stay on the pending list with this floor. The layout lever (couplings of the amplifiers' inner nodes, above) is the next work.
 
+**Noise on the drawn core's wire, and its floor by corner.** The noise bench keeps its schematic devices, since its operating point fails on the extracted core, and now adds the drawn core's wire on vg and the outputs. `make extracted` writes the include build/extracted/noise_wire.spice from the merged extraction with scripts/wire_caps.py, counting each feedback plate as part of its output, as the stage ties them. That gives 183 and 186 fF on vgp and vgn and 678 and 674 fF on voutp and voutn. vg keeps its couplings to the other vg (11 fF), to its own output (35 to 36 fF) and to the other output (13 to 14 fF), and each output keeps those across Cr (188 to 192 fF), across Cc (82 fF), to o1 (66 to 72 fF) and to XM10's gate (30 fF). The rest is lumped to ground. The switches' share of the phase-1 charge is divided by known_ratio in power, so it counts full kT/C, and the post script prints the first-order floor of each term beside the measured one. The floors take gamma = 0.65 and alpha from the phase-2 noise of the mirror (XM7, XM8) over the pair's, Cc and Cr,tot with the drawn wire across them, and beta_d and F from the measured unit, the vg parasitic and the wire. The switches' floor is 2kT F/(4Cu), the kT/C of the charge on both virtual grounds referred through the sampling units. Every figure below is from noise bench runs of commit 423eb6e at 70 C (schematic devices with the drawn core's wire capacitance), in uV unless a unit is given.
+
+| Corner | gm1 (mS), alpha | Cc, Cr,tot (pF), beta_d, F | Phase 2, floor | Phase-1 amplifier, floor | Switches corrected, floor | input_uv, floor_uv | Largest device in phase 1 |
+|---|---|---|---|---|---|---|---|
+| tt | 1.72, 3.25 | 2.09, 6.73, 0.202, 2.06 | 223, 176 | 342, 181 | 131, 140 | 433, 289 | XM9, 122 a side |
+| ss_hot | 1.43, 3.02 | 2.33, 7.50, 0.207, 1.98 | 203, 160 | 300, 161 | 126, 129 | 387, 261 | XM9, 103 a side |
+| sf_cold | 1.43, 2.92 | 2.33, 7.50, 0.208, 1.98 | 201, 158 | 296, 159 | 121, 129 | 381, 258 | XM9, 106 a side |
+| fs_cold | 1.82, 3.96 | 1.87, 6.00, 0.193, 2.20 | 255, 206 | 415, 222 | 154, 154 | 514, 340 | XM8, 144 a side |
+| ff_hot | 2.09, 3.64 | 1.87, 6.00, 0.196, 2.16 | 250, 198 | 400, 210 | 140, 153 | 496, 327 | XM9, 145 a side |
+
+The floor is set by the first stage's phase-1 term, F^2 4kT gamma (1 + alpha)/Cr,tot, at every corner, with the phase-2 term within 1% of it at ss_hot and sf_cold, and it is highest at fs_cold, where the capacitors are low (F = 2.20, Cr,tot = 6.0 pF) and the mirror's alpha is highest. The switches' corrected term lies within 9% under its own floor, which shows that the charge method and the correction count what kT/C predicts. The measured amplifier terms are about 1.25 times their floor in phase 2 and 1.9 times in phase 1, where XM9 (146 to 204 uV in both amplifiers together), XM10's line (96 to 113 uV) and the resistors and switch in series with Cc and Cr (84 to 104 uV) come on top of the first stage. Even a silent second stage leaves 258 to 340 uV. With alpha = 0 the floor at fs_cold would still be 206 uV, because the switches alone take 154 uV of it and leave 128 uV for both amplifier terms, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF gives 222 uV. The same bench of commit 0bdad42, run beside it on the schematic core alone with the kit's switch noise, gave 427, 383, 378, 506 and 489 uV at tt, ss_hot, sf_cold, fs_cold and ff_hot, against 433, 387, 381, 514 and 496 uV now. The wire lowers the phase-2 term (236 to 223 uV at tt), since it adds to Cc and to the output load, and raises the phase-1 charge (356 to 367 uV at tt) through F, which rises from 1.88 to 2.06 with the 0.17 pF that the wire adds to Cp. The switch correction adds about 3 uV to input_uv. The five corners took 74 s of CPU before and 70 s after in one pair of runs side by side, and 80 s and 82 s in another, so the bench costs what it did.
+
 ## Floors of the pending rows
 
 Each row that stays on the pending list is set against what the design's own figures allow, to first order.
@@ -161,7 +173,7 @@ Each row that stays on the pending list is set against what the design's own fig
 | Row | Best figure | What sets it, and whether the limit can be reached |
 |---|---|---|
 | residue, function, reset_settling, crossing_residue | 2.78%, 1.83%, 0.109% (run F, commit d5d35b3) | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
-| noise | 506 uV at fs_cold (run F) | With kT at 70 C (4.74e-21 J), gamma 0.65, alpha about 3.4, Cc = 2 pF, Cr,tot = 6.4 pF, the drawn core's F of about 2.15 and beta_d of about 0.19 at fs_cold, the first stage alone gives about 190 uV in phase 2 (kT gamma (1 + alpha)/(beta_d Cc)) and about 200 uV in phase 1 (F^2 4kT gamma (1 + alpha)/Cr,tot), and the switches about 155 uV once corrected to full kT/C, 315 uV before the second stage. Even alpha = 1, Cc = 3 pF and Cr,tot = 8 pF leave about 230 uV, and raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. |
+| noise | 514 uV at fs_cold (noise bench, commit 423eb6e, drawn wire, switches at full kT/C) | The bench prints its own floor beside each term (see "Noise on the drawn core's wire, and its floor by corner"). The first stage and the switches alone give 258 to 340 uV, highest at fs_cold, where the phase-1 term (222 uV with F = 2.20, Cr,tot = 6.0 pF and alpha = 3.96) leads, and the switches take 154 uV. Even alpha = 0 leaves 206 uV at fs_cold, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF leaves 222 uV, while raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. |
 | noise_known_answer | 0.826 (run F) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
 | crossing_fs_hot | -20.2 mV, 68.7 dB | At fs, 1.35 V and 70 C the pair's Vsg falls more than x and o1, so the first stage's window is about 70 mV short. It needs a cascode bias that follows the pair's Vsg with temperature, not yet tried. |
 | crossing_ff_hot_low_supply | 42.4 mV, 79.2 dB | The same window at ff, 1.35 V and 70 C, 8 mV short of the 50 mV margin. |
