@@ -166,6 +166,18 @@ A capacitor from the other output cancels the kick, since the two outputs swing 
 
 The floor is set by the first stage's phase-1 term, F^2 4kT gamma (1 + alpha)/Cr,tot, at every corner, with the phase-2 term within 1% of it at ss_hot and sf_cold, and it is highest at fs_cold, where the capacitors are low (F = 2.20, Cr,tot = 6.0 pF) and the mirror's alpha is highest. The switches' corrected term lies within 9% under its own floor, which shows that the charge method and the correction count what kT/C predicts. The measured amplifier terms are about 1.25 times their floor in phase 2 and 1.9 times in phase 1, where XM9 (146 to 204 uV in both amplifiers together), XM10's line (96 to 113 uV) and the resistors and switch in series with Cc and Cr (84 to 104 uV) come on top of the first stage. Even a silent second stage leaves 258 to 340 uV. With alpha = 0 the floor at fs_cold would still be 206 uV, because the switches alone take 154 uV of it and leave 128 uV for both amplifier terms, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF gives 222 uV. The same bench of commit 0bdad42, run beside it on the schematic core alone with the kit's switch noise, gave 427, 383, 378, 506 and 489 uV at tt, ss_hot, sf_cold, fs_cold and ff_hot, against 433, 387, 381, 514 and 496 uV now. The wire lowers the phase-2 term (236 to 223 uV at tt), since it adds to Cc and to the output load, and raises the phase-1 charge (356 to 367 uV at tt) through F, which rises from 1.88 to 2.06 with the 0.17 pF that the wire adds to Cp. The switch correction adds about 3 uV to input_uv. The five corners took 74 s of CPU before and 70 s after in one pair of runs side by side, and 80 s and 82 s in another, so the bench costs what it did.
 
+**Amplifier noise, levers that keep the reset.** Three levers that need no more current were tried, each alone on a scratch branch from commit 499101a, with the noise bench at tt and fs_cold (70 C, drawn wire, switches at full kT/C), the ota and loop benches at the five corners and, for the one that kept every margin, the residue bench at sf_cold on the schematic core beside the unchanged circuit.
+
+| Attempt | Noise at tt | Noise at fs_cold | alpha at fs_cold | What it broke |
+|---|---|---|---|---|
+| Kept amplifier | 433 uV | 514 uV | 3.96 | |
+| Half the pair's current bled from d1 and d2 into two nfet_01v8 sinks (W = 30 um, L = 2 um, 75 uA each on nq) | 444 uV | 515 uV | 1.98 | headroom 46 mV at ff_hot (50 mV row) |
+| Pair twice as wide (W = 400 um, L = 0.75 um), nearer weak inversion | 476 uV | 581 uV | 3.60 | reset margin 42.9 degrees at fs_cold (45 degree row) |
+| 2 pF from each output to vss, switched in by ph1c | 418 uV | 500 uV | 3.96 | residue at sf_cold 3.01% against 0.43%, reset error 0.173% against 0.026% |
+
+The bleed halves alpha, as the first-order floor predicts, but the measured total does not move. The mirror's share falls (145 to 106 uV a device in phase 1 at fs_cold), while the sinks add theirs and XM9 (140 uV a side) then leads phase 1. The wider pair raises gm1 by a fifth (Cr,tot/gm1 falls from 4.93 to 4.21 ns at sf_cold), but its 0.3 pF more on vg raises F, and the faster reset loop lets more of the second stage's noise onto vg. The output band limit takes XM9 out of the largest devices in phase 1 and saves 15 uV, but the output then has to charge 2 pF more through the large step at the start of phase 1, so the reset no longer settles. A band limit that waits for the step needs a later edge than ph1c, which the phases block does not have, and the 15 uV it can save leaves the row 2.5 times over its limit. None is kept, and the amplifier stays as it is.
+
+
 ## Floors of the pending rows
 
 Each row that stays on the pending list is set against what the design's own figures allow, to first order.
@@ -173,7 +185,7 @@ Each row that stays on the pending list is set against what the design's own fig
 | Row | Best figure | What sets it, and whether the limit can be reached |
 |---|---|---|
 | residue, function, reset_settling, crossing_residue | 2.78%, 1.83%, 0.109% (run F, commit d5d35b3) | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
-| noise | 514 uV at fs_cold (noise bench, commit 423eb6e, drawn wire, switches at full kT/C) | The bench prints its own floor beside each term (see "Noise on the drawn core's wire, and its floor by corner"). The first stage and the switches alone give 258 to 340 uV, highest at fs_cold, where the phase-1 term (222 uV with F = 2.20, Cr,tot = 6.0 pF and alpha = 3.96) leads, and the switches take 154 uV. Even alpha = 0 leaves 206 uV at fs_cold, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF leaves 222 uV, while raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. |
+| noise | 514 uV at fs_cold (noise bench, commit 423eb6e, drawn wire, switches at full kT/C) | The bench prints its own floor beside each term (see "Noise on the drawn core's wire, and its floor by corner"). The first stage and the switches alone give 258 to 340 uV, highest at fs_cold, where the phase-1 term (222 uV with F = 2.20, Cr,tot = 6.0 pF and alpha = 3.96) leads, and the switches take 154 uV. Even alpha = 0 leaves 206 uV at fs_cold, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF leaves 222 uV, while raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. The three levers that need no more current (a bleed, a wider pair, an output band limit in phase 1) gave 500 to 581 uV at fs_cold or broke a margin or the reset (see "Amplifier noise, levers that keep the reset"). |
 | noise_known_answer | 0.826 (run F) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
 | crossing_fs_hot | -20.2 mV, 68.7 dB | At fs, 1.35 V and 70 C the pair's Vsg falls more than x and o1, so the first stage's window is about 70 mV short. It needs a cascode bias that follows the pair's Vsg with temperature, not yet tried. |
 | crossing_ff_hot_low_supply | 42.4 mV, 79.2 dB | The same window at ff, 1.35 V and 70 C, 8 mV short of the 50 mV margin. |
