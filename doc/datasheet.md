@@ -129,9 +129,21 @@ The Python model in model/ gives the residue from the capacitor values, the loop
 
 ### Noise
 
-ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise in each phase. The phase-1 term is the charge left on the virtual grounds when ph1 opens, summed over every capacitor on them and referred to the input, and it already holds the switches' sampled kT/C. The phase-2 term is the amplifiers' noise at the output, divided by the gain.
+ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise in each phase, taken at 70 C. The phase-1 term is the charge left on the virtual grounds when ph1 opens, summed over every capacitor on them and referred to the input. It holds the switches' sampled noise, which is divided by the measured known-answer ratio (one unit between two closed switches gives 0.85 of kT/C in the kit's models), so the switches count full kT/C. The phase-2 term is the amplifiers' noise at the output, divided by the gain. The bench keeps the schematic devices, since its operating point fails on the extracted core, and adds the drawn core's wire on vg and on the outputs, read from the extraction when the bench runs (183 and 186 fF on vgp and vgn, 678 and 674 fF on the outputs).
 
-The breakdown is a noise bench run at tt and 70 C on commit f8e5358 (the second step of `make plots`), on the schematic blocks. It gives 338 uV for phase 1 and 237 uV for phase 2, 414 uV in all, where the row's worst corner, fs_cold, gives 498 uV. On commit a81d913, with the new bias, XM10's own line and the resistor in series with Cr, the noise bench gives 379 to 507 uV (run C).
+For the first stage alone the terms are v² = kT·γ(1+α)/(βd·Cc) in phase 2 and v² = F²·4kT·γ(1+α)/Cr,tot in phase 1, with γ = 0.65, α the mirror's noise power over the pair's, βd the feedback factor in phase 2 and F = (4Cu + Cp + 2Cu)/4Cu the charge factor. The switches add 2kT·F/(4Cu). The noise bench prints each of these figures from its own run beside the measured term (noise bench runs of commit 423eb6e, in uV):
+
+| Corner | α | F | Phase 2, floor | Phase 1 amplifier, floor | Switches, floor | Total, floor |
+|---|---|---|---|---|---|---|
+| tt | 3.25 | 2.06 | 223, 176 | 342, 181 | 131, 140 | 433, 289 |
+| ss_hot | 3.02 | 1.98 | 203, 160 | 300, 161 | 126, 129 | 387, 261 |
+| sf_cold | 2.92 | 1.98 | 201, 158 | 296, 159 | 121, 129 | 381, 258 |
+| fs_cold | 3.96 | 2.20 | 255, 206 | 415, 222 | 154, 154 | 514, 340 |
+| ff_hot | 3.64 | 2.16 | 250, 198 | 400, 210 | 140, 153 | 496, 327 |
+
+The row's 200 uV is out of reach with a unity-gain reset in this power. The reset stores the amplifier's noise on vg multiplied by F, and Cc and Cr,tot cannot grow without slowing the settling at sf_cold. Even with α = 0 the floor at fs_cold is 206 uV, because the switches alone take 154 uV. The second stage (XM9) and XM10's line add most of what lies above the floor in phase 1. A bleed of half the pair's current, a pair twice as wide and an output band limit in phase 1 were tried, and none lowered the worst corner without breaking another row (design notes).
+
+The breakdown below is an older noise bench run at tt and 70 C (commit f8e5358, the second step of `make plots`, schematic blocks without the drawn wire or the switch correction), which gave 414 uV in all.
 
 ![Noise breakdown](noise_breakdown.png)
 
