@@ -1,6 +1,7 @@
 Model bench of the residue stage: parameter runs and a slow differential ramp in one deck
 * model/bench.py puts the kit header, the cells and the capacitor readout in, runs it, and
-* fits nothing: every model parameter is read from the runs below.
+* fits nothing: every model parameter but the noise is read from the runs below. The noise
+* comes from a run of the noise bench's deck at the same corner.
 
 .param vref_level=0.5 rsource=100
 
@@ -89,8 +90,8 @@ REN en_src en 50
 XDUT vdd 0 vref vinp vinn voutp voutn clk en ready dhi dlo ph2 load_ph2 residue_stage
 XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
-* KLU takes about a tenth off the transient. It breaks .noise, but options stay with their
-* circuit, and the noise runs are made in the parameter circuit.
+* KLU takes about a tenth off the transient. It breaks .noise, which model/bench.py runs in
+* the noise bench's own deck.
 .option klu
 
 .control
@@ -102,21 +103,7 @@ let failed = 0
 * this deck's circuit 2.
 source params.cir
 
-* reset phase: noise on the virtual grounds when ph1 opens
-alterparam copy_reset=1
-reset
-op
-if abs(v(voutp_c) - v(vgp_c)) > 0.02 or abs(v(voutn_c) - v(vgn_c)) > 0.02
-  echo Error: the copy is not in reset at its operating point
-  let failed = 1
-end
-noise v(vgp_c, vgn_c) VNIN dec 20 1k 10G
-let noise_vg_reset = noise2.onoise_total
-echo param noise_vg_reset_v = $&noise_vg_reset
-
 * amplification phase
-alterparam copy_reset=0
-reset
 op
 let out_amp = v(voutp_c)
 echo operating point: vout $&out_amp V amplifying
@@ -124,13 +111,9 @@ if abs(v(voutp_c) - 0.4) > 0.05 or abs(v(voutn_c) - 0.4) > 0.05
   echo Error: the copy is not at its amplification operating point
   let failed = 1
 end
-noise v(voutp_c, voutn_c) VNIN dec 20 1k 10G
-let noise_out_amp = noise4.onoise_total
-echo param noise_out_amplify_v = $&noise_out_amp
 
 * loop gains by double injection, as in the loop bench, at 1 kHz
-* Each result is kept as text, since the noise runs above also leave ac plots behind and
-* the numbering of the next ones is not fixed.
+* Each result is kept as text, so no line depends on how ngspice numbers the ac plots.
 save v(voutp_c) v(voutn_c) v(fbp_c) v(fbn_c) i(vprbpc) i(vprbnc)
 alter @vprbpc[acmag] = 1
 alter @vprbnc[acmag] = -1

@@ -9,24 +9,19 @@ RREF vref_src vref 2
 VMID vmid 0 {vdd/2}
 
 * ---------------------------------------------------------------------------------------
-* Amplifier copy for loop gain, noise and settling
+* Amplifier copy for loop gain and settling
 * ---------------------------------------------------------------------------------------
 
-* A second core with its own bias, ladder and next-stage load, as in the loop bench. copy_reset=1
-* puts it in the reset phase (ph1 high, next stage amplifying) for the noise left on vg,
-* copy_reset=0 in the amplification phase with d = 0. In the transient it steps to d = +1 at
-* tstep, so its differential output falls by VREF, which gives the slew rate and the
-* settling time constant.
-.param copy_reset=0 tstep=20n vout_shift=0.025
+* A second core with its own bias, ladder and next-stage load, as in the loop bench, held in
+* the amplification phase with d = 0. In the transient it steps to d = +1 at tstep, so its
+* differential output falls by VREF, which gives the slew rate and the settling time constant.
+.param tstep=20n vout_shift=0.025
 VON on_src 0 {vdd}
 VCMC cmc_src 0 {cm}
-* input for .noise, which stops without an AC source
-VNIN noise_in 0 dc 0 ac 1
-RNIN noise_in 0 1k
-VAMP amp_level 0 {vdd*(1-copy_reset)}
-VRST rst_level 0 {vdd*copy_reset}
-VLTEC lte_src 0 PWL(0 {vdd*(1-copy_reset)} {tstep} {vdd*(1-copy_reset)} {tstep+0.3n} 0)
-VPOSC pos_src 0 PWL(0 0 {tstep+0.5n} 0 {tstep+0.8n} {vdd*(1-copy_reset)})
+VAMP amp_level 0 {vdd}
+VRST rst_level 0 0
+VLTEC lte_src 0 PWL(0 {vdd} {tstep} {vdd} {tstep+0.3n} 0)
+VPOSC pos_src 0 PWL(0 0 {tstep+0.5n} 0 {tstep+0.8n} {vdd})
 RREFC vref_src vref_c 2
 RENC on_src en_c 50
 RPH1C rst_level ph1_c 50
@@ -47,14 +42,13 @@ XCOREC vinp_c vinn_c voutp_c voutn_c fbp_c fbn_c vgp_c vgn_c vref_c vx_c ibias1_
 * vg DC path in the amplification phase
 * The switches' leakage needs it at the operating point. Against the 2 pF on each vg its pole
 * lies near 80 Hz, so the loop gain is read at 1 kHz, where the resistor changes its size by
-* 0.3% and the amplifier's dominant pole (near 20 kHz) by less. It is noiseless, or its kT/C
-* would stand in for the amplifier's noise.
+* 0.3% and the amplifier's dominant pole (near 20 kHz) by less.
 VSHIFTPC fbp_c dcp_c {vout_shift}
 VSHIFTNC fbn_c dcn_c {vout_shift}
-RDCPC dcp_c vgp_c 1G noisy=0
-RDCNC dcn_c vgn_c 1G noisy=0
+RDCPC dcp_c vgp_c 1G
+RDCNC dcn_c vgn_c 1G
 
-* next stage of the copy, sampling while it amplifies and amplifying while it resets
+* next stage of the copy, sampling while it amplifies
 RLPH1C amp_level lph1_c 50
 RLPH1DC amp_level lph1d_c 50
 RLPH2C rst_level lph2_c 50

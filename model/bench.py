@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: one ngspice deck a sample for the model's parameters and a transistor ramp, then the comparison."""
+"""Model bench: a deck a sample for the model's parameters and a transistor ramp, the noise bench's deck for the noise, then the comparison."""
 import argparse
 import math
 import os
@@ -15,14 +15,17 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 from model.pipeline import Pipeline, coherent_sine, inl_dnl, sndr_db  # noqa: E402
 from model.stage import ParameterError, Stage, StageParameters  # noqa: E402
+import noise_devices  # noqa: E402
 import residue_figures  # noqa: E402
 
 DECK = ROOT / "bench" / "model.sp"
 PARAMETER_DECK = ROOT / "bench" / "model_params.sp"
+NOISE_DECK = ROOT / "bench" / "noise.sp"
 STEP_AT = 20e-9
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CONVERSIONS = 13
+SHORT_CONVERSIONS = 6
 STAGES = 8
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -160,7 +163,16 @@ def shifted(body, shift):
     return lines
 
 
-def write_deck(folder, header, netlist, units, shift=0.0):
+def short_ramp(conversions):
+    """Lines that end the ramp's transient after the first conversions, 15 ns past the last."""
+    if not 1 < conversions <= CONVERSIONS:
+        raise BenchError(f"{conversions} conversions, the ramp holds 2 to {CONVERSIONS}")
+    if conversions == CONVERSIONS:
+        return []
+    return ["* short ramp", f"let tend = tend - {CONVERSIONS - conversions} * (50n + low)"]
+
+
+def write_deck(folder, header, netlist, units, shift=0.0, conversions=CONVERSIONS):
     """run.sp for the stage and params.cir for the copies, which run.sp loads."""
     cells = Path(netlist).read_text()
     own = [ROOT / "circuit" / "residue_stage.spice", ROOT / "bench" / "next_stage.spice"]
@@ -187,13 +199,48 @@ def write_deck(folder, header, netlist, units, shift=0.0):
 
     # reset must keep the sample's draw, or the capacitors read above are not the ramp's
     recheck = [f"let recheck = {units[0]['element']}", "echo recheck 0 = $&recheck"]
-    body = insert(body, "* @recheck@", recheck)
+    body = insert(body, "* @recheck@", short_ramp(conversions) + recheck)
     (folder / "run.sp").write_text("\n".join([body[0], *includes, *body[1:]]))
 
     parameter_body = PARAMETER_DECK.read_text().split("\n")
     shared = includes[:3] + [f".include {path}" for path in own if path.name == "sc_network.spice"]
     (folder / "params.cir").write_text("\n".join([parameter_body[0], *shared, *parameter_body[1:]]))
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+
+def write_noise_deck(folder, header, netlist):
+    """The noise bench's deck at this run's corner, with its includes made absolute."""
+    lines = NOISE_DECK.read_text().split("\n")
+    body = []
+    for line in lines:
+        match = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
+        if match:
+            path = (NOISE_DECK.parent / match.group(1)).resolve()
+            if not path.is_file():
+                raise BenchError(f"{NOISE_DECK}: {path} is missing (make extracted writes the wire include)")
+            line = f".include {path}"
+        body.append(line)
+    folder.mkdir(exist_ok=True)
+    (folder / "run.sp").write_text("\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:]]))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+
+def noise_estimate(folder):
+    """Input-referred noise in V from a run of the noise bench's deck, as that bench gives input_uv.
+
+    Both phases and the charge held on vg with the drawn wire, and the switches' share of the
+    charge divided by the known-answer ratio in power, so that they count full kT/C.
+    """
+    try:
+        phase1 = noise_devices.device_powers(noise_devices.read_raw(folder / "noise_phase1.raw"))
+        figures = noise_devices.read_log(folder / "run.log")
+        switches = noise_devices.share(phase1, 1.0, noise_devices.SWITCHES)
+        if not switches > 0:
+            raise ValueError("no switch noise in the phase-1 charge")
+        estimate = noise_devices.corrected(figures, switches)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"noise run: {error}") from None
+    return 1e-6 * estimate["input"]
 
 
 def run_deck(folder, minutes):
@@ -270,10 +317,10 @@ def network(units):
     return fields
 
 
-def parameters(text, table, units, vref, common_mode):
-    """The stage's parameters from the log and the copies' waveforms (table)."""
+def parameters(text, table, units, vref, common_mode, noise_input):
+    """The stage's parameters from the log, the copies' waveforms (table) and the noise run."""
     values = echoed(text, "param")
-    needed = ("noise_vg_reset_v", "noise_out_amplify_v", "loop_gain_diff", "loop_gain_cm")
+    needed = ("loop_gain_diff", "loop_gain_cm")
     missing = [name for name in needed if name not in values]
     if missing:
         raise BenchError(f"run.log: no parameter {', '.join(missing)}")
@@ -297,27 +344,19 @@ def parameters(text, table, units, vref, common_mode):
                              table["v(xhi_src)"], mid)
     threshold_lo = threshold(time, table["v(cclk_t)"], table["v(dlo_bar_t)"], table["v(dlo_t)"],
                              table["v(xlo_src)"], mid)
-
-    # The charge left on vg when ph1 opens, over every unit on vg, referred to the input
-    # through the sampling units. Parasitics on vg are left out, so this reads low.
-    sampled = sum(c for c, _ in capacitors["units_p"])
-    on_vg = sum(u["value"] for u in units if u["side"] == "p")
-    gain = sampled / (capacitors["feedback_own_p"] - capacitors["feedback_cross_p"])
-    noise_reset = values["noise_vg_reset_v"] * on_vg / sampled
-    noise_amplify = values["noise_out_amplify_v"] / gain
     return StageParameters(
         vref=vref, common_mode=common_mode, **capacitors, loop_gain_diff=values["loop_gain_diff"], loop_gain_cm=values["loop_gain_cm"], offset=0.0,
         threshold_hi=threshold_hi, threshold_lo=threshold_lo,
-        noise_input=math.hypot(noise_reset, noise_amplify), slew_rate=slew_rate,
+        noise_input=noise_input, slew_rate=slew_rate,
         time_constant=time_constant, amplify_time=40e-9)
 
 
 # comparison
 
-def compare(found, fitted):
+def compare(found, fitted, conversions=CONVERSIONS):
     """Offset from the zero-input conversion, then the model against the ramp's residues."""
-    if len(found) != CONVERSIONS:
-        raise BenchError(f"{len(found)} conversions after ready, not {CONVERSIONS}")
+    if len(found) != conversions:
+        raise BenchError(f"{len(found)} conversions after ready, not {conversions}")
     zero, ramp = found[0], found[1:]
     if abs(zero["x"]) > 2e-3:
         raise BenchError(f"the first conversion after ready is at x = {zero['x']:.4f} V, not zero")
@@ -362,8 +401,13 @@ def main(argv=None):
     parser.add_argument("--linearity", action="store_true", help="also print the pipeline's INL and DNL")
     parser.add_argument("--reuse", action="store_true", help="read the last run in $SIGNOFF_DIR instead of simulating")
     parser.add_argument("--shift", type=float, default=0.0, help="move the ramp's points by this many volts")
+    parser.add_argument("--short", action="store_true",
+                        help=f"only the first {SHORT_CONVERSIONS} conversions, with no noise run and no pipeline")
     arguments = parser.parse_args(argv)
+    conversions = SHORT_CONVERSIONS if arguments.short else CONVERSIONS
     try:
+        if arguments.short and (arguments.linearity or arguments.shift):
+            raise BenchError("--short takes neither --linearity nor --shift")
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
@@ -373,18 +417,26 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         texts = [Path(netlist).read_text(), (ROOT / "circuit" / "sc_network.spice").read_text()]
         units = capacitor_units(texts)
+        noise_folder = folder / "noise"
         if not arguments.reuse:
-            write_deck(folder, os.environ["SIGNOFF_HEADER"], netlist, units, arguments.shift)
+            write_deck(folder, os.environ["SIGNOFF_HEADER"], netlist, units, arguments.shift, conversions)
             text = run_deck(folder, arguments.minutes)
+            if not arguments.short:
+                write_noise_deck(noise_folder, os.environ["SIGNOFF_HEADER"], netlist)
+                run_deck(noise_folder, arguments.minutes)
         else:
             text = (folder / "run.log").read_text(errors="replace")
+
+        # The comparison draws no noise, so the short run leaves the noise deck out.
+        noise_input = 0.0 if arguments.short else noise_estimate(noise_folder)
         vref = 0.5
-        fitted = parameters(text, residue_figures.read_table(folder / "params.data"), units, vref, 0.4)
+        fitted = parameters(text, residue_figures.read_table(folder / "params.data"), units, vref, 0.4, noise_input)
         found = residue_figures.conversions(residue_figures.read_table(folder / "model.data"), vref)
-        rows, rms, worst = compare(found, fitted)
-        fitted.to_json(folder / "stage_parameters.json")
-        fitted = StageParameters.from_json(folder / "stage_parameters.json")
-        sndr_value, pipeline = sndr(pipeline_stages(text, fitted, units, seed), vref)
+        rows, rms, worst = compare(found, fitted, conversions)
+        if not arguments.short:
+            fitted.to_json(folder / "stage_parameters.json")
+            fitted = StageParameters.from_json(folder / "stage_parameters.json")
+            sndr_value, pipeline = sndr(pipeline_stages(text, fitted, units, seed), vref)
     except (BenchError, ParameterError, residue_figures.BenchError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
@@ -393,14 +445,18 @@ def main(argv=None):
         print(f"# x={one['x']:+.4f} d={one['d']:+d} transistors={one['residue']:+.6f} model={model:+.6f} "
               f"difference={1e3 * (one['residue'] - model):+.3f} mV")
     stage = Stage(fitted)
+    noise = "" if arguments.short else f", noise {1e6 * fitted.noise_input:.0f} uV"
     print(f"# parameters: capacitor gain {stage.ideal_gain():.5f}, loop gain {fitted.loop_gain_diff:.4g} "
           f"(cm {fitted.loop_gain_cm:.4g}), offset {1e3 * fitted.offset:+.3f} mV, thresholds "
-          f"{1e3 * fitted.threshold_lo:+.1f} and {1e3 * fitted.threshold_hi:+.1f} mV, noise "
-          f"{1e6 * fitted.noise_input:.0f} uV, slew {fitted.slew_rate * 1e-6:.0f} V/us, tau "
-          f"{fitted.time_constant * 1e9:.2f} ns, amplification {fitted.amplify_time * 1e9:.2f} ns")
+          f"{1e3 * fitted.threshold_lo:+.1f} and {1e3 * fitted.threshold_hi:+.1f} mV{noise}, slew "
+          f"{fitted.slew_rate * 1e-6:.0f} V/us, tau {fitted.time_constant * 1e9:.2f} ns, amplification "
+          f"{fitted.amplify_time * 1e9:.2f} ns")
     print(f"residue_rms_mv = {1e3 * rms:.6g}")
     print(f"residue_worst_mv = {1e3 * worst:.6g}")
     print(f"cm_gain = {stage.common_mode_gain():.6g}")
+    if arguments.short:
+        return 0
+    print(f"noise_uv = {1e6 * fitted.noise_input:.6g}")
     print(f"sndr_db = {sndr_value:.6g}")
     if arguments.linearity:
         ramp = np.linspace(-1.02 * vref, 1.02 * vref, 2 ** 17)

@@ -61,15 +61,15 @@ def transfer(folder, runs=8):
 
 
 def linearity(folder):
-    out = ["| Corner | Model against transistors (mV rms) | SNDR (dB) | Worst DNL (LSB) | Worst INL (LSB) |",
-           "|---|---|---|---|---|"]
+    out = ["| Corner | Model against transistors (mV rms) | Stage noise (uV) | SNDR (dB) | Worst DNL (LSB) "
+           "| Worst INL (LSB) |", "|---|---|---|---|---|---|"]
     for corner, text in logs(folder, "linearity").items():
         values = figures(text, f"linearity {corner}")
-        missing = [name for name in ("sndr_db", "dnl_lsb", "inl_lsb") if name not in values]
+        missing = [name for name in ("noise_uv", "sndr_db", "dnl_lsb", "inl_lsb") if name not in values]
         if missing:
             raise ReportError(f"linearity {corner}: no {', '.join(missing)}")
-        out.append(f"| {corner} | {values['residue_rms_mv']:.3f} | {values['sndr_db']:.2f} | "
-                   f"{values['dnl_lsb']:.3f} | {values['inl_lsb']:.3f} |")
+        out.append(f"| {corner} | {values['residue_rms_mv']:.3f} | {values['noise_uv']:.0f} | "
+                   f"{values['sndr_db']:.2f} | {values['dnl_lsb']:.3f} | {values['inl_lsb']:.3f} |")
     return "\n".join(out)
 
 

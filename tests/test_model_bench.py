@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -11,7 +12,8 @@ from model import bench  # noqa: E402
 from model.stage import Stage  # noqa: E402
 from test_model_stage import parameters  # noqa: E402
 
-CORE = ROOT / "tests" / "cases" / "model_core.spice"
+CASES = ROOT / "tests" / "cases"
+CORE = CASES / "model_core.spice"
 
 
 # netlist
@@ -189,10 +191,99 @@ def test_outside_signoff_the_bench_fails(monkeypatch, capsys):
     assert "not set" in capsys.readouterr().err
 
 
-def test_a_run_without_its_waveforms_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+def signoff_folder(monkeypatch, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CORE))
-    (tmp_path / "run.log").write_text("param loop_gain_diff = 6095\n")
+    (folder / "run.log").write_text("param loop_gain_diff = 6095\n")
+
+
+def test_a_run_without_its_waveforms_fails(monkeypatch, tmp_path, capsys):
+    signoff_folder(monkeypatch, tmp_path)
+    noise_folder(tmp_path / "noise")
     assert bench.main(["--reuse"]) == 1
     assert "params.data" in capsys.readouterr().err
+
+
+def test_a_run_without_its_noise_run_fails(monkeypatch, tmp_path, capsys):
+    signoff_folder(monkeypatch, tmp_path)
+    assert bench.main(["--reuse"]) == 1
+    assert "noise run" in capsys.readouterr().err
+
+
+# short run
+
+def test_short_ramp_ends_after_its_conversions():
+    assert bench.short_ramp(13) == []
+    assert bench.short_ramp(6)[-1] == "let tend = tend - 7 * (50n + low)"
+    for count in (1, 14):
+        with pytest.raises(bench.BenchError, match="conversions"):
+            bench.short_ramp(count)
+
+
+def test_the_deck_sets_the_end_that_the_short_ramp_moves():
+    lines = bench.DECK.read_text().splitlines()
+    assert any(line.startswith("let tend = ") and "13 * (50n + low)" in line for line in lines)
+    assert lines.index("* @recheck@") > next(i for i, line in enumerate(lines) if line.startswith("let tend = "))
+
+
+def test_short_comparison_takes_six_conversions():
+    truth = Stage(parameters(offset=1e-3))
+    rows, rms, worst = bench.compare(conversions(truth, RAMP[:6]), parameters(), 6)
+    assert len(rows) == 5 and rms == pytest.approx(0.0, abs=1e-12)
+    assert {one["d"] for one, _ in rows} == {-1, 0, 1}
+    with pytest.raises(bench.BenchError, match="not 6"):
+        bench.compare(conversions(truth, RAMP), parameters(), 6)
+
+
+def test_short_run_takes_neither_linearity_nor_shift(monkeypatch, tmp_path, capsys):
+    signoff_folder(monkeypatch, tmp_path)
+    assert bench.main(["--short", "--linearity"]) == 1
+    assert bench.main(["--short", "--shift", "0.02"]) == 1
+    assert capsys.readouterr().err.count("--short takes") == 2
+
+
+# noise run
+
+def noise_folder(folder, log_text=None):
+    folder.mkdir()
+    shutil.copy(CASES / "noise_phase1_integrated.txt", folder / "noise_phase1.raw")
+    (folder / "run.log").write_text((CASES / "noise_run.log").read_text() if log_text is None else log_text)
+    return folder
+
+
+def test_noise_is_the_noise_benchs_estimate(tmp_path):
+    # 100 uV of switches over 0.8 in power, on a 500 uV charge term and 200 uV in phase 2
+    assert bench.noise_estimate(noise_folder(tmp_path / "noise")) == pytest.approx(540.833e-6, rel=1e-5)
+
+
+def test_a_failed_or_garbled_noise_run_fails(tmp_path):
+    failed = (CASES / "noise_run.log").read_text() + "Error: a noise term failed\n"
+    with pytest.raises(bench.BenchError, match="noise run"):
+        bench.noise_estimate(noise_folder(tmp_path / "failed", failed))
+    garbled = noise_folder(tmp_path / "garbled")
+    (garbled / "noise_phase1.raw").write_text("Plotname: Integrated Noise\nValues:\n")
+    with pytest.raises(bench.BenchError, match="noise run"):
+        bench.noise_estimate(garbled)
+    without = noise_folder(tmp_path / "without")
+    (without / "noise_phase1.raw").write_text(
+        (CASES / "noise_phase1_integrated.txt").read_text().replace("xc.xnet.", "xc.xother."))
+    with pytest.raises(bench.BenchError, match="no switch noise"):
+        bench.noise_estimate(without)
+
+
+def test_noise_deck_gets_the_header_and_absolute_includes(tmp_path, monkeypatch):
+    deck = tmp_path / "bench" / "noise.sp"
+    deck.parent.mkdir()
+    (tmp_path / "circuit").mkdir()
+    (tmp_path / "circuit" / "ota.spice").write_text("* ota\n")
+    deck.write_text("Noise title\n.include ../circuit/ota.spice\nR1 a 0 1k\n.end\n")
+    monkeypatch.setattr(bench, "NOISE_DECK", deck)
+    bench.write_noise_deck(tmp_path / "run", "/h/header.spice", "/n/cells.spice")
+    lines = (tmp_path / "run" / "run.sp").read_text().splitlines()
+    assert lines[:4] == ["Noise title", ".include /h/header.spice", ".include /n/cells.spice",
+                         f".include {tmp_path / 'circuit' / 'ota.spice'}"]
+    assert "num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+    deck.write_text("Noise title\n.include ../build/extracted/noise_wire.spice\n.end\n")
+    with pytest.raises(bench.BenchError, match="make extracted"):
+        bench.write_noise_deck(tmp_path / "again", "/h/header.spice", "/n/cells.spice")

@@ -38,8 +38,9 @@ def test_transfer_with_a_failed_run_fails(tmp_path):
 
 
 def test_linearity_table_and_a_garbled_figure(tmp_path):
-    run(tmp_path, "linearity", "tt", "residue_rms_mv = 0.31\nsndr_db = 56.5\ndnl_lsb = 0.2\ninl_lsb = 0.25\n")
-    assert "| tt | 0.310 | 56.50 | 0.200 | 0.250 |" in sweep_report.linearity(tmp_path)
-    run(tmp_path, "linearity", "ss_hot", "residue_rms_mv = 0.4\nsndr_db = nan dB\n")
+    run(tmp_path, "linearity", "tt",
+        "residue_rms_mv = 0.31\nnoise_uv = 402.6\nsndr_db = 56.5\ndnl_lsb = 0.2\ninl_lsb = 0.25\n")
+    assert "| tt | 0.310 | 403 | 56.50 | 0.200 | 0.250 |" in sweep_report.linearity(tmp_path)
+    run(tmp_path, "linearity", "ss_hot", "residue_rms_mv = 0.4\nnoise_uv = 380\nsndr_db = nan dB\n")
     with pytest.raises(sweep_report.ReportError, match="ss_hot: no sndr_db"):
         sweep_report.linearity(tmp_path)
