@@ -177,13 +177,25 @@ let loop_cm = mag(t_cm)
 echo param loop_gain_diff = $&loop_diff
 echo param loop_gain_cm = $&loop_cm
 
-* copy's step to d = +1, and the comparator copies' threshold ramp
+* copy's step to d = +1
+* The step is read on the 0.1 ns grid up to 170 ns, so this run stops at 200 ns, where the
+* comparator copies' clock starts. Slew rate and time constant came out exactly as from the
+* single run to 1.2 us (model bench at tt and ss_hot, two draws each, extracted core,
+* uncommitted on top of 0bdad42, side by side with 0bdad42).
 option reltol=1e-4
-save v(voutp_c) v(voutn_c) v(cclk_t) v(dhi_t) v(dhi_bar_t) v(dlo_t) v(dlo_bar_t) v(xhi_src) v(xlo_src) v(vmid)
-tran 0.1n 1.2u
+save v(voutp_c) v(voutn_c)
+tran 0.1n 200n
 set wr_singlescale
 set wr_vecnames
-wrdata params.data v(voutp_c) v(voutn_c) v(cclk_t) v(dhi_t) v(dhi_bar_t) v(dlo_t) v(dlo_bar_t) v(xhi_src) v(xlo_src) v(vmid)
+wrdata params.data v(voutp_c) v(voutn_c)
+
+* comparator copies' threshold ramp
+* Only the decisions are read, so a 2 ns step will do. In the same runs every decision stayed
+* and no threshold moved by more than 0.04 uV. reltol stays at 1e-4 here, because at 1e-3 a
+* decision next to a threshold flipped in three of the four draws and moved it by 4.8 mV.
+save v(cclk_t) v(dhi_t) v(dhi_bar_t) v(dlo_t) v(dlo_bar_t) v(xhi_src) v(xlo_src) v(vmid)
+tran 2n 1.2u
+wrdata thresholds.data v(cclk_t) v(dhi_t) v(dhi_bar_t) v(dlo_t) v(dlo_bar_t) v(xhi_src) v(xlo_src) v(vmid)
 
 * spare capacitor draws
 * @spares@
@@ -210,7 +222,11 @@ alterparam low = $&low
 let tend = 20n + 5 * edge_step + hold_step + low + 13 * (50n + low) + 15n
 reset
 * @recheck@
-option reltol=1e-4
+* The 0.25 ns step limit sets the residues' accuracy here, and reltol hardly does. At 1e-3 the
+* transient needs less than half the iterations of 1e-4, and residue_rms_mv moved by 6 uV at most
+* (0.525 to 0.519 mV at ss_hot, draw 1, same runs). A 1 ns step at 1e-4 moved that draw to
+* 0.617 mV (hand run of its deck), so the step stays.
+option reltol=1e-3
 save v(clk) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(dhi) v(dlo) v(ldhi) v(ldlo) v(ready)
 save v(xdut.xph.timeout_fall) v(xdut.xph.done_both) v(xdut.vgp) v(xdut.vgn) v(vmid)
 tran 0.25n $&tend

@@ -197,16 +197,19 @@ def write_deck(folder, header, netlist, units, shift=0.0):
 
 
 def run_deck(folder, minutes):
-    with open(folder / "run.log", "w") as log:
+    # ngspice's notes on standard error land wherever its buffered output breaks, even inside
+    # an echoed value, so they are kept in run.err and both files are searched for errors.
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
         try:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes,
                                     timeout=60 * minutes).returncode
         except subprocess.TimeoutExpired:
             raise BenchError(f"ngspice ran over {minutes} minutes") from None
     text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    both = text + "\n" + (folder / "run.err").read_text(errors="replace")
+    errors = [line for line in both.splitlines() if line.lower().startswith("error")]
     if status != 0 or errors:
-        raise BenchError(f"ngspice exited with {status}: {'; '.join(errors[:3]) or 'see run.log'}")
+        raise BenchError(f"ngspice exited with {status}: {'; '.join(errors[:3]) or 'see run.log and run.err'}")
     return text
 
 
@@ -270,8 +273,8 @@ def network(units):
     return fields
 
 
-def parameters(text, table, units, vref, common_mode):
-    """The stage's parameters from the log and the copies' waveforms (table)."""
+def parameters(text, step, ramp, units, vref, common_mode):
+    """The stage's parameters from the log, the amplifier copy's step and the comparator copies' ramp."""
     values = echoed(text, "param")
     needed = ("noise_vg_reset_v", "noise_out_amplify_v", "loop_gain_diff", "loop_gain_cm")
     missing = [name for name in needed if name not in values]
@@ -290,13 +293,11 @@ def parameters(text, table, units, vref, common_mode):
             raise BenchError(f"unit {unit['path']} reads {unit['value']} F")
 
     capacitors = network(units)
-    time = table["time"]
-    mid = float(np.median(table["v(vmid)"]))
-    slew_rate, time_constant = step_response(time, table["v(voutp_c)"] - table["v(voutn_c)"], STEP_AT, vref)
-    threshold_hi = threshold(time, table["v(cclk_t)"], table["v(dhi_t)"], table["v(dhi_bar_t)"],
-                             table["v(xhi_src)"], mid)
-    threshold_lo = threshold(time, table["v(cclk_t)"], table["v(dlo_bar_t)"], table["v(dlo_t)"],
-                             table["v(xlo_src)"], mid)
+    slew_rate, time_constant = step_response(step["time"], step["v(voutp_c)"] - step["v(voutn_c)"], STEP_AT, vref)
+    time = ramp["time"]
+    mid = float(np.median(ramp["v(vmid)"]))
+    threshold_hi = threshold(time, ramp["v(cclk_t)"], ramp["v(dhi_t)"], ramp["v(dhi_bar_t)"], ramp["v(xhi_src)"], mid)
+    threshold_lo = threshold(time, ramp["v(cclk_t)"], ramp["v(dlo_bar_t)"], ramp["v(dlo_t)"], ramp["v(xlo_src)"], mid)
 
     # The charge left on vg when ph1 opens, over every unit on vg, referred to the input
     # through the sampling units. Parasitics on vg are left out, so this reads low.
@@ -379,7 +380,9 @@ def main(argv=None):
         else:
             text = (folder / "run.log").read_text(errors="replace")
         vref = 0.5
-        fitted = parameters(text, residue_figures.read_table(folder / "params.data"), units, vref, 0.4)
+        step = residue_figures.read_table(folder / "params.data")
+        ramp = residue_figures.read_table(folder / "thresholds.data")
+        fitted = parameters(text, step, ramp, units, vref, 0.4)
         found = residue_figures.conversions(residue_figures.read_table(folder / "model.data"), vref)
         rows, rms, worst = compare(found, fitted)
         fitted.to_json(folder / "stage_parameters.json")

@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -120,6 +121,51 @@ def test_a_threshold_outside_the_ramp_fails():
         bench.threshold(time, clock, negative, positive, ramp, 0.75)
 
 
+# parameters from both copy runs
+
+def step_table(tau, slew):
+    """The copy's step at the bench's own instant, on the step run's time base."""
+    time, output = synthetic_step(tau, slew)
+    time = time - 100e-9 + bench.STEP_AT
+    keep = (time >= 0) & (time <= 200e-9)
+    return {"time": time[keep], "v(voutp_c)": output[keep] / 2, "v(voutn_c)": -output[keep] / 2}
+
+
+def ramp_table(high, low):
+    """Both comparator copies on the ramp run's time base, which is not the step run's."""
+    time, clock, above_high, below_high, ramp_high = comparator(high)
+    _, _, above_low, below_low, ramp_low = comparator(low)
+    return {"time": time, "v(cclk_t)": clock, "v(dhi_t)": above_high, "v(dhi_bar_t)": below_high,
+            "v(dlo_t)": below_low, "v(dlo_bar_t)": above_low, "v(xhi_src)": ramp_high,
+            "v(xlo_src)": ramp_low, "v(vmid)": np.full_like(time, 0.75)}
+
+
+def logged_run(units, unit=0.25e-12):
+    lines = ["param noise_vg_reset_v = 1e-4", "param noise_out_amplify_v = 2e-4",
+             "param loop_gain_diff = 6000", "param loop_gain_cm = 12000"]
+    lines += [f"capacitor {index} = {unit}" for index in range(len(units))]
+    lines.append(f"recheck 0 = {unit}")
+    return "\n".join(lines) + "\n"
+
+
+def test_parameters_from_the_step_run_and_the_ramp_run():
+    units = bench.capacitor_units([CORE.read_text()])
+    fitted = bench.parameters(logged_run(units), step_table(3e-9, 100e6), ramp_table(0.131, -0.118),
+                              units, 0.5, 0.4)
+    assert fitted.slew_rate == pytest.approx(100e6, rel=0.02)
+    assert fitted.time_constant == pytest.approx(3e-9, rel=0.03)
+    assert fitted.threshold_hi == pytest.approx(0.131, abs=3e-3)
+    assert fitted.threshold_lo == pytest.approx(-0.118, abs=3e-3)
+    assert fitted.loop_gain_diff == 6000 and fitted.feedback_own_p == pytest.approx(0.75e-12)
+
+
+def test_a_step_run_that_stops_early_fails():
+    units = bench.capacitor_units([CORE.read_text()])
+    step = {name: column[:1000] for name, column in step_table(3e-9, 100e6).items()}
+    with pytest.raises(bench.BenchError, match="ends before"):
+        bench.parameters(logged_run(units), step, ramp_table(0.131, -0.118), units, 0.5, 0.4)
+
+
 # comparison
 
 def conversions(stage, xs, shift=None):
@@ -189,10 +235,57 @@ def test_outside_signoff_the_bench_fails(monkeypatch, capsys):
     assert "not set" in capsys.readouterr().err
 
 
-def test_a_run_without_its_waveforms_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+def reused_run(monkeypatch, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CORE))
-    (tmp_path / "run.log").write_text("param loop_gain_diff = 6095\n")
+    (folder / "run.log").write_text("param loop_gain_diff = 6095\n")
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.array([table[name] for name in names]).T
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+
+
+def test_a_run_without_its_waveforms_fails(monkeypatch, tmp_path, capsys):
+    reused_run(monkeypatch, tmp_path)
     assert bench.main(["--reuse"]) == 1
     assert "params.data" in capsys.readouterr().err
+
+
+def test_a_run_without_or_with_a_garbled_ramp_fails(monkeypatch, tmp_path, capsys):
+    reused_run(monkeypatch, tmp_path)
+    write_table(tmp_path / "params.data", step_table(3e-9, 100e6))
+    assert bench.main(["--reuse"]) == 1
+    assert "thresholds.data: no such file" in capsys.readouterr().err
+    write_table(tmp_path / "thresholds.data", ramp_table(0.131, -0.118))
+    text = (tmp_path / "thresholds.data").read_text().split("\n")
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "thresholds.data").write_text("\n".join(text))
+    assert bench.main(["--reuse"]) == 1
+    assert "thresholds.data: unreadable number" in capsys.readouterr().err
+
+
+# ngspice's own output
+
+def fake_ngspice(monkeypatch, folder, script):
+    tools = folder / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_notes_on_standard_error_stay_out_of_the_echoed_values(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, "printf 'spare 3_'\necho 'Note: Starting dynamic gmin stepping' >&2\n"
+                                        "echo '9 = 2.5e-13'\n")
+    text = bench.run_deck(tmp_path, 1)
+    assert bench.echoed(text, "spare") == {"3_9": 2.5e-13}
+    assert "gmin" in (tmp_path / "run.err").read_text()
+
+
+def test_an_error_on_either_output_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, "echo 'Error: no such vector v(cclk_t)' >&2\n")
+    with pytest.raises(bench.BenchError, match="no such vector"):
+        bench.run_deck(tmp_path, 1)

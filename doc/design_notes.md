@@ -268,6 +268,10 @@ model/stage.py gives the residue from the charge kept on each virtual ground bet
 
 **Model bench time.** With the amplifier and comparator copies in the stage's circuit, the run at tt took 13 minutes, because the transient evaluated the copies' devices at every step and the unsynchronised comparator clock added breakpoints. The copies are now a second circuit, loaded from the deck's control section, and the stage's transient carries only the stage and its load (6.4 minutes at tt). ngspice keeps options with their circuit, so the stage runs with KLU while the copies' noise runs do not.
 
+**Model bench time, second cut.** A run took about 7 CPU-minutes, and the stage's transient was three quarters of it. Its 0.25 ns step limit and reltol were tried apart on scratch copies of the tt and ss_hot decks. A 1 ns limit saved an eighth of the iterations but moved the transistor residues by up to 0.23 mV at ss_hot (residue_rms_mv 0.525 to 0.617 mV, draw 1), while reltol 1e-3 halved the iterations and moved them by 26 uV at most. The stage's transient now runs at 1e-3 with the 0.25 ns limit. The copies' transient to 1.2 us ran at 0.1 ns only for the step response, so the step stops at 200 ns and the comparator ramp runs on its own with a 2 ns limit. The ramp keeps reltol 1e-4, since at 1e-3 one decision flipped in three of four draws and moved a threshold by 4.8 mV. Side by side with commit 0bdad42 (`signoff sim` at tt and ss_hot, two draws each, extracted core), a run takes 200 to 250 CPU-seconds against 390 to 430, residue_rms_mv moves by 6 uV at most, sndr_db by 0.02 dB and the thresholds by under 0.1 uV.
+
+**ngspice notes inside echoed values.** In a scratch copy of the model deck without the copies' transient, a "Note: Starting dynamic gmin stepping" from standard error landed inside a spare capacitor's echoed line in the log, because ngspice buffers its standard output and not its standard error, and that capacitor could not be read. Any change to the deck can move the place where this happens. model/bench.py now keeps standard error in run.err and searches both files for errors.
+
 **Same draw after reset.** The model reads the stage's unit capacitances before the timing pass, and the ramp runs after two resets. The bench reads the first unit again after the last reset and stops if it moved, so a reset that drew the mismatch anew could not pass unseen. In the run of commit 2914f36 at ss_hot with two draws it had not moved.
 
 **Planted decoder fault.** tests/faults/gte_decoded_without_inversion.patch decodes gte with a plain and2. A model bench run at tt with the patch gave 336 mV rms between model and transistors, against 0.31 mV without it, and the typical-corner function row read 103% in `signoff run --only faults`. The fault is judged on function_tt, one residue bench run, because on model_agreement it would rerun four model benches, about 30 CPU-minutes.
