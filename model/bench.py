@@ -244,16 +244,19 @@ def noise_estimate(folder):
 
 
 def run_deck(folder, minutes):
-    with open(folder / "run.log", "w") as log:
+    # ngspice's notes on standard error land wherever its buffered output breaks, even inside
+    # an echoed value, so they are kept in run.err and both files are searched for errors.
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
         try:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes,
                                     timeout=60 * minutes).returncode
         except subprocess.TimeoutExpired:
             raise BenchError(f"ngspice ran over {minutes} minutes") from None
     text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    both = text + "\n" + (folder / "run.err").read_text(errors="replace")
+    errors = [line for line in both.splitlines() if line.lower().startswith("error")]
     if status != 0 or errors:
-        raise BenchError(f"ngspice exited with {status}: {'; '.join(errors[:3]) or 'see run.log'}")
+        raise BenchError(f"ngspice exited with {status}: {'; '.join(errors[:3]) or 'see run.log and run.err'}")
     return text
 
 
@@ -317,8 +320,8 @@ def network(units):
     return fields
 
 
-def parameters(text, table, units, vref, common_mode, noise_input):
-    """The stage's parameters from the log, the copies' waveforms (table) and the noise run."""
+def parameters(text, step, ramp, units, vref, common_mode, noise_input):
+    """The stage's parameters from the log, the amplifier copy's step, the comparator copies' ramp and the noise run."""
     values = echoed(text, "param")
     needed = ("loop_gain_diff", "loop_gain_cm")
     missing = [name for name in needed if name not in values]
@@ -337,13 +340,11 @@ def parameters(text, table, units, vref, common_mode, noise_input):
             raise BenchError(f"unit {unit['path']} reads {unit['value']} F")
 
     capacitors = network(units)
-    time = table["time"]
-    mid = float(np.median(table["v(vmid)"]))
-    slew_rate, time_constant = step_response(time, table["v(voutp_c)"] - table["v(voutn_c)"], STEP_AT, vref)
-    threshold_hi = threshold(time, table["v(cclk_t)"], table["v(dhi_t)"], table["v(dhi_bar_t)"],
-                             table["v(xhi_src)"], mid)
-    threshold_lo = threshold(time, table["v(cclk_t)"], table["v(dlo_bar_t)"], table["v(dlo_t)"],
-                             table["v(xlo_src)"], mid)
+    slew_rate, time_constant = step_response(step["time"], step["v(voutp_c)"] - step["v(voutn_c)"], STEP_AT, vref)
+    time = ramp["time"]
+    mid = float(np.median(ramp["v(vmid)"]))
+    threshold_hi = threshold(time, ramp["v(cclk_t)"], ramp["v(dhi_t)"], ramp["v(dhi_bar_t)"], ramp["v(xhi_src)"], mid)
+    threshold_lo = threshold(time, ramp["v(cclk_t)"], ramp["v(dlo_bar_t)"], ramp["v(dlo_t)"], ramp["v(xlo_src)"], mid)
     return StageParameters(
         vref=vref, common_mode=common_mode, **capacitors, loop_gain_diff=values["loop_gain_diff"], loop_gain_cm=values["loop_gain_cm"], offset=0.0,
         threshold_hi=threshold_hi, threshold_lo=threshold_lo,
@@ -430,7 +431,9 @@ def main(argv=None):
         # The comparison draws no noise, so the short run leaves the noise deck out.
         noise_input = 0.0 if arguments.short else noise_estimate(noise_folder)
         vref = 0.5
-        fitted = parameters(text, residue_figures.read_table(folder / "params.data"), units, vref, 0.4, noise_input)
+        step = residue_figures.read_table(folder / "params.data")
+        ramp = residue_figures.read_table(folder / "thresholds.data")
+        fitted = parameters(text, step, ramp, units, vref, 0.4, noise_input)
         found = residue_figures.conversions(residue_figures.read_table(folder / "model.data"), vref)
         rows, rms, worst = compare(found, fitted, conversions)
         if not arguments.short:
