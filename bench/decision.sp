@@ -12,7 +12,9 @@ RREF vref_src vref 2
 VMID vmid 0 {vdd/2}
 
 * clock and enable through their source resistance
-VCLK clk_src 0 PULSE({vdd} 0 50n 0.3n 0.3n 49.7n 100n)
+* The stage sits at its operating point until the clock first falls, so that fall comes
+* at 5 ns rather than 50 ns.
+VCLK clk_src 0 PULSE({vdd} 0 5n 0.3n 0.3n 49.7n 100n)
 RCLK clk_src clk 50
 VEN en_src 0 {vdd}
 REN en_src en 50
@@ -64,10 +66,14 @@ let threshold_low_mv = 0
 let index = 0
 let value = 0
 let inputs = vector(4)
+let input_p = 0
+let input_n = 0
 
 * threshold search
 * Each comparator's threshold is bisected on the same second evaluation (clock falling at
-* 150 ns) that the timing runs below use, 13 steps each, which leaves a bracket of 31 uV.
+* 105 ns) that the timing runs below use, 13 steps each, which leaves a bracket of 31 uV.
+* The input sources are changed with alter, because alterparam needs a reset, and every
+* reset parses the kit's models again.
 repeat 2
   if side eq 0
     let lower = 0
@@ -78,9 +84,15 @@ repeat 2
   end
   repeat 13
     let middle = (lower + upper) / 2
-    alterparam x = $&middle
-    reset
-    tran 0.1n 196n
+    let input_p = 0.4 + middle / 2
+    let input_n = 0.4 - middle / 2
+    alter vip = $&input_p
+    alter vin = $&input_n
+    * The decision is read 20 ns after the clock falls, over twice the longest decision
+    * time seen (9 ns at sf_cold). TSTEP stays at 0.1 ns, because a largest step of 1 ns
+    * moved the thresholds by up to 0.3 mV, and the timing runs must sit 0.1 mV either
+    * side of them.
+    tran 0.1n 125n
     let last = length(v(dhi_raw)) - 1
     if side eq 0
       let high = v(dhi_raw)[last]
@@ -122,12 +134,18 @@ let inputs[3] = threshold_low - 1e-4
 
 repeat 4
   let value = inputs[index]
-  alterparam x = $&value
-  reset
-  tran 0.1n 200n
+  let input_p = 0.4 + value / 2
+  let input_n = 0.4 - value / 2
+  alter vip = $&input_p
+  alter vin = $&input_n
+  * Against the deck of commit 0bdad42 (first fall at 50 ns, search runs to 196 ns, reset
+  * before every run), both thresholds and timeout_ns came out the same at tt, sf_cold and
+  * ss_hot, and ph2_delay_ns moved by at most 7 ps (runs side by side, uncommitted on top
+  * of 0bdad42, schematic).
+  tran 0.1n 155n
   meas tran clock_fall when v(clk)=v(vmid) fall=2
-  meas tran ph2_rise when v(ph2)=v(vmid) rise=1 td=150n
-  meas tran timeout_rise when v(xph.timeout_fall)=v(vmid) rise=1 td=150n
+  meas tran ph2_rise when v(ph2)=v(vmid) rise=1 td=105n
+  meas tran timeout_rise when v(xph.timeout_fall)=v(vmid) rise=1 td=105n
 
   * From 1 ns after ph2 rises every bottom plate sees exactly one level: pos and neg never both high,
   * and gte or lte always high.
@@ -135,8 +153,8 @@ repeat 4
   let pos_and_neg = v(pos) * v(neg) / (2 * middle)
   let gte_or_lte = (v(gte) + v(lte)) / 2
   let settled = ph2_rise + 1n
-  meas tran both_levels max pos_and_neg from=$&settled to=195n
-  meas tran no_level min gte_or_lte from=$&settled to=195n
+  meas tran both_levels max pos_and_neg from=$&settled to=150n
+  meas tran no_level min gte_or_lte from=$&settled to=150n
   if both_levels > middle/2 | no_level < middle/2
     echo Error: decision lines hold a bottom plate at two levels or none at x = $&value V
     let failed = 1

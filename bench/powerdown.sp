@@ -19,11 +19,10 @@ VDDL vdd_load 0 {vdd}
 VREFL vref_load 0 {vref_level}
 VMID vmid 0 {vdd/2}
 
-* clock, running until 2.51 us and then held low
+* clock, 25 pulses and then held low from 2.5 us
 * en rises at 1 ns and falls at 720 ns, 20 ns into the amplification phase of the
 * first conversion after ready.
-VCLKF clk_free 0 PULSE(0 {vdd} 50n 0.3n 0.3n 49.7n 100n)
-BCLK clk_src 0 V = v(clk_free) * u(2.51u - time)
+VCLK clk_src 0 PULSE(0 {vdd} 50n 0.3n 0.3n 49.7n 100n 25)
 VEN en_src 0 PWL(0 0 1n 0 1.3n {vdd} 720n {vdd} 720.3n 0)
 VINP inp_src 0 {cm+x/2}
 VINN inn_src 0 {cm-x/2}
@@ -37,7 +36,11 @@ RINN inn_src vinn {rsource}
 XDUT vdd 0 vref vinp vinn voutp voutn clk en ready dhi dlo ph2 load_ph2 residue_stage
 XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
-* KLU is left out, since with it the first 200 ns took over 4 minutes at tt against 6 s without.
+* KLU stalled this deck while a B source stopped the clock (no end after 500 s at tt), so
+* the clock is a PULSE of 25 pulses. Against the deck of commit 0bdad42, without KLU, every
+* figure at tt, sf_cold and ss_hot stayed within 0.00001 uA (runs side by side, uncommitted
+* on top of 0bdad42, extracted core).
+.option klu
 
 .save v(clk) v(en) v(ready) v(dhi) v(dlo) v(vmid) i(vdd) i(vref)
 

@@ -48,7 +48,13 @@ XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 * Both residues carry the same integration error, so reltol 1e-3 is enough. Against
 * 1e-4 it moved each residue by 40 uV and their difference by 3 uV, in a third of the time.
 option reltol=1e-3
-tran 0.5n 3.05u
+* The late residue is read 1 us after the first. There it lay within 9 uV of the residue
+* 2 us after the first at tt, sf_cold and ss_hot (wake bench runs of commit 0bdad42,
+* extracted core). A largest step of 1 ns (TSTEP stays 0.5 ns) takes off another tenth.
+* Against the deck of commit 0bdad42 the two moved error_pct from 0.0013, 0.0078 and
+* 0.0093% to 0.0031, 0.0133 and 0.0030% at tt, sf_cold and ss_hot, and first_residue_ns
+* by at most 0.01 ns (runs side by side, uncommitted on top of 0bdad42, extracted core).
+tran 0.5n 2.05u 0 1n
 
 * A failed measure keeps the value it had, so each one starts from -1 and is checked.
 let t_enable = -1
@@ -77,10 +83,10 @@ else
       if t_first < 0
         echo "Error: the load never sampled the first residue"
       else
-        let late_from = t_first + 1.95u
+        let late_from = t_first + 0.95u
         meas tran t_late when v(lph1)=v(vmid) fall=1 td=$&late_from
         if t_late < 0
-          echo "Error: the load never sampled the residue 2 us later"
+          echo "Error: the load never sampled the residue 1 us later"
         else
           let valid = 1
         end

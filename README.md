@@ -83,10 +83,10 @@ Run F took 41.7 minutes of wall time and 286.8 CPU-minutes in all (278.0 for the
 |---|---|---|---|
 | residue | 5.2 min | 35 (5 corners, 6 draws at each) | 180.8 |
 | model | 7.6 min | 4 (tt and ss_hot, 2 draws at each) | 30.5 |
-| decision | 3.6 min | 5 | 17.8 |
-| wake | 3.4 min | 5 | 17.1 |
-| powerdown | 3.0 min | 5 | 14.8 |
+| decision | 2.9 min | 5 | 14.4 |
 | comparator | 22 s | 30 | 11.0 |
+| wake | 2.0 min | 5 | 10.3 |
+| powerdown | 2.1 min | 5 | 10.3 |
 | kick | 2.0 min | 5 | 10.0 |
 | noise | 14 s | 5 | 1.2 |
 | flow | 75 s | 1 | 1.3 |
@@ -94,6 +94,8 @@ Run F took 41.7 minutes of wall time and 286.8 CPU-minutes in all (278.0 for the
 | loop | 5 s | 5 | 0.4 |
 | ota | under 1 s | 5 | 0.0 |
 | logic | under 1 s | 1 | 0.0 |
+
+The decision, wake and power-down decks were cut after run F, and their rows are run F's figures scaled by the ratio of CPU seconds between the current deck and the deck of commit 0bdad42. Each pair was run by hand side by side (`/usr/bin/time` around `ngspice -b run.sp`, two runs at a time) at tt, sf_cold and ss_hot, twice, and the new deck took 0.81, 0.60 and 0.70 of the old one's time on average (0.76 to 0.86, 0.54 to 0.66 and 0.59 to 0.87 for single pairs). Every figure of these decks stayed within a few percent of its margin (the deck comments give them).
 
 The two planted faults of the stage rerun the logic bench and one residue bench run at tt (222 s in all in run F).
 
