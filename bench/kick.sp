@@ -90,6 +90,9 @@ set strobe_swing_text = "$&strobe_swing"
 alterparam rclk = 1T
 alterparam rhold = 1
 reset
+* reset drops the options set before it, and this run at reltol 1e-3 read 0.034% at sf_cold
+* against 0.0034% with both runs at 1e-4, so most of the old figure was the two tolerances
+option reltol=1e-4
 tran 0.25n 710n
 meas tran held_read_pos when v(lph1)=v(vmid) fall=1 td=595n
 meas tran held_read_neg when v(lph1)=v(vmid) fall=1 td=695n
