@@ -239,6 +239,8 @@ Each row that stays on the pending list is set against what the design's own fig
 
 The figures are error_pct without mismatch unless a draw is named. The CPU times are ngspice's user time in runs that shared the machine with other work, and only the TRTOL 7 and 21 runs at sf_cold ran at the same time, so the times are rough. The longer steps overstate the error where the reset's memory of the over-range residue dominates (sf_cold, the conversion after x = -0.6 V: 761 uV left on vg at TRTOL 7, 772 uV at 21 and 757 uV at 2), and move the other corners by under 0.003%. The residue bench now runs its main pass at TRTOL 21 with RELTOL kept at 1e-4 for Newton's iterations. The wake, kick and model decks keep their own settings.
 
+**Shorter decision, wake and power-down decks, and the kick deck's tolerance.** After run F the decision deck's first clock fall moved to 5 ns, its search runs stop 20 ns after the second fall and change the input with alter instead of a reset, the wake deck reads its late residue 1 us after the first with a 1 ns largest step, and the power-down deck's clock became a PULSE of 25 pulses, so that KLU no longer stalls on the B source that stopped it. In runs side by side with the decks of commit 0bdad42 at tt, sf_cold and ss_hot (extracted core, schematic for the decision deck) they took 0.81, 0.60 and 0.70 of the old CPU time. The thresholds and the power-down figures stayed within 0.00001 uA or unchanged, the timeout moved by under 0.01 ns and wake error_pct by at most 0.0063%. Three figures in these decks are not converged in the step. The decision timeout at sf_cold reads 9.41 ns with the 0.1 ns step and 9.10 ns with 0.02 ns, which errs towards the limit. The power-down clock_delta_ua at tt reads 0.070, 0.080 and 0.086 uA with a largest step of 2, 1 and 0.5 ns, and the currents are still decaying in both windows. The kick deck set reltol 1e-4 before the held run's reset, which drops it, so the held run ran at 1e-3 and the clocked one at 1e-4. With both at 1e-4 the sampled kick is 0.0003%, 0.0034% and 0.0016% at tt, sf_cold and ss_hot against 0.0235%, 0.0338% and 0.0134% with the mixed tolerances (scratch runs of commit 0bdad42), so most of the old figure was the two tolerances. The held run now sets it after its reset, which costs about a third more CPU in that deck. The comparator deck resets the circuit 20 times a run, and alter in place of alterparam might save about 10 s of its 22 s, which has not been tried.
+
 **Reset error hidden by the input order.** The residue bench ran its inputs as 0.1, -0.1, 0.45, -0.45, 0.49, -0.49 V, so no small residue followed a large one and what the reset leaves of a large residue never weighed on a small one. The schedule is now 0, 0.49, 0.1, -0.49, -0.1, 0.45, -0.45 V after the warm-up, and the figure script prints the differential vg left at each sampling instant as a share of the previous residue. We first read vg where ph1 crosses half supply. By then the reset switches are off and vg has moved by up to 1 mV with the input switches' own charge, in proportion to the input, which gave 0.48% at tt. vg is now read where the clock falls, before ph1 moves, and the figure is 0.004% at tt (residue bench run, commit c5a67f6). At fs_cold the new order shows what the old one hid: error_pct is 2.12% (1.25% with the old order), the residue of x = 0.1 V after x = 0.49 V comes out 4.2 mV high, and vg keeps up to 0.20% of the previous residue when the clock falls (residue bench run, commit d71dbd1). That is the amplifier's settling at fs_cold, where its first stage leaves saturation.
 
 **Decision bench off the comparators' thresholds.** The decision bench put its inputs 0.1 mV from the nominal thresholds, so at tt both comparators were about 3 mV past their own thresholds and decided long before the timeout, and the timeout path went untested. The deck now bisects each comparator's threshold first, on the same evaluation that the timing runs use, and then steps 0.1 mV either side of it. At tt the thresholds are 128.16 mV and -128.59 mV, and ph2 now comes from the timeout, 4.37 ns after the clock against a timeout of 4.22 ns (decision bench run, commit c5a67f6). Vectors made with let after a tran are lost at the next reset, so the deck makes every vector that outlives a run before the first one. Over the corners the timeout is 4.22 ns at tt, 7.01 ns at ss_hot, 9.41 ns at sf_cold, 5.82 ns at fs_cold and 2.62 ns at ff_hot (decision bench runs, commit d71dbd1).
