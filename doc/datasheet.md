@@ -71,7 +71,7 @@ In phase 1 (clk high) both amplifiers are unity-gain buffers that hold their vir
 | 7 | ready |
 | 8 | first residue with ready high, about 800 ns after en |
 
-en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. The first residue with ready high lies within 0.01% of full scale of the steady-state residue at every corner (wake row, run C).
+en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. The first residue with ready high lies within 0.02% of the steady-state residue at every corner (wake row, run G).
 
 The plot is a wake bench run at tt without mismatch, on commit f8e5358 (the first step of `make plots`), with the extracted core.
 
@@ -79,47 +79,49 @@ The plot is a wake bench run at tt without mismatch, on commit f8e5358 (the firs
 
 ## Performance
 
-Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run C is `.ci/run` on a clean clone of commit a81d913, the whole `signoff run` of signoff/residue_stage.toml and signoff/core.toml.
+Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run G is `.ci/run` on a clean clone of commit 35eac1b, the whole `signoff run` of signoff/residue_stage.toml and signoff/core.toml.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| Residue error, typical corner | ≤ 0.5% | 0.256% | tt | extracted | C | met |
-| Residue error, every corner | ≤ 0.5% | 1.89% | sf_cold | extracted | C | missed at sf_cold, ss_hot (0.58%), fs_cold (0.50%) |
-| Residue error with mismatch | ≤ 0.5% | 3.36% | sf_cold, draw 4 | extracted | C | missed (12 of 30 draws, none at tt or ff_hot) |
-| Output offset, untrimmed | ≤ 110 mV | 3.41 mV | fs_cold, draw 6 | extracted | C | met |
-| Comparator threshold error, untrimmed | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | C | met |
-| Threshold error plus offset | ≤ 110 mV | 44.3 mV | | | C | met |
-| Common-mode gain | 0.8 to 1.2 | 0.996 to 0.998 | ff_hot | extracted | C | met |
-| First residue after enable against steady state | ≤ 0.5% | 0.0083% | ss_hot | extracted | C | met |
-| Time from enable to the first residue with ready | ≤ 1000 ns | 800 ns | sf_cold | extracted | C | met |
-| Active power, 1.5 V, 27 C, tt | ≤ 2.4 mW | 2.02 mW | tt | extracted | C | met |
-| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.42 uA | fs_cold | extracted | C | met |
-| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 507 uV | fs_cold | schematic | C | missed |
-| Phase margin, differential loop | ≥ 60 deg | 69.8 deg | ff_hot | extracted | C | met |
-| Phase margin, common-mode loop | ≥ 45 deg | 55.4 deg | ff_hot | extracted | C | met |
-| Phase margin, reset | ≥ 45 deg | 56.4 deg | ff_hot | extracted | C | met |
-| Bias start-up to 1% | ≤ 200 ns | 111 ns | fs_cold | schematic | C | met |
-| Model against transistors, slow ramp | ≤ 1 mV rms | 0.528 mV | ss_hot, draw 1 | model and extracted | C | met |
-| Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | 56.33 dB | ss_hot, draw 2 | model | C | met |
-| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | Icarus | C | met |
-| Router violations | 0 | 0 | | flow | C | met |
-| Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.93 ns | fast, recovery of en | flow | C | met |
-| Hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.26 ns | fast | flow | C | met |
-| Amplifier supply current, tt (own row) | ≤ 700 uA | 655 uA | tt | schematic | C | met |
-| Power-down current, clock running less stopped (own row) | ≤ 0.2 uA | 0.079 uA | ff_hot | extracted | C | met |
-| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.003 mV | fs_cold | extracted | C | met |
-| Noise known answer, one unit between two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | C | missed |
-| Next-stage wrong decisions (own row) | 0 | 0 | | extracted | C | met |
-| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.22 ns | ss_hot | extracted | C | met |
-| Reset error left on vg (own row) | ≤ 0.05% | 0.111% | sf_cold | extracted | C | missed at sf_cold and fs_cold |
-| Tail bias lines' difference at the sampling instants (own row) | ≤ 0.1 mV | 0.35 mV | sf_cold | extracted | C | missed |
-| Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | C | met |
-| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.034% | sf_cold | extracted | C | met |
-| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 59.0 mV | sf_cold | schematic | C | met |
-| Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | C | met |
-| Core alone, residue error | ≤ 0.5% | 0.152% | fs_cold | extracted | C | met |
+| Residue error, typical corner | ≤ 0.5% | 0.248% | tt | extracted | G | met |
+| Residue error, every corner | ≤ 0.5% | 1.86% | sf_cold | extracted | G | missed at sf_cold, ss_hot (0.60%), fs_cold (0.51%) |
+| Residue error with mismatch | ≤ 0.5% | 2.81% | sf_cold, draw 1 | extracted | G | missed (14 of 30 draws, none at tt or ff_hot) |
+| Output offset, untrimmed | ≤ 110 mV | 5.72 mV | sf_cold, draw 2 | extracted | G | met |
+| Comparator threshold error, untrimmed | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | G | met |
+| Threshold error plus offset | ≤ 110 mV | 46.6 mV | | | G | met |
+| Common-mode gain | 0.8 to 1.2 | 0.996 to 0.998 | ff_hot | extracted | G | met |
+| First residue after enable against steady state | ≤ 0.5% | 0.013% | sf_cold | extracted | G | met |
+| Time from enable to the first residue with ready | ≤ 1000 ns | 800 ns | sf_cold | extracted | G | met |
+| Active power, 1.5 V, 27 C, tt | ≤ 2.4 mW | 2.03 mW | tt | extracted | G | met |
+| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.50 uA | fs_cold | extracted | G | met |
+| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 514 uV | fs_cold | schematic with the drawn wire | G | missed |
+| Phase margin, differential loop | ≥ 60 deg | 69.8 deg | ff_hot | extracted | G | met |
+| Phase margin, common-mode loop | ≥ 45 deg | 55.5 deg | ff_hot | extracted | G | met |
+| Phase margin, reset | ≥ 45 deg | 56.5 deg | ff_hot | extracted | G | met |
+| Bias start-up to 1% | ≤ 200 ns | 111.5 ns | fs_cold | schematic | G | met |
+| Model against transistors, slow ramp | ≤ 1 mV rms | 0.519 mV | ss_hot, draw 1 | model and extracted | G | met |
+| Model against transistors, first six conversions (own row) | ≤ 1 mV rms | 0.163 mV | tt | model and extracted | G | met |
+| Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | 56.36 dB | ss_hot, draw 2 | model | G | met |
+| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | Icarus | G | met |
+| Router violations | 0 | 0 | | flow | G | met |
+| Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.93 ns | fast, recovery of en | flow | G | met |
+| Hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.26 ns | fast | flow | G | met |
+| Amplifier supply current, tt (own row) | ≤ 700 uA | 656 uA | tt | schematic | G | met |
+| Power-down current, clock running less stopped (own row) | ≤ 0.2 uA | 0.080 uA | tt | extracted | G | met |
+| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.005 mV | fs_cold | extracted | G | met |
+| Noise known answer, one unit between two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | G | missed |
+| Noise known answer, one unit between two resistors (own row) | 0.9 to 1.1 | 0.991 | fs_cold | schematic | G | met |
+| Next-stage wrong decisions (own row) | 0 | 0 | | extracted | G | met |
+| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.23 ns | ss_hot | extracted | G | met |
+| Reset error left on vg (own row) | ≤ 0.05% | 0.110% | sf_cold | extracted | G | missed at sf_cold and fs_cold |
+| Tail bias lines' difference at the sampling instants (own row) | ≤ 0.1 mV | 0.023 mV | sf_cold | extracted | G | met |
+| Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | G | met |
+| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.0034% | sf_cold | extracted | G | met |
+| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 59.9 mV | fs_cold | schematic | G | met |
+| Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | G | met |
+| Core alone, residue error | ≤ 0.5% | 0.153% | fs_cold | extracted | G | met |
 
-The missed rows stand on the project's pending list with their best figures. The residue rows are judged on residues of 0.1 V that follow residues of 0.48 V and an over-range input of -0.6 V, and they miss at the slow-PMOS corners, where the reset leaves up to 0.8 mV of the previous residue on the virtual grounds (reset error row). The reset's time constant Cr,tot/gm1 is 4.9 ns at sf_cold, where about 3.7 ns would be needed, and the drawn core's couplings around the amplifiers add to it. The noise row misses because the amplifier's NMOS mirror and second stage make about twice the amplifier's share of the budget.
+The missed rows stand on the project's pending list with their best figures. The residue rows are judged on residues of 0.1 V that follow residues of 0.48 V and an over-range input of -0.6 V, and they miss at the slow-PMOS corners, where the reset leaves up to 0.8 mV of the previous residue on the virtual grounds (reset error row). The reset's time constant Cr,tot/gm1 is 4.9 ns at sf_cold, where about 3.7 ns would be needed, and the drawn core's couplings around the amplifiers add to it. The noise row misses at every corner, and the bench's own first-order floor (258 to 340 uV, see Noise) already lies above the limit, because the unity-gain reset stores the amplifier's noise on the virtual grounds.
 
 ### Residue transfer
 
