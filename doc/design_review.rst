@@ -130,8 +130,8 @@ The plan of the residue stage was read against the specification by reviewers wh
    * - R24
      - medium
      - The model's noise parameter sums the copy's vg noise in reset and its output noise in phase 2 through the MIM units alone, without the vg parasitics, the amplifier's input capacitance or the charge factor of the noise bench, so it reads lower than the noise bench.
-     - None in the model. The pipeline's SNDR is then an upper figure, and the datasheet says so.
-     - Model bench (373 uV at tt against the noise bench's 414 uV at tt and 70 C). Accepted for the stretch row.
+     - The model bench runs the noise bench's deck at its own corner and takes that bench's estimate as the model's noise, with the drawn core's wire on vg and the outputs, the charge factor and the switches at full kT/C.
+     - Rows pipeline_sndr and model_agreement. Closed: 382 and 388 uV and 56.35 to 56.52 dB at ss_hot with two draws (bench run uncommitted on top of commit 7cea2c6), and 330 to 496 uV and 54.64 to 57.29 dB at the five corners without mismatch (`make pipeline-corners` of commit b6e90df).
    * - R25
      - medium
      - en is asynchronous to clk. A rise within 1 ns of a clock edge, or a low pulse shorter than half a period, is not timed, and the first edge may be missed or the flops released too early.
@@ -176,7 +176,7 @@ The plan of the residue stage was read against the specification by reviewers wh
      - medium
      - No planted circuit fault is judged in CI on a figure of the model.
      - A short own model row at tt and a fault aimed at it (R39).
-     - Next work. The decoder fault is still judged on function_tt, which is met again at 0.26% (bench run of commit 1744258).
+     - Row model_short_agreement and fault cr_switched_in_amplification (Cr switched in during phase 2), which the model cannot follow. Closed: 0.166 mV rms without the fault and 152 mV with it (model_short bench runs at tt, uncommitted on top of commit 7cea2c6). The decoder fault stays on function_tt.
    * - R34
      - low
      - The array sat at one end of a 1136 by 159 um strip, with each output carrying 0.6 pF of wire and each vg 0.19 pF.
@@ -205,5 +205,5 @@ The plan of the residue stage was read against the specification by reviewers wh
    * - R39
      - medium
      - A fault on model_agreement reruns four model benches, about 20 CPU-minutes.
-     - An own model row at tt on one draw and a short ramp.
-     - Next work.
+     - An own model row at tt on a short ramp.
+     - Bench model_short, the model bench on its first six conversions with no noise run and no pipeline, at tt without mismatch, since signoff takes samples only from 2 up. Closed, but one run takes 319 s of CPU against 472 s for a model bench run at tt, side by side on commit b6e90df, most of it in the wake-up before the first conversion (design notes, "Short model row and the fault aimed at it").

@@ -75,8 +75,9 @@ The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left ou
 | Sequencer hold slack, slow and fast libraries, 5% derate (flow_hold) | ≥ 0 ns | 0.26 ns | fast | routed | met |
 | Model against transistors, slow ramp (model_agreement) | ≤ 1 mV rms | 0.525 mV | ss_hot, draw 1 | model and extracted | met |
 | Ten-bit pipeline of model stages, ss_hot with mismatch (pipeline_sndr, stretch) | ≥ 52 dB | 56.34 dB | ss_hot, draw 2 | model | met |
+| Model against transistors, first six conversions at tt (own row model_short_agreement, note) | ≤ 1 mV rms | 0.166 mV | tt | model and extracted | met |
 
-Both planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 503%), and both of the core by LVS. The core's DRC found no violation and LVS matched 118 devices and 23 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The noise row and the resistor known-answer row are from noise bench runs of commit 423eb6e, made after run F, where the bench adds the drawn core's wire capacitance to its schematic core and counts the switches at full kT/C. Run F gave 506 uV on the schematic core alone, and the bench's own first-order floor is 258 to 340 uV (Design notes, "Noise on the drawn core's wire, and its floor by corner"). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves; its rows still quote run C of commit a81d913, before XM10's own header. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
+Both planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 503%), and both of the core by LVS. A third fault of the stage, cr_switched_in_amplification (Cr switched in during phase 2), is aimed at the short model row model_short_agreement, which was added after run F. The model bench cut after its first six conversions gives 0.166 mV rms at tt without the fault and 152 mV with it (bench runs of commit b6e90df and uncommitted on top of 7cea2c6). Since that commit the model's noise is the noise bench's estimate at the model run's own corner, with the drawn wire and the switches at full kT/C, and pipeline_sndr reads 56.35 dB at ss_hot, draw 2, where run F read 56.34 dB (model bench runs uncommitted on top of 7cea2c6, with the code of b6e90df). Longer sweeps, "Ten-bit pipeline of model stages at every corner", gives the pipeline at every corner with this noise. The core's DRC found no violation and LVS matched 118 devices and 23 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The noise row and the resistor known-answer row are from noise bench runs of commit 423eb6e, made after run F, where the bench adds the drawn core's wire capacitance to its schematic core and counts the switches at full kT/C. Run F gave 506 uV on the schematic core alone, and the bench's own first-order floor is 258 to 340 uV (Design notes, "Noise on the drawn core's wire, and its floor by corner"). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves; its rows still quote run C of commit a81d913, before XM10's own header. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
 
 Run F took 41.7 minutes of wall time and 286.8 CPU-minutes in all (278.0 for the stage, 8.8 for the core). That is over the budget of 150 CPU-minutes and over the 200 CPU-minutes of the clean-clone run of commit bed851b (pending row signoff_time), and it takes well over 2 hours on a 2-core machine. Run C, on commit a81d913, took 245 CPU-minutes, and the clean-clone run of commit 8686144 218.5. The change between 8686144 and d5d35b3 (XM10's own header) does not account for the rise: the residue deck of each commit at tt, run side by side afterwards with ngspice's `rusage`, needs 66547 and 66225 transient iterations over 17794 and 17723 time points, while its CPU time read 251 s and 313 s in one pair of runs and 327 s and 289 s in the next. This machine's speed moved by about a quarter within the hour, so CPU times here compare only runs made side by side. The time of one run of each bench at tt in run F, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time.
 
@@ -84,6 +85,7 @@ Run F took 41.7 minutes of wall time and 286.8 CPU-minutes in all (278.0 for the
 |---|---|---|---|
 | residue | 5.2 min | 35 (5 corners, 6 draws at each) | 180.8 |
 | model | 7.6 min | 4 (tt and ss_hot, 2 draws at each) | 30.5 |
+| model_short (note) | 5.3 min | 1 | 5.3 |
 | decision | 3.6 min | 5 | 17.8 |
 | wake | 3.4 min | 5 | 17.1 |
 | powerdown | 3.0 min | 5 | 14.8 |
@@ -96,7 +98,7 @@ Run F took 41.7 minutes of wall time and 286.8 CPU-minutes in all (278.0 for the
 | ota | under 1 s | 5 | 0.0 |
 | logic | under 1 s | 1 | 0.0 |
 
-The two planted faults of the stage rerun the logic bench and one residue bench run at tt (222 s in all in run F).
+The two planted faults of the stage rerun the logic bench and one residue bench run at tt (222 s in all in run F). The short model row and its fault were added after run F, and each adds one model_short run at tt. Side by side at tt on commit b6e90df, model_short took 319 s of CPU and the model bench 472 s, so the short row and its fault add about 10 CPU-minutes to a sign-off. The model bench's own noise run adds about 17 s to each of its runs (Design notes, "Short model row and the fault aimed at it").
 
 ## Set-up and use
 

@@ -101,6 +101,7 @@ Every row of the specification and every own row, with its limit and its worst f
 | Bias start-up to 1% | ≤ 200 ns | 111 ns | fs_cold | schematic | C | met |
 | Model against transistors, slow ramp | ≤ 1 mV rms | 0.528 mV | ss_hot, draw 1 | model and extracted | C | met |
 | Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | 56.33 dB | ss_hot, draw 2 | model | C | met |
+| Model against transistors, first six conversions at tt (own row) | ≤ 1 mV rms | 0.166 mV | tt | model and extracted | bench run of commit b6e90df | met |
 | Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | Icarus | C | met |
 | Router violations | 0 | 0 | | flow | C | met |
 | Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.93 ns | fast, recovery of en | flow | C | met |
@@ -137,15 +138,15 @@ The breakdown is a noise bench run at tt and 70 C on commit f8e5358 (the second 
 
 ### Ten-bit pipeline
 
-Eight model stages, each with its own capacitor draw, and a 2-bit flash form a 10-bit pipeline with digital correction. Every stage takes the first stage's loop gain, offset, thresholds, noise and settling, since the redundancy absorbs offsets and threshold errors within ±125 mV. The model's noise leaves out the parasitics on the virtual grounds and reads 320 to 460 uV, below the noise bench's estimate, so the SNDR figures below are upper figures.
+Eight model stages, each with its own capacitor draw, and a 2-bit flash form a 10-bit pipeline with digital correction. Every stage takes the first stage's loop gain, offset, thresholds, noise and settling, since the redundancy absorbs offsets and threshold errors within ±125 mV. The stage noise is the noise bench's estimate, run by the model bench at the same corner and temperature, so the SNDR below carries the drawn core's wire, the charge factor and the switches at full kT/C.
 
-| Corner | SNDR (dB) | Worst DNL (LSB) | Worst INL (LSB) | Source |
-|---|---|---|---|---|
-| tt | 56.56 | 0.195 | 0.217 | model, `make pipeline-corners` of commit 3727357 |
-| ss_hot | 56.47 | 0.212 | 0.317 | same run |
-| sf_cold | 57.51 | 0.172 | 0.217 | same run |
-| fs_cold | 55.13 | 0.211 | 0.269 | same run |
-| ff_hot | 55.30 | 0.203 | 0.272 | same run |
-| ss_hot, 2 mismatch draws | 56.19 to 56.56 | | | model, run M |
+| Corner | Stage noise (uV) | SNDR (dB) | Worst DNL (LSB) | Worst INL (LSB) | Source |
+|---|---|---|---|---|---|
+| tt | 397 | 56.15 | 0.203 | 0.171 | model, `make pipeline-corners` of commit b6e90df |
+| ss_hot | 387 | 56.38 | 0.188 | 0.267 | same run |
+| sf_cold | 330 | 57.29 | 0.195 | 0.187 | same run |
+| fs_cold | 459 | 55.17 | 0.227 | 0.263 | same run |
+| ff_hot | 496 | 54.64 | 0.227 | 0.227 | same run |
+| ss_hot, 2 mismatch draws | 382 to 388 | 56.35 to 56.52 | | | model, bench run uncommitted on top of commit 7cea2c6 |
 
 No code is missing at any corner. The SNDR is set by the stage noise, which lies well above the 0.28 mV rms of the 10-bit quantisation.

@@ -288,6 +288,12 @@ model/stage.py gives the residue from the charge kept on each virtual ground bet
 
 **Planted decoder fault without a passing row.** In run E function_tt missed (0.74%), and the sign-off reported that the decoder fault aimed at it could catch nothing. Once the XM10 line's resistor and the reading instant brought function_tt to 0.256%, the fault was caught again (504% in run C). The fault stays on function_tt.
 
+**Short model row and the fault aimed at it.** A circuit fault judged on model_agreement would rerun the four model bench runs, so the bench model_short runs `model/bench.py --short`: the model bench's deck ended 15 ns after the sixth conversion after ready (zero, then −0.46, −0.30, −0.14, +0.02 and +0.18 V, which take all three decisions), with no noise run and no pipeline. Its own row model_short_agreement holds residue_rms_mv to the 1 mV of model_agreement, at tt only, since a fault reruns its row at every corner the row has. It runs without mismatch, because signoff takes samples only from 2 up. tests/faults/cr_switched_in_amplification.patch drives ph1c through an inverter in place of the buffer, so Cr is switched in during phase 2 instead of phase 1. The model takes its settling from its amplifier copy, whose phase lines are its own, so it cannot follow. model_short at tt on the extracted core gave 0.166 mV rms (0.240 mV worst) on commit b6e90df, and 152 mV rms with the patch (228 mV worst, at x = +0.18 V), uncommitted on top of 7cea2c6.
+
+A model_short run is not a small share of a model run. Side by side at tt on commit b6e90df, model_short took 319 s of CPU and the model bench 472 s, and the patched short run took 302 s beside an unpatched one of 288 s. Most of it comes before the first conversion. In a copy of the model deck at tt timed with ngspice's `rusage`, the wake-up up to ready took about 88 s, the timing pass 17 to 20 s and the parameter circuit's 1.2 us transient 46 s, and each conversion adds about 12 s. So 2 CPU-minutes would need a shorter wake-up, and the wake-up is what keeps the zero conversion's offset right (see "Offset of the model bench after the new bias").
+
+**Model noise from the noise bench's deck.** The model's noise took the copy's vg noise in reset times the units on vg over the sampling units, and its output noise in phase 2 over the gain, on the extracted copy. That left out the charge factor with the vg parasitic, and the switches' noise across the bottom plates and its correction to full kT/C. model/bench.py now writes bench/noise.sp into the folder noise/ beside its own deck, with the run's header and the same include of the drawn core's wire (build/extracted/noise_wire.spice), runs it at the model run's corner, temperature and draw, and takes noise_input as that bench's input_uv: the phase-2 term plus the charge held on vg in phase 1, with the switches' share divided by known_ratio in power. The copies' own noise runs are gone from the model deck. At ss_hot with two draws, run side by side, the old parameter gave 383 and 389 uV and the new one 382 and 388 uV (uncommitted on top of 7cea2c6), so pipeline_sndr moved from 56.34 and 56.49 dB to 56.35 and 56.52 dB. The two methods nearly agree on this design, but only the new one carries the terms the noise bench counts. At ss_hot and ff_hot (70 C) the model's noise equals the noise bench's 387 and 496 uV. The noise deck adds about 17 s of CPU to each model run (the ss_hot deck rerun by hand), and the pair of runs took 927 s before and 1028 s after.
+
 ## Sequencer
 
 **Liberty read after synthesis.** Yosys has to read the Liberty file with `-lib` before `synth`, otherwise the cells are unknown to it.
