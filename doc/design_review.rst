@@ -161,17 +161,17 @@ The plan of the residue stage was read against the specification by reviewers wh
      - high
      - The noise row has no floor to stand against.
      - To be taken with the noise work on the amplifier that the reset work leaves.
-     - Noise bench, next work. The row stands on the pending list (383 to 509 uV, run E).
+     - Noise bench, which prints gm1, alpha, Cc, Cr,tot, beta_d and F and the first-order floor of each term (258 to 340 uV), and three levers in the design notes (a bleed, a wider pair, an output band limit), none kept. Closed with the row pending at 381 to 514 uV (run G).
    * - R31
      - medium
      - The noise bench estimates on the schematic core, without the drawn core's wire capacitance on vg and the outputs.
      - scripts/wire_caps.py reads the wire capacitance of named nets and pairs from the extraction. The noise deck is to take it at run time.
-     - Noise bench, next work. The wire capacitance of the new floorplan is in the design notes (178 and 181 fF on vgp and vgn).
+     - Noise bench, which reads the extraction's wire on vgp, vgn, voutp and voutn when it runs (183, 186, 678 and 674 fF) and prints it. Closed (run G).
    * - R32
      - medium
      - The kit's on-switch noise is 0.82 to 0.87 of kT/C, so the switches' share reads low.
      - The switches' term divided by the measured ratio, and an own row on the resistor copy.
-     - Noise bench, next work. Row noise_known_answer stays on the pending list.
+     - Noise bench, which divides the switches' share by known_ratio, and row noise_resistor_known_answer, met at 0.991 (run G). Row noise_known_answer stays on the pending list. Closed.
    * - R33
      - medium
      - No planted circuit fault is judged in CI on a figure of the model.
@@ -186,7 +186,7 @@ The plan of the residue stage was read against the specification by reviewers wh
      - high
      - The noise floor was taken with gamma = 0.5, F = 1.8 and beta 0.21; with the drawn core's vg and gamma = 0.65 it is near 230 uV at fs_cold.
      - The floor goes in the design notes with the design's own figures.
-     - Noise bench and design notes, next work.
+     - Noise bench and design notes (floors by corner at commit 423eb6e). Closed: the bench's own floor at fs_cold is 340 uV, and 206 uV even with alpha = 0.
    * - R36
      - high
      - A decoupling capacitor that holds ibias to 0.1 mV must be about 75 pF, which the bias current cannot charge within the wake-up.
@@ -201,7 +201,7 @@ The plan of the residue stage was read against the specification by reviewers wh
      - medium
      - A bleed of two thirds of the pair's current cuts a cascode off at every reset.
      - No bleed is built. At most half, if one is tried for noise.
-     - Next work, with the noise.
+     - A bleed of half the pair's current was tried (design notes, "Amplifier noise, levers that keep the reset"). It halved alpha but left the noise at 515 uV at fs_cold and the headroom at 46 mV at ff_hot, so no bleed is built. Closed.
    * - R39
      - medium
      - A fault on model_agreement reruns four model benches, about 20 CPU-minutes.
