@@ -70,9 +70,14 @@ def figures(text, nets, couplings, ties=None):
     return found
 
 
+def lines(found):
+    """Lines 'name = fF' for figures as figures() gives them."""
+    return [f"{name} = {c * 1e15:.3f}" for name, c in found]
+
+
 def measure(text, nets, couplings, ties=None):
     """Lines 'name = fF' for each net's total and each pair's coupling."""
-    return [f"{name} = {c * 1e15:.3f}" for name, c in figures(text, nets, couplings, ties)]
+    return lines(figures(text, nets, couplings, ties))
 
 
 def spice_params(found, source):
@@ -123,7 +128,7 @@ def main():
     if args.spice:
         args.spice.write_text(spice_params(found, args.netlist.name))
     else:
-        print("\n".join(f"{name} = {c * 1e15:.3f}" for name, c in found))
+        print("\n".join(lines(found)))
 
 
 if __name__ == "__main__":
