@@ -78,7 +78,7 @@ RINP inp_src vinp 100
 RINN inn_src vinn 100
 
 * device under test, each output closing its own feedback plate as in the stage
-XDUT vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 amp_en ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core
+XDUT vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 amp_en vdd ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core
 
 * next stage's input network, tracking our outputs through phase 2 and sampling 40 ns after ph2 rises
 VLPH1 lph1_src 0 PWL(0 0 {t0+54n} 0 {t0+54.3n} {vdd} {t0+95n} {vdd} {t0+95.3n} 0

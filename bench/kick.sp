@@ -37,7 +37,7 @@ RINND inn_src vinn_copy {rsource}
 XBIAS vdd 0 en ibias1 ibias2 bias
 XLAD vref 0 en tap_hi tap_lo vx ladder
 XPH clk en done_hi done_lo dhi_raw dlo_raw load_ph2 ph1 ph1c ph1d ph2 cclk pos neg gte lte dhi dlo vdd 0 phases
-XCORE vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 en ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core
+XCORE vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 en vdd ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core
 CWCLK cclk 0 20f
 
 * deciding pair on the input copy

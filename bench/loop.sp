@@ -34,7 +34,7 @@ RINPA cm_src vinp_a {rsource}
 RINNA cm_src vinn_a {rsource}
 XBIASA vdd 0 en_a ibias1_a ibias2_a bias
 XLADA vref_a 0 en_a tap_hi_a tap_lo_a vx_a ladder
-XCOREA vinp_a vinn_a voutp_a voutn_a fbp_a fbn_a vgp_a vgn_a vref_a vx_a ibias1_a ibias2_a en_a
+XCOREA vinp_a vinn_a voutp_a voutn_a fbp_a fbn_a vgp_a vgn_a vref_a vx_a ibias1_a ibias2_a en_a vdd
 + ph1_a ph1c_a ph1d_a ph2_a pos_a neg_a gte_a lte_a vdd 0 core
 
 * vg DC path
@@ -69,7 +69,7 @@ RINPR cm_src vinp_r {rsource}
 RINNR cm_src vinn_r {rsource}
 XBIASR vdd 0 en_r ibias1_r ibias2_r bias
 XLADR vref_r 0 en_r tap_hi_r tap_lo_r vx_r ladder
-XCORER vinp_r vinn_r voutp_r voutn_r fbp_r fbn_r vgp_r vgn_r vref_r vx_r ibias1_r ibias2_r en_r
+XCORER vinp_r vinn_r voutp_r voutn_r fbp_r fbn_r vgp_r vgn_r vref_r vx_r ibias1_r ibias2_r en_r vdd
 + ph1_r ph1c_r ph1d_r ph2_r pos_r neg_r gte_r lte_r vdd 0 core
 
 RLPH1R off_src lph1_r 50

@@ -36,7 +36,7 @@ RINPC cmc_src vinp_c {rsource}
 RINNC cmc_src vinn_c {rsource}
 XBIASC vdd 0 en_c ibias1_c ibias2_c bias
 XLADC vref_c 0 en_c tap_hi_c tap_lo_c vx_c ladder
-XCOREC vinp_c vinn_c voutp_c voutn_c fbp_c fbn_c vgp_c vgn_c vref_c vx_c ibias1_c ibias2_c en_c
+XCOREC vinp_c vinn_c voutp_c voutn_c fbp_c fbn_c vgp_c vgn_c vref_c vx_c ibias1_c ibias2_c en_c vdd
 + ph1_c ph1c_c ph1d_c ph2_c pos_c neg_c gte_c lte_c vdd 0 core
 
 * vg DC path in the amplification phase

@@ -40,12 +40,12 @@ RNEG low_src neg 50
 * core schematic, amplifier outputs closed onto the feedback plates
 * The extracted core leaves some unit bottom plates unnamed, which the charge sum below reads,
 * and its operating point fails in this deck, so the noise is taken on the schematic blocks.
-.subckt core_schematic vinp vinn voutp voutn fbp fbn vgp vgn vref vx ibias1 ibias2 amp_en ph1 ph1c ph1d ph2 pos neg gte lte vdd vss
-XAP vdd vss vgp vx voutp ibias1 amp_en ph1c ota
-XAN vdd vss vgn vx voutn ibias2 amp_en ph1c ota
+.subckt core_schematic vinp vinn voutp voutn fbp fbn vgp vgn vref vx ibias1 ibias2 amp_en ready ph1 ph1c ph1d ph2 pos neg gte lte vdd vss
+XAP vdd vss vgp vx voutp ibias1 amp_en ph1c ready ota
+XAN vdd vss vgn vx voutn ibias2 amp_en ph1c ready ota
 XNET vinp vinn vgp vgn fbp fbn vref vss ph1 ph1d ph2 pos neg gte lte sc_network
 .ends core_schematic
-XC vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 vdd ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core_schematic
+XC vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 vdd vdd ph1 ph1c ph1d ph2 pos neg gte lte vdd 0 core_schematic
 
 * DC path for the floating virtual grounds in the amplification state, which gives
 * the reset operating point (outputs at VX). 1 Tohm is too high, because the open
@@ -130,8 +130,8 @@ XCOPYBIAS vdd 0 vdd ibias1_copy ibias2_copy bias
 XCOPYLAD vref_copy 0 vdd tap_hi_copy tap_lo_copy vx_copy ladder
 VSHIFTP vxp_copy vx_copy PWL(0 0 40n 0 40.3n {shift/2} 104n {shift/2} 104.3n 0)
 VSHIFTN vxn_copy vx_copy PWL(0 0 40n 0 40.3n {-shift/2} 104n {-shift/2} 104.3n 0)
-XCOPYAP vdd 0 vgp_copy vxp_copy voutp_copy ibias1_copy vdd ph1c_copy ota
-XCOPYAN vdd 0 vgn_copy vxn_copy voutn_copy ibias2_copy vdd ph1c_copy ota
+XCOPYAP vdd 0 vgp_copy vxp_copy voutp_copy ibias1_copy vdd ph1c_copy vdd ota
+XCOPYAN vdd 0 vgn_copy vxn_copy voutn_copy ibias2_copy vdd ph1c_copy vdd ota
 XCOPYNET vinp_copy vinn_copy vgp_copy vgn_copy voutp_copy voutn_copy vref_copy 0 ph1_copy ph1d_copy ph2_copy
 + pos_copy neg_copy gte_copy lte_copy sc_network
 XCOPYWIRE vgp_copy vgn_copy voutp_copy voutn_copy xcopyap.ncr2 xcopyap.nz xcopyap.o1 xcopyap.pbf

@@ -15,13 +15,13 @@ xbias vdd 0 en ibias ibias_twin bias
 
 * The inductor closes the unity-gain loop at DC and the capacitor feeds the AC test
 * signal, so one .ac run gives the open-loop gain at the real operating point.
-xdut vdd_dut 0 inn inp out ibias en ph1c ota
+xdut vdd_dut 0 inn inp out ibias en ph1c vdd_dut ota
 lloop out inn 1G
 cfeed inn drive 1k
 vdrive drive 0 dc 0 ac 1
 cload out 0 1.6p
 
-xtwin vdd 0 out_twin inp out_twin ibias_twin en ph1c ota
+xtwin vdd 0 out_twin inp out_twin ibias_twin en ph1c vdd ota
 cload_twin out_twin 0 1.6p
 
 .control

@@ -15,8 +15,9 @@ ROTAE vdd_e ota_en_e 50
 RPH1CE ph1c_e 0 50
 VREFE ref_src_e 0 0.375
 RREFE ref_src_e ref_e 1k
-XOTA1E vdd_e 0 out1_e ref_e out1_e amp1_e ota_en_e ph1c_e ota
-XOTA2E vdd_e 0 out2_e ref_e out2_e amp2_e ota_en_e ph1c_e ota
+* ready low, as through the stage's wake-up
+XOTA1E vdd_e 0 out1_e ref_e out1_e amp1_e ota_en_e ph1c_e 0 ota
+XOTA2E vdd_e 0 out2_e ref_e out2_e amp2_e ota_en_e ph1c_e 0 ota
 CLOAD1E out1_e 0 1.6p
 CLOAD2E out2_e 0 1.6p
 
@@ -30,8 +31,8 @@ ROTAR vdd_r ota_en_r 50
 RPH1CR ph1c_r 0 50
 VREFR ref_src_r 0 0.375
 RREFR ref_src_r ref_r 1k
-XOTA1R vdd_r 0 out1_r ref_r out1_r amp1_r ota_en_r ph1c_r ota
-XOTA2R vdd_r 0 out2_r ref_r out2_r amp2_r ota_en_r ph1c_r ota
+XOTA1R vdd_r 0 out1_r ref_r out1_r amp1_r ota_en_r ph1c_r 0 ota
+XOTA2R vdd_r 0 out2_r ref_r out2_r amp2_r ota_en_r ph1c_r 0 ota
 CLOAD1R out1_r 0 1.6p
 CLOAD2R out2_r 0 1.6p
 

@@ -6,11 +6,6 @@ Wake-up bench of the residue stage, loaded by the next stage's input network
 
 .param vref_level=0.5 rsource=100
 
-* constant input
-* x = +0.3 V decides d = +1 with 175 mV to spare on the comparator, so the first
-* residue goes through the decision and the reference switches as well as the gain.
-.param x=0.3 cm=0.4
-
 * supplies, the load has its own
 VDD vdd 0 {vdd}
 VDDL vdd_load 0 {vdd}
@@ -23,10 +18,12 @@ VMID vmid 0 {vdd/2}
 * clock and enable
 * en rises 1 ns after a rising edge, while the clock gate's latch is shut, so the
 * first gated edge is a whole period later and the wake-up is the longest one.
-VCLK clk_src 0 PULSE(0 {vdd} 100n 0.3n 0.3n 49.7n 100n)
-VEN en_src 0 PWL(0 0 101n 0 101.3n {vdd})
-VINP inp_src 0 {cm+x/2}
-VINN inn_src 0 {cm-x/2}
+VCLK clk_src 0 PULSE(0 {vdd} 20n 0.3n 0.3n 49.7n 100n)
+VEN en_src 0 PWL(0 0 21n 0 21.3n {vdd})
+
+* input, set by the control section before each run
+VINP inp_src 0 PWL(0 0 1u 0)
+VINN inn_src 0 PWL(0 0 1u 0)
 
 * sources through real impedances
 RCLK clk_src clk 50
@@ -45,108 +42,191 @@ XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 .save v(en) v(clk) v(ready) v(ph2) v(lph1) v(voutp) v(voutn) v(vinp) v(vinn) v(vref) v(dhi) v(dlo) v(vmid)
 
 .control
-* Both residues carry the same integration error, so reltol 1e-3 is enough. Against
-* 1e-4 it moved each residue by 40 uV and their difference by 3 uV, in a third of the time.
-option reltol=1e-3
-* The late residue is read 1 us after the first. There it lay within 9 uV of the residue
-* 2 us after the first at tt, sf_cold and ss_hot (wake bench runs of commit 0bdad42,
-* extracted core). A largest step of 1 ns (TSTEP stays 0.5 ns) takes off another tenth.
-* Against the deck of commit 0bdad42 the two moved error_pct from 0.0013, 0.0078 and
-* 0.0093% to 0.0031, 0.0133 and 0.0030% at tt, sf_cold and ss_hot, and first_residue_ns
-* by at most 0.01 ns (runs side by side, uncommitted on top of 0bdad42, extracted core).
-tran 0.5n 2.05u 0 1n
+* The error is the difference of two residues that carry the same integration error. Against
+* this deck at reltol 1e-4, these tolerances moved the error from 0.0151 to 0.0160% at tt and
+* from 0.0248 to 0.0249% at sf_cold in a fifth of the iterations (scratch runs, extracted core).
+option reltol=2e-3 trtol=21
 
-* A failed measure keeps the value it had, so each one starts from -1 and is checked.
-let t_enable = -1
-let t_ready = -1
-let t_start = -1
-let t_first = -1
-let t_late = -1
-let ph2_first = -1
-let ph2_late = -1
-let valid = 0
+* inputs
+* +-0.49 V give the largest residues (0.48 V), where a line still settling after the wake-up
+* shows most. +0.3 V decides d = +1 with 175 mV to spare on the comparator, so its first
+* residue goes through the decision and the reference switches as well as the gain.
+let cm = 0.4
+let inputs = vector(3)
+let inputs[0] = 0.49
+let inputs[1] = 0.3
+let inputs[2] = -0.49
 
-* edges
-meas tran t_enable when v(en)=v(vmid) rise=1
-if t_enable < 0
-  echo "Error: en never rose"
-else
-  meas tran t_ready when v(ready)=v(vmid) rise=1 td=$&t_enable
-  if t_ready < 0
-    echo "Error: ready never rose after en"
+* Run 0 wakes the stage at inputs[0] and reads its first residue at 821 ns. It then holds
+* inputs[0] for five more conversions, and inputs[1] and inputs[2] for five each, so all three
+* steady-state residues come from one run. Each input changes 5 ns after the clock rises,
+* while the sampling units track, and its residue is read at the load's sampling edge after
+* its fifth conversion. XM10's gate line takes about 90 ns to follow the kick of a new
+* residue: after a change from +0.49 to -0.49 V the third conversion read 0.19 mV off, and
+* after one from -0.49 to +0.3 V the fifth within 0.01 mV (scratch run at sf_cold, extracted
+* core), so the order keeps each change small. Runs 1 and 2 wake the stage at inputs[1] and
+* inputs[2] and stop after their first residue.
+let starts = vector(3)
+let starts[0] = 825n
+let starts[1] = 1325n
+let starts[2] = 1825n
+let held = 5
+
+let first_mv = vector(3)
+let steady_mv = vector(3)
+let ideal_mv = vector(3)
+let d_first = vector(3)
+let d_steady = vector(3)
+let ready_all = vector(3) - 1
+let first_all = vector(3) - 1
+let valid = 1
+let run = 0
+
+repeat 3
+  let p = cm + inputs[run] / 2
+  let n = cm - inputs[run] / 2
+  if run eq 0
+    let p1 = cm + inputs[1] / 2
+    let n1 = cm - inputs[1] / 2
+    let p2 = cm + inputs[2] / 2
+    let n2 = cm - inputs[2] / 2
+    let s1 = starts[1]
+    let s2 = starts[2]
+    let e1 = s1 + 1n
+    let e2 = s2 + 1n
+    alter @vinp[pwl] = [ 0 $&p $&s1 $&p $&e1 $&p1 $&s2 $&p1 $&e2 $&p2 ]
+    alter @vinn[pwl] = [ 0 $&n $&s1 $&n $&e1 $&n1 $&s2 $&n1 $&e2 $&n2 ]
+    * A largest step of 1 ns (TSTEP stays 0.5 ns) took a tenth off the run time against 0.5 ns,
+    * and 2 ns moved the residues by 1 mV.
+    tran 0.5n 2.34u 0 1n
   else
-    meas tran t_start when v(ph2)=v(vmid) rise=1 td=$&t_ready
-    if t_start < 0
-      echo "Error: no amplification phase after ready"
+    alter @vinp[pwl] = [ 0 $&p 1u $&p ]
+    alter @vinn[pwl] = [ 0 $&n 1u $&n ]
+    tran 0.5n 0.85u 0 1n
+  end
+
+  * A failed measure keeps the value it had, so each one starts from -1 and is checked.
+  let t_enable = -1
+  let t_ready = -1
+  let t_start = -1
+  let t_first = -1
+  meas tran t_enable when v(en)=v(vmid) rise=1
+  if t_enable < 0
+    echo "Error: en never rose"
+    let valid = 0
+  else
+    meas tran t_ready when v(ready)=v(vmid) rise=1 td=$&t_enable
+    if t_ready < 0
+      echo "Error: ready never rose after en"
+      let valid = 0
     else
-      meas tran t_first when v(lph1)=v(vmid) fall=1 td=$&t_start
-      if t_first < 0
-        echo "Error: the load never sampled the first residue"
+      meas tran t_start when v(ph2)=v(vmid) rise=1 td=$&t_ready
+      if t_start < 0
+        echo "Error: no amplification phase after ready"
+        let valid = 0
       else
-        let late_from = t_first + 0.95u
-        meas tran t_late when v(lph1)=v(vmid) fall=1 td=$&late_from
-        if t_late < 0
-          echo "Error: the load never sampled the residue 1 us later"
-        else
-          let valid = 1
+        meas tran t_first when v(lph1)=v(vmid) fall=1 td=$&t_start
+        if t_first < 0
+          echo "Error: the load never sampled the first residue"
+          let valid = 0
+        end
+        if t_first > starts[0]
+          echo "Error: the first residue came after the steady-state schedule began"
+          let valid = 0
         end
       end
     end
   end
-end
 
-* both residues read while ph2 still holds them
-if valid > 0
-  meas tran ph2_first find v(ph2) at=$&t_first
-  meas tran ph2_late find v(ph2) at=$&t_late
-  meas tran mid find v(vmid) at=$&t_first
-  if ph2_first < mid
-    echo "Error: ph2 fell before the load sampled the first residue"
-    let valid = 0
-  end
-  if ph2_late < mid
-    echo "Error: ph2 fell before the load sampled the late residue"
-    let valid = 0
-  end
-end
-
-* residues and decisions, dhi and dlo both high count as d = +1
-if valid > 0
-  meas tran first_p find v(voutp) at=$&t_first
-  meas tran first_n find v(voutn) at=$&t_first
-  meas tran late_p find v(voutp) at=$&t_late
-  meas tran late_n find v(voutn) at=$&t_late
-  meas tran dhi_first find v(dhi) at=$&t_first
-  meas tran dlo_first find v(dlo) at=$&t_first
-  meas tran dhi_late find v(dhi) at=$&t_late
-  meas tran dlo_late find v(dlo) at=$&t_late
-  meas tran in_p find v(vinp) at=$&t_late
-  meas tran in_n find v(vinn) at=$&t_late
-  meas tran vref_late find v(vref) at=$&t_late
-  let d_first = (dhi_first gt mid) - (dlo_first gt mid) * (dhi_first lt mid)
-  let d_late = (dhi_late gt mid) - (dlo_late gt mid) * (dhi_late lt mid)
-  let first_mv = (first_p - first_n) * 1e3
-  let late_mv = (late_p - late_n) * 1e3
-  let ideal_mv = (2 * (in_p - in_n) - d_late * vref_late) * 1e3
-  print d_first first_mv late_mv ideal_mv
-  if d_first ne d_late
-    echo "Error: the first and the late conversion took different decisions"
-  else
-* A dead stage gives two equal residues, so the late one must first lie near
-* the ideal residue. 50 mV covers the systematic offset.
-    if abs(late_mv - ideal_mv) > 50
-      echo "Error: the late residue is more than 50 mV from 2x - d*vref"
-    else
-      let first_residue_ns = (t_first - t_enable) * 1e9
-      let error_pct = 100 * abs(first_mv - late_mv) / 1e3
-      let ready_ns = (t_ready - t_enable) * 1e9
-      print ready_ns first_residue_ns error_pct
+  * First residue, read while ph2 still holds it; dhi and dlo both high count as d = +1.
+  * Each residue is read 1 ns ahead of the load's sampling edge, where the load's switches
+  * kick the outputs. Read on the edge, where the time points fall decided the reading,
+  * the residues scattered by up to 0.25 mV at trtol 21 against 0.01 mV at reltol 1e-4.
+  if valid > 0
+    let read = t_first - 1n
+    meas tran mid find v(vmid) at=$&read
+    meas tran ph2_first find v(ph2) at=$&read
+    meas tran first_p find v(voutp) at=$&read
+    meas tran first_n find v(voutn) at=$&read
+    meas tran dhi_first find v(dhi) at=$&read
+    meas tran dlo_first find v(dlo) at=$&read
+    if ph2_first < mid
+      echo "Error: ph2 fell before the load sampled the first residue"
+      let valid = 0
     end
+    let first_mv[run] = (first_p - first_n) * 1e3
+    let d_first[run] = (dhi_first gt mid) - (dlo_first gt mid) * (dhi_first lt mid)
+    let ready_all[run] = (t_ready - t_enable) * 1e9
+    let first_all[run] = (t_first - t_enable) * 1e9
   end
+
+  * steady-state residues of all three inputs, from run 0
+  if valid > 0 & run eq 0
+    let index = 0
+    repeat 3
+      let from = starts[index]
+      let t_steady = -1
+      meas tran t_steady when v(lph1)=v(vmid) fall=$&held td=$&from
+      if t_steady < 0
+        echo "Error: the load never sampled a steady-state residue"
+        let valid = 0
+      else
+        let read = t_steady - 1n
+        meas tran ph2_steady find v(ph2) at=$&read
+        meas tran steady_p find v(voutp) at=$&read
+        meas tran steady_n find v(voutn) at=$&read
+        meas tran dhi_steady find v(dhi) at=$&read
+        meas tran dlo_steady find v(dlo) at=$&read
+        meas tran in_p find v(vinp) at=$&read
+        meas tran in_n find v(vinn) at=$&read
+        meas tran vref_steady find v(vref) at=$&read
+        if ph2_steady < mid
+          echo "Error: ph2 fell before the load sampled a steady-state residue"
+          let valid = 0
+        end
+        let steady_mv[index] = (steady_p - steady_n) * 1e3
+        let d_steady[index] = (dhi_steady gt mid) - (dlo_steady gt mid) * (dhi_steady lt mid)
+        let ideal_mv[index] = (2 * (in_p - in_n) - d_steady[index] * vref_steady) * 1e3
+      end
+      let index = index + 1
+    end
+
+    * waveforms for the datasheet's wake-up plot
+    set wr_singlescale
+    set wr_vecnames
+    wrdata wake.data v(en) v(clk) v(ready) v(ph2) v(lph1) v(voutp) v(voutn) v(vmid)
+  end
+  let run = run + 1
 end
 
-* waveforms for the datasheet's wake-up plot
-set wr_singlescale
-set wr_vecnames
-wrdata wake.data v(en) v(clk) v(ready) v(ph2) v(lph1) v(voutp) v(voutn) v(vmid)
+* each first residue against the steady-state residue of its input
+if valid > 0
+  let errors_pct = 100 * abs(first_mv - steady_mv) / 1e3
+  let index = 0
+  repeat 3
+    let x_mv = inputs[index] * 1e3
+    let d = d_first[index]
+    let first = first_mv[index]
+    let steady = steady_mv[index]
+    let off_pct = errors_pct[index]
+    echo "x $&x_mv mV: d $&d, first $&first mV, steady $&steady mV, error $&off_pct %"
+    if d_first[index] ne d_steady[index]
+      echo "Error: the first and the steady-state conversion took different decisions"
+      let valid = 0
+    end
+    * A dead stage gives two equal residues, so the steady-state residue must first lie
+    * near the ideal residue. 50 mV covers the systematic offset.
+    if abs(steady_mv[index] - ideal_mv[index]) > 50
+      echo "Error: a steady-state residue is more than 50 mV from 2x - d*vref"
+      let valid = 0
+    end
+    let index = index + 1
+  end
+end
+if valid > 0
+  let ready_ns = vecmax(ready_all)
+  let first_residue_ns = vecmax(first_all)
+  let error_pct = vecmax(errors_pct)
+  print ready_ns first_residue_ns error_pct
+end
 .endc

@@ -15,7 +15,7 @@ XCLO vdd vss vinp vinn tap_lo tap_hi cclk amp_en dlo_bar dlo_raw done_lo stronga
 XPH clk_gated amp_en done_hi done_lo dhi_raw dlo_raw next_ph2 ph1 ph1c ph1d ph2 cclk pos neg gte lte dhi dlo vdd vss phases
 
 * amplifier outputs close the loop onto the feedback plates here
-XCORE vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 amp_en ph1 ph1c ph1d ph2 pos neg gte lte vdd vss core
+XCORE vinp vinn voutp voutn voutp voutn vgp vgn vref vx ibias1 ibias2 amp_en ready ph1 ph1c ph1d ph2 pos neg gte lte vdd vss core
 
 * wire loads, estimated
 CWCLK cclk vss 20f

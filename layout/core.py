@@ -574,7 +574,7 @@ def reached(ota, start, stop, known):
 def side_devices(flat, inst, side, core_nets):
     """One amplifier's devices and its rows, with the input pair merged into one entry."""
     ota = {k.split(".", 1)[1]: v for k, v in flat.items() if k.startswith(inst + ".")}
-    for name in ("XM1", "XM2", "XMT", "XM9", "XM10", "XMINVP"):
+    for name in ("XM1", "XM2", "XMT", "XM9", "XM10", "XMINVP", "XMRDYP"):
         if name not in ota:
             sys.exit(f"core.py: the amplifier has no {name}, which its placement starts from")
     ports = dict(zip(read_subckt(ROOT / "circuit/ota.spice", "ota")[0], core_nets))
@@ -592,7 +592,10 @@ def side_devices(flat, inst, side, core_nets):
     # new devices on XM10's gate line go beside XM10, those on the compensation's own nets beside it
     known = set(OUTER + SECOND + BIAS_N + BIAS_R + BIAS_P + LOWER + ["XM2"])
     out, o1 = ota["XM9"][1][0], ota["XM9"][1][1]
-    supplies = {ports["vdd"], ports["vss"], ports["en"], ota["XMT"][1][2], ota["XMINVP"][1][0]}
+    # ready and its complement switch XRPB's bypass once, at the end of the wake-up, so they are
+    # routed with the static lines, off the tracks of the switching ones
+    late = {ports["ready"], ota["XMRDYP"][1][0]}
+    supplies = {ports["vdd"], ports["vss"], ports["en"], ota["XMT"][1][2], ota["XMINVP"][1][0]} | late
     tail = {ports["ibias"], ota["XMT"][1][1]}
     line, line_nets = reached(ota, {ota["XM10"][1][1]}, supplies | tail | {out}, known)
     compensation = {n for name in OUTER if name in ota for n in ota[name][1]}
@@ -608,11 +611,16 @@ def side_devices(flat, inst, side, core_nets):
     bottom = of("n", LOWER) + of("p", LOWER)
     quiet = tail | line_nets | {ota["XM10"][1][1]}
 
+    # The bypass's inverter shares no signal or bias net with the amplifier, so it stands at the
+    # row's outer end, where it moves no other device.
+    inverter = [n for n in sorted(ota) if set(ota[n][1]) & late and not set(ota[n][1]) & line_nets]
+    top = [n for n in top if n not in inverter]
+
     switches = {}
     for pattern in ["XMR{s}"] + SWITCH_ORDER:
         key = "XNET." + pattern.format(s=side)
         switches[key] = flat[key]
-    return switches, devices, top, bottom, quiet
+    return switches, devices, top, bottom, quiet, of("p", inverter) + of("n", inverter)
 
 
 def replica(switch, drain):
@@ -637,8 +645,8 @@ def build(channel):
     sides = {}
     for inst, side in (("XAP", "P"), ("XAN", "N")):
         sides[side] = side_devices(flat, inst, side, core[inst][1])
-    sw_p, ota_p, top_p, bottom_p, quiet_p = sides["P"]
-    sw_n, ota_n, top_n, bottom_n, quiet_n = sides["N"]
+    sw_p, ota_p, top_p, bottom_p, quiet_p, outer_p = sides["P"]
+    sw_n, ota_n, top_n, bottom_n, quiet_n, outer_n = sides["N"]
     reset_p, reset_n = "XNET.XMRP", "XNET.XMRN"
     lower_p = [k for k in sw_p if k != reset_p]
     lower_n = [k for k in reversed(list(sw_n)) if k != reset_n]
@@ -651,13 +659,15 @@ def build(channel):
     sw_n[replica_n] = replica(sw_n[reset_n], sw_p[reset_p][1][0])
 
     # upper row: amplifier p, its reset switch and replica, the array, the n replica and reset switch, amplifier n
+    draw_items(row_t, -width_of(ota_p, outer_p), ota_p, outer_p)
     x_top = draw_items(row_t, 0.0, ota_p, top_p)
     x_top = draw_items(row_t, x_top, sw_p, [reset_p, replica_p])
     x_array = x_top
     x_top, _ = cap_array(row_t, x_array)
     row_t.reverse = True
     x_top = draw_items(row_t, x_top, sw_n, [replica_n, reset_n])
-    draw_items(row_t, x_top, ota_n, list(reversed(top_n)))
+    x_outer = draw_items(row_t, x_top, ota_n, list(reversed(top_n)))
+    draw_items(row_t, x_outer, ota_n, outer_n)
 
     # lower row: the rest of amplifier p, both sides' switches under the array, the rest of amplifier n
     x_bottom = draw_items(row_b, 0.0, ota_p, bottom_p)
@@ -679,7 +689,7 @@ def build(channel):
         sys.exit("core.py: MIM unit size changed")
 
     drawn = set(sw_p) | set(sw_n) | set(units) | {"XAP.XM2", "XAN.XM2"}
-    drawn |= {f"XAP.{n}" for n in top_p + bottom_p} | {f"XAN.{n}" for n in top_n + bottom_n}
+    drawn |= {f"XAP.{n}" for n in top_p + bottom_p + outer_p} | {f"XAN.{n}" for n in top_n + bottom_n + outer_n}
     missing = sorted(set(flat) - drawn)
     if missing:
         sys.exit("core.py: not placed: " + " ".join(missing))

@@ -27,9 +27,10 @@ AMPLIFIER_GROUPS = [
     ("cascodes (M3 to M6) and their bias", {"xm3", "xm4", "xm5", "xm6", "xmrs", "xmrp", "xmrc", "xmrn",
                                             "xmns", "xmnb", "xmnboff"}),
     ("second stage (M9, M10) and its bias line", {"xm9", "xm10", "xmpark", "xmqs", "xmqn", "xmqnoff", "xmqk",
-                                                  "xmpb2", "xmpb2off", "xrpb"}),
+                                                  "xmpb2", "xmpb2off", "xrpb", "xmbypp", "xmbypn"}),
     ("compensation and reset (Rz, MCR, Rcr)", {"xrz", "xmcr", "xrcr"}),
-    ("tail, bias and enable", {"xmt", "xmpb", "xmpbp", "xmhdr", "xmpoff", "xminvp", "xminvn", "xmo1off"}),
+    ("tail, bias and enable", {"xmt", "xmpb", "xmpbp", "xmhdr", "xmpoff", "xminvp", "xminvn", "xmo1off",
+                               "xmrdyp", "xmrdyn"}),
 ]
 BIAS = AMPLIFIER_GROUPS[-1][0]
 SWITCHES = "capacitor network switches"
@@ -109,8 +110,9 @@ def plot_wake(wake, path):
     residue = float(np.interp(first, time, output))
     axes[3].plot(time[shown], output[shown], color="tab:red", linewidth=1)
     axes[3].plot([first], [residue], "o", color="black", markersize=5)
-    axes[3].annotate(f"first residue {residue:.1f} mV\nat {first:.0f} ns", (first, residue), xytext=(-10, 18),
-                     textcoords="offset points", ha="right")
+    # the label goes to the side of the point away from the plot's edge
+    axes[3].annotate(f"first residue {residue:.1f} mV\nat {first:.0f} ns", (first, residue),
+                     xytext=(-10, -40 if residue > 0 else 18), textcoords="offset points", ha="right")
     axes[3].set_ylabel("voutp − voutn (mV)")
     axes[3].set_xlabel("time after en rises (ns)")
     axes[3].set_xlim(-50, stop + 30)
@@ -120,7 +122,7 @@ def plot_wake(wake, path):
         axis.axvline(first, color="black", linestyle=":", linewidth=0.8)
         axis.grid(True, alpha=0.3)
     axes[2].text(ready, 0.5 * supply, f"ready {ready:.0f} ns ", ha="right", va="center", fontsize=9)
-    figure.suptitle("Wake-up at the typical corner, constant input x = +0.3 V")
+    figure.suptitle("Wake-up at the typical corner, constant input x = +0.49 V")
     figure.tight_layout()
     save(figure, path)
 

@@ -1,5 +1,5 @@
 * Core as the extraction writes it, cut down to the capacitor network: written for the model bench's tests
-.subckt core vinp vinn voutp voutn fbp fbn vgp vgn vref vx ibias1 ibias2 amp_en ph1 ph1c ph1d ph2 pos neg gte lte vdd vss
+.subckt core vinp vinn voutp voutn fbp fbn vgp vgn vref vx ibias1 ibias2 amp_en ready ph1 ph1c ph1d ph2 pos neg gte lte vdd vss
 X1 vgp bp1 sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03
 X2 vgp net_7 sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03
 X3 vgp bp3 sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03
