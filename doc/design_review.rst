@@ -207,3 +207,8 @@ The plan of the residue stage was read against the specification by reviewers wh
      - A fault on model_agreement reruns four model benches, about 20 CPU-minutes.
      - An own model row at tt on a short ramp.
      - Bench model_short, the model bench on its first six conversions with no noise run and no pipeline, at tt without mismatch, since signoff takes samples only from 2 up. Closed, but one run takes 319 s of CPU against 472 s for a model bench run at tt, side by side on commit b6e90df, most of it in the wake-up before the first conversion (design notes, "Short model row and the fault aimed at it").
+   * - R40
+     - high
+     - A full-scale first residue after wake-up read 0.65% off at sf_cold, since XM10's gate line still settled through XRPB.
+     - XRPB is bypassed until ready rises.
+     - Wake bench at +0.49, +0.3 and -0.49 V, every corner. Closed.

@@ -25,7 +25,7 @@ Every block is a hand-written SPICE subcircuit, and the wake-up sequencer is syn
 | vinp, vinn | input | 0.4 V ± 0.25 V each | stage input |
 | voutp, voutn | output | 0.4 V ± 0.25 V each | residue, valid from the end of phase 2 until ph2 falls |
 | clk | input | 10 MHz, 50% | high is the sampling phase |
-| en | input | logic | low is power-down |
+| en | input | logic | low is power-down; en must be low while vdd comes up, since en low is the sequencer's only reset |
 | ready | output | logic | high from the seventh clock after en |
 | dhi, dlo | output | logic | decision, d = dhi − dlo |
 | ph2 | output | logic | our amplification phase, for the previous stage's next_ph2 |
@@ -33,71 +33,71 @@ Every block is a hand-written SPICE subcircuit, and the wake-up sequencer is syn
 
 ## Results
 
-Run G is `.ci/run` on a clean clone of commit 35eac1b with an empty HOME: `signoff run` whole on signoff/residue_stage.toml and then on signoff/core.toml, 8 runs at a time on 8 cores. It exited 0, with SIGNOFF OPEN for the stage (every failed item stands on signoff/pending) and SIGNOFF PASS for the core. Each figure is the worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, over 6 mismatch draws a corner. The core (both amplifiers, the capacitor array and its switches) is simulated from its extracted layout with the fingers merged (column Netlist: extracted); the other blocks from their schematics. The comparator, decision, start-up, amplifier and noise benches hold no extracted core (the noise bench builds the core from its schematics and adds the drawn core's wire capacitance on vg and the outputs), so their rows are from schematics, the logic rows run in Icarus and the flow rows time the routed sequencer with the flow's own extraction on the ss_n40C_1v35 and ff_n40C_1v65 libraries.
+Run H is `.ci/run` on a clean clone of commit a79f6dc with an empty HOME: `signoff run` whole on signoff/residue_stage.toml and then on signoff/core.toml, 8 runs at a time on 8 cores. It exited 0, with SIGNOFF OPEN for the stage (every failed item stands on signoff/pending) and SIGNOFF PASS for the core. Each figure is the worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, over 6 mismatch draws a corner. The core (both amplifiers, the capacitor array and its switches) is simulated from its extracted layout with the fingers merged (column Netlist: extracted); the other blocks from their schematics. The comparator, decision, start-up, amplifier and noise benches hold no extracted core (the noise bench builds the core from its schematics and adds the drawn core's wire capacitance on vg and the outputs), so their rows are from schematics, the logic rows run in Icarus and the flow rows time the routed sequencer with the flow's own extraction on the ss_n40C_1v35 and ff_n40C_1v65 libraries.
 
 The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left out of error_pct), +0.2, +0.3, -0.3, +0.05 and -0.05 V after ready, so its rows judge residues of 0.1 V right after residues of 0.48 V and after the over-range input. On those inputs the extracted core keeps too much of the previous residue on the virtual grounds at the slow-PMOS corners, and the residue rows miss there (see doc/design_notes.md, "Reset memory on the drawn core with the new inputs" and "Floor of the reset after the over-range input").
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Residue error, typical corner (function_tt) | ≤ 0.5% | 0.248% | tt | extracted | met |
-| Residue error, every corner (function) | ≤ 0.5% | 1.86% | sf_cold | extracted | missed at sf_cold, ss_hot, fs_cold |
-| Residue error with mismatch (residue) | ≤ 0.5% | 2.81% | sf_cold, draw 1 | extracted | missed (14 of 30 draws) |
-| Output offset | ≤ 110 mV | 5.72 mV | sf_cold, draw 2 | extracted | met |
-| Comparator threshold error | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | met |
-| Threshold error plus offset (goal) | ≤ 110 mV | 46.6 mV | | | met |
+| Residue error, typical corner (function_tt) | ≤ 0.5% | 0.268% | tt | extracted | met |
+| Residue error, every corner (function) | ≤ 0.5% | 1.92% | sf_cold | extracted | missed at sf_cold, ss_hot, fs_cold |
+| Residue error with mismatch (residue) | ≤ 0.5% | 3.90% | sf_cold, draw 2 | extracted | missed (14 of 30 draws) |
+| Output offset | ≤ 110 mV | 3.28 mV | fs_cold, draw 1 | extracted | met |
+| Comparator threshold error, at an input common mode of 0.4 V | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | met |
+| Threshold error plus offset (goal), at an input common mode of 0.4 V | ≤ 110 mV | 44.2 mV | | | met |
 | Common-mode gain | 0.8 to 1.2 | 0.996 to 0.998 | ff_hot | extracted | met |
-| Wake error | ≤ 0.5% | 0.013% | sf_cold | extracted | met |
-| Wake time | ≤ 1000 ns | 800 ns | sf_cold | extracted | met |
+| Wake error, inputs +0.49, +0.3 and -0.49 V | ≤ 0.5% | 0.016% | sf_cold | extracted | met |
+| Wake time | ≤ 1000 ns | 800 ns | ss_hot | extracted | met |
 | Active power | ≤ 2.4 mW | 2.03 mW | tt | extracted | met |
 | Amplifier current (own row) | ≤ 700 uA | 656 uA | tt | schematic | met |
-| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.50 uA | fs_cold | extracted | met |
-| Power-down current, clock running less stopped | ≤ 0.2 uA | 0.080 uA | tt | extracted | met |
-| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.005 mV | fs_cold | extracted | met |
+| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.55 uA | fs_cold | extracted | met |
+| Power-down current, clock running less stopped | ≤ 0.2 uA | 0.083 uA | tt | extracted | met |
+| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.004 mV | fs_cold | extracted | met |
 | Input-referred noise, 70 C (estimate) | ≤ 200 uV | 514 uV | fs_cold | schematic with drawn wire (note) | missed |
 | Noise known answer, one unit and two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | missed |
 | Noise known answer, one unit and two resistors (own row) | 0.9 to 1.1 | 0.991 | fs_cold | schematic | met |
 | Phase margin, differential | ≥ 60 deg | 69.8 deg | ff_hot | extracted | met |
-| Phase margin, common mode | ≥ 45 deg | 55.5 deg | ff_hot | extracted | met |
-| Phase margin, reset | ≥ 45 deg | 56.5 deg | ff_hot | extracted | met |
+| Phase margin, common mode | ≥ 45 deg | 55.4 deg | ff_hot | extracted | met |
+| Phase margin, reset | ≥ 45 deg | 56.4 deg | ff_hot | extracted | met |
 | Bias start-up | ≤ 200 ns | 111 ns | fs_cold | schematic | met |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | Icarus | | met |
 | Next-stage wrong decisions (own row) | 0 | 0 | | extracted | met |
-| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.23 ns | ss_hot | extracted | met |
-| Reset error left on vg (own row) | ≤ 0.05% | 0.110% | sf_cold | extracted | missed at sf_cold and fs_cold |
-| Tail bias lines' difference at the sampling instants (own row bias_kick) | ≤ 0.1 mV | 0.023 mV | sf_cold | extracted | met |
+| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.19 ns | ss_hot | extracted | met |
+| Reset error left on vg (own row) | ≤ 0.05% | 0.112% | sf_cold | extracted | missed at sf_cold and fs_cold |
+| Tail bias lines' difference at the sampling instants (own row bias_kick) | ≤ 0.1 mV | 0.019 mV | sf_cold | extracted | met |
 | Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | met |
-| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.0034% | sf_cold | extracted | met |
+| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.0045% | sf_cold | extracted | met |
 | Amplifier headroom, output at vx (own row) | ≥ 50 mV | 59.9 mV | fs_cold | schematic | met |
 | Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | met |
 | Core alone, residue error (core_function) | ≤ 0.5% | 0.153% | fs_cold | extracted | met |
 | Sequencer router violations, OpenROAD flow (flow_routing) | 0 | 0 | | routed | met |
 | Sequencer setup slack, slow and fast libraries, 5% derate (flow_setup) | ≥ 0 ns | 0.93 ns | fast, recovery of en | routed | met |
 | Sequencer hold slack, slow and fast libraries, 5% derate (flow_hold) | ≥ 0 ns | 0.26 ns | fast | routed | met |
-| Model against transistors, slow ramp (model_agreement) | ≤ 1 mV rms | 0.519 mV | ss_hot, draw 1 | model and extracted | met |
-| Model against transistors, first six conversions, tt (own row model_short_agreement) | ≤ 1 mV rms | 0.163 mV | tt | model and extracted | met |
-| Ten-bit pipeline of model stages, ss_hot with mismatch (pipeline_sndr, stretch) | ≥ 52 dB | 56.36 dB | ss_hot, draw 2 | model | met |
+| Model against transistors, slow ramp (model_agreement) | ≤ 1 mV rms | 0.664 mV | ss_hot, draw 2 | model and extracted | met |
+| Model against transistors, first six conversions, tt (own row model_short_agreement) | ≤ 1 mV rms | 0.164 mV | tt | model and extracted | met |
+| Ten-bit pipeline of model stages, ss_hot with mismatch (pipeline_sndr, stretch) | ≥ 52 dB | 56.18 dB | ss_hot, draw 2 | model | met |
 
-The three planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 503%, and cr_switched_in_amplification, a Cr switch driven by an inverter in place of its buffer, by the short model row at 147 mV rms), and both of the core by LVS. The core's DRC found no violation and LVS matched 118 devices and 23 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The noise bench adds the drawn core's wire capacitance, read from the extraction when it runs, to its schematic core, and counts the switches at full kT/C; its own first-order floor is 258 to 340 uV (Design notes, "Noise on the drawn core's wire, and its floor by corner"). The residue bench's main pass now runs at TRTOL 21, which overstates error_pct at sf_cold by about 0.035% against the default and moves the other corners by under 0.003% (Design notes, "Residue bench CPU time against the sign-off budget"), and the kick bench's held run now keeps reltol 1e-4, so its figure fell tenfold. doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
+The three planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 504%, and cr_switched_in_amplification, a Cr switch driven by an inverter in place of its buffer, by the short model row at 148 mV rms), and both of the core by LVS. The core's DRC found no violation and LVS matched 126 devices and 24 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The noise bench adds the drawn core's wire capacitance, read from the extraction when it runs, to its schematic core, and counts the switches at full kT/C; its own first-order floor is 258 to 340 uV (Design notes, "Noise on the drawn core's wire, and its floor by corner"). The residue bench's main pass now runs at TRTOL 21, which overstates error_pct at sf_cold by about 0.035% against the default and moves the other corners by under 0.003% (Design notes, "Residue bench CPU time against the sign-off budget"), and the kick bench's held run keeps reltol 1e-4. The wake bench wakes the stage at +0.49, +0.3 and -0.49 V and reports the worst first residue, and XM10's gate line is bypassed until ready rises, since it was still settling at the first residue (Design notes, "First residue after a wake-up at full scale"). The residue row's figure went from 2.81% in run G to 3.90% because the fixed seed's draws now fall on other devices of the larger netlist, while the mean over 18 draws at sf_cold stayed at 2.25% (same entry). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
 
-Run G took 31.3 minutes of wall time and 194.3 CPU-minutes in all (186.9 for the stage, 7.4 for the core), while other simulations shared the machine. That is under the 200 CPU-minutes of the clean-clone run of commit bed851b but over the budget of 150 (pending row signoff_time), and about 100 minutes on a 2-core machine. Run F, on commit d5d35b3, took 286.8. Since then the residue bench's main pass runs at TRTOL 21, the model bench splits its copies' runs and takes its stage ramp at reltol 1e-3, and the decision, wake and power-down decks were shortened (Design notes, "Residue bench CPU time against the sign-off budget" and "Shorter decision, wake and power-down decks, and the kick deck's tolerance"), while the kick deck's held run now costs about a third more and the short model row and its fault add about 5 CPU-minutes. This machine's speed moves by up to a quarter within the hour, so CPU times here compare only runs made side by side. The time of one run of each bench at tt in run G, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time and their sum reads a little over it.
+Run H took 28.2 minutes of wall time for its two sign-off runs and 190.7 CPU-minutes in all (179.6 for the stage, 11.1 for the core), with no other simulation on the machine. That is under 200 CPU-minutes but over the budget of 150 (pending row signoff_time), and about 100 minutes on a 2-core machine. Run G, on commit 35eac1b, took 194.3 and run F, on commit d5d35b3, 286.8. The wake bench's three wake-ups take the transient iterations of its old single one (Design notes, "First residue after a wake-up at full scale"), and side by side the core's eight new devices left the residue bench's time as it was and added about 5% to the core bench's. This machine's speed moves by up to a quarter within the hour, so CPU times here compare only runs made side by side. The time of one run of each bench at tt in run H, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time and their sum reads a little over it.
 
 | Bench | One run at tt | Runs | Minutes, all runs |
 |---|---|---|---|
-| residue | 3.4 min | 35 (5 corners, 6 draws at each) | 120.5 |
-| model | 4.8 min | 4 (tt and ss_hot, 2 draws at each) | 19.0 |
-| comparator | 27 s | 30 | 12.6 |
-| decision | 2.5 min | 5 | 12.3 |
-| kick | 2.3 min | 5 | 11.6 |
-| powerdown | 2.0 min | 5 | 10.6 |
-| wake | 1.9 min | 5 | 10.0 |
-| model_short | 2.6 min | 1 | 2.6 |
-| noise | 14 s | 5 | 1.3 |
-| startup | 9 s | 5 | 0.9 |
-| loop | 7 s | 5 | 0.6 |
+| residue | 3.9 min | 35 (5 corners, 6 draws at each) | 112.1 |
+| model | 3.6 min | 4 (tt and ss_hot, 2 draws at each) | 14.3 |
+| comparator | 19 s | 30 | 9.7 |
+| decision | 1.9 min | 5 | 8.7 |
+| kick | 2.1 min | 5 | 9.8 |
+| powerdown | 1.6 min | 5 | 7.4 |
+| wake | 1.5 min | 5 | 7.9 |
+| model_short | 2.1 min | 1 | 2.1 |
+| noise | 12 s | 5 | 1.0 |
+| startup | 6 s | 5 | 0.6 |
+| loop | 6 s | 5 | 0.6 |
 | ota | under 1 s | 5 | 0.1 |
 | flow, logic | about 1 min | 1 | about 1 |
 
-The three planted faults of the stage rerun the logic bench, one residue bench run at tt and one short model run (158 s of wall time in all in run G).
+The three planted faults of the stage rerun the logic bench, one residue bench run at tt and one short model run (135 s of wall time in all in run H).
 
 ## Set-up and use
 

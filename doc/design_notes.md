@@ -152,6 +152,25 @@ Stiffer tail and cascode lines changed nothing, so the lines' impedance is not w
 
 A capacitor from the other output cancels the kick, since the two outputs swing apart, but it ties the two amplifiers' loops together, and while the bias lines were still settling after enable the reset of one amplifier rang. The same neutralisation on two of the CI's mismatch draws of the old extraction gave 3.00% and 3.39% against 2.61% and 3.36%, so it did not help the residue row with mismatch either. The 30 fF itself is part of XM10's drawing. XM10 extracted alone in a scratch cell gives 29.3 fF from drain to gate, about 21 fF of it between the li of the drain columns and the poly fingers beside them, so it scales with W and no finger arrangement removes it. With XM10 on its own header the kick still reaches pbf, but XM10's current change no longer moves vdda. The tail lines then differ by 0.009 mV at tt and 0.023 mV at sf_cold, and by at most 0.038 mV over the five corners with three mismatch draws each (residue bench runs of commit c8cb94d, extracted core).
 
+**First residue after a wake-up at full scale.** The wake bench held x = +0.3 V, whose residue of 0.1 V hid a slow line, and gave 0.013% at worst in run G. With the input at +0.49 or -0.49 V the same deck gave 0.60% and 0.68% at sf_cold, with the first residue 6 to 7 mV larger than the steady-state one (bench runs of commit 2597fd0 with the input changed, extracted core). XMPB2OFF holds pb2 at vdd until amp_en rises at the third clock, so XM10's gate line pbf starts at vdd. Only XMQK's 10 uA pulls it down, through XRPB (about 40 kohm) into XM10's gate, and the line then settles with a time constant of about 90 ns. At the first residue with ready high, pbf still sat 7 to 8 mV above its level in both amplifiers, so XM10 pulled up less, and the error grew with the residue. A shorter XRPB would speed the line in operation too, where a fast line follows the output's kick and adds to the reset memory (see "Bias lines, three attempts"), so XRPB is now bypassed only until ready rises. A pfet_01v8_lvt alone across it (W = 4 um, L = 0.35 um, gate on ready) left 0.14% at sf_cold, because pbf sits only 0.59 V above vss there and the device hardly conducted (pbf still 7.6 mV high at 800 ns). An nfet_01v8_lvt beside it (W = 4 um, L = 0.15 um), with its gate on ready's complement from an inverter in each amplifier, closes the gap at every corner.
+
+The new devices move the amplifiers' drawing, and the reset memory at the slow-PMOS corners follows the couplings of the amplifiers' many-finger devices (see "Reset memory on the drawn core with the new inputs"), so four placements were drawn and each run through the residue bench at sf_cold, ss_hot and fs_cold without mismatch (bench runs uncommitted on top of commit 2597fd0, extracted core):
+
+| Placement | error_pct, sf_cold, ss_hot, fs_cold | reset_error_pct, same corners |
+|---|---|---|
+| commit 2597fd0, no bypass | 1.860, 0.604, 0.514 | 0.110, 0.049, 0.059 |
+| all four devices on XM10's line, ready and its complement on tracks among the static lines | 1.943, 0.629, 0.538 | 0.113, 0.050, 0.059 |
+| the same with the bypass held off | 2.044, 0.613, 0.542 | 0.118, 0.053, 0.059 |
+| the same with ready and its complement on tracks beside the switching lines (55 fF from ph1c) | 2.554, 0.702, 0.566 | 0.139, 0.057, 0.062 |
+| all four at the rows' outer ends, which made 19 fF between pb2 and pbf | 1.796, 0.644, 0.513 | 0.108, 0.055, 0.061 |
+| bypass on XM10's line, inverter at the rows' outer ends (kept) | 1.924, 0.659, 0.541 | 0.112, 0.049, 0.058 |
+
+The kept placement holds reset_settling at ss_hot with the margin that it had and moves the function figure at sf_cold by 3%. The core gains the port ready and one channel track, and grows from 1334.5 by 145 um to 1410.0 by 146 um.
+
+The wake bench now wakes the stage at +0.49, +0.3 and -0.49 V and reports the worst. The first run also holds each input for five conversions and reads all three steady-state residues, and the other two stop after their first residue. At the old tolerances that deck still took 2.2 times the old deck's transient iterations, so it runs at reltol 2e-3 and trtol 21. At that tolerance a residue read on the load's sampling edge moved by up to 0.25 mV with where the time points fell, since the load's switches kick the outputs there, so every residue is read 1 ns ahead of the edge. At tt and sf_cold the deck then takes 64557 transient iterations against 65266 for the old one-input deck (ngspice `rusage`), and its error figure is 0.0160% and 0.0249% against 0.0151% and 0.0248% for the same deck at reltol 1e-4 (scratch runs on the first placement below). Over the five corners the new deck gives 0.0025 to 0.65% on commit 2597fd0 (0.16% at ss_hot, 0.65% at sf_cold) and 0.0050 to 0.0157% with the kept bypass (bench runs uncommitted on top of it, extracted core).
+
+In run H, the clean-clone CI run of commit a79f6dc, the function row reads 1.92% at sf_cold against 1.86% in run G, but the residue row with mismatch 3.90% against 2.81%. The extraction has eight more devices, and ngspice draws the mismatch in the order in which the netlist expands, so each sample of the fixed seed now falls on other devices. The residue bench at sf_cold with six draws for each of seeds 1 to 3 (`signoff sim signoff/residue_stage.toml residue --corner sf_cold --samples 6 --seed N`) gives a worst draw of 2.81, 5.21 and 4.51% on commit 2597fd0 and 3.90, 3.58 and 2.70% on commit a79f6dc, and a mean over the 18 draws of 2.25% on both. The residue bench at tt took 154 s and 151 s run side by side on the two commits, the core bench 80 s and 84 s. The power-down bench reads 0.55 uA at fs_cold against 0.50 uA, while an operating point of the whole macro in power-down (fs, 1.65 V, 70 C) gives 0.4846 uA on both, so the difference is settling that the bench's window still holds 1.3 us after en falls.
+
 **Floor of the reset after the over-range input.** The residue of 0.1 V that follows the over-range input may carry at most about 0.3 mV of reset memory once gain, mismatch and charge injection have their 0.2%. What vg keeps reaches the output about 3.7 times larger, so the reset must leave under about 80 uV of a differential vg that starts at up to 0.44 V, which is 8.6 time constants. At sf_cold about 10 ns of the 42 ns from ph1 rising to the sampling instant go to slewing, so the linear part needs Cr,tot/gm1 under about 3.7 ns there. The ota bench gives 4.93 ns (Cr,tot 7.2 pF with the MIM high, gm1 1.45 mS), which leaves e^-6.5 of 0.44 V, about 0.66 mV, close to the 0.8 mV the stage leaves now. Reaching 3.7 ns asks for gm1 near 1.95 mS at sf_cold, a third more than now, which in moderate inversion costs about 80% more tail current and breaks the 700 uA row at tt and the 59 mV top margin at sf_cold, or for Cr near 2.5 pF, which the second pole (XM9's gate on o1) cannot carry (Cr = 3.4 pF gave 0.306% of reset error, above). At tt (3.64 ns) and ff_hot (2.70 ns) the same estimate stays under the limit, as the bench shows. The slow-PMOS corners stay on the pending list with this floor. The layout lever (couplings of the amplifiers' inner nodes, above) is the next work.
 
 **Noise on the drawn core's wire, and its floor by corner.** The noise bench keeps its schematic devices, since its operating point fails on the extracted core, and now adds the drawn core's wire on vg and the outputs. `make extracted` writes the include build/extracted/noise_wire.spice from the merged extraction with scripts/wire_caps.py, counting each feedback plate as part of its output, as the stage ties them. That gives 183 and 186 fF on vgp and vgn and 678 and 674 fF on voutp and voutn. vg keeps its couplings to the other vg (11 fF), to its own output (35 to 36 fF) and to the other output (13 to 14 fF), and each output keeps those across Cr (188 to 192 fF), across Cc (82 fF), to o1 (66 to 72 fF) and to XM10's gate (30 fF). The rest is lumped to ground. The switches' share of the phase-1 charge is divided by known_ratio in power, so it counts full kT/C, and the post script prints the first-order floor of each term beside the measured one. The floors take gamma = 0.65 and alpha from the phase-2 noise of the mirror (XM7, XM8) over the pair's, Cc and Cr,tot with the drawn wire across them, and beta_d and F from the measured unit, the vg parasitic and the wire. The switches' floor is 2kT F/(4Cu), the kT/C of the charge on both virtual grounds referred through the sampling units. Every figure below is from noise bench runs of commit 423eb6e at 70 C (schematic devices with the drawn core's wire capacitance), in uV unless a unit is given.
@@ -184,12 +203,12 @@ Each row that stays on the pending list is set against what the design's own fig
 
 | Row | Best figure | What sets it, and whether the limit can be reached |
 |---|---|---|
-| residue, function, reset_settling, crossing_residue | 2.78%, 1.83%, 0.109% (run F, commit d5d35b3) | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
-| noise | 514 uV at fs_cold (noise bench, commit 423eb6e, drawn wire, switches at full kT/C) | The bench prints its own floor beside each term (see "Noise on the drawn core's wire, and its floor by corner"). The first stage and the switches alone give 258 to 340 uV, highest at fs_cold, where the phase-1 term (222 uV with F = 2.20, Cr,tot = 6.0 pF and alpha = 3.96) leads, and the switches take 154 uV. Even alpha = 0 leaves 206 uV at fs_cold, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF leaves 222 uV, while raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. The three levers that need no more current (a bleed, a wider pair, an output band limit in phase 1) gave 500 to 581 uV at fs_cold or broke a margin or the reset (see "Amplifier noise, levers that keep the reset"). |
-| noise_known_answer | 0.826 (run F) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
+| residue, function, reset_settling, crossing_residue | 3.90%, 1.92%, 0.112% (run H, commit a79f6dc; the residue row's draws moved with the netlist, see "First residue after a wake-up at full scale") | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
+| noise | 514 uV at fs_cold (run H, drawn wire, switches at full kT/C) | The bench prints its own floor beside each term (see "Noise on the drawn core's wire, and its floor by corner"). The first stage and the switches alone give 258 to 340 uV, highest at fs_cold, where the phase-1 term (222 uV with F = 2.20, Cr,tot = 6.0 pF and alpha = 3.96) leads, and the switches take 154 uV. Even alpha = 0 leaves 206 uV at fs_cold, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF leaves 222 uV, while raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. The three levers that need no more current (a bleed, a wider pair, an output band limit in phase 1) gave 500 to 581 uV at fs_cold or broke a margin or the reset (see "Amplifier noise, levers that keep the reset"). |
+| noise_known_answer | 0.826 (run H) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
 | crossing_fs_hot | -20.2 mV, 68.7 dB | At fs, 1.35 V and 70 C the pair's Vsg falls more than x and o1, so the first stage's window is about 70 mV short. It needs a cascode bias that follows the pair's Vsg with temperature, not yet tried. |
 | crossing_ff_hot_low_supply | 42.4 mV, 79.2 dB | The same window at ff, 1.35 V and 70 C, 8 mV short of the 50 mV margin. |
-| signoff_time | 286.8 CPU-minutes (run F) | The locked rows ask for 35 residue bench runs and 4 model runs. At 5.2 and 7.6 minutes each in run F (3.9 and 6.5 minutes in run C, 245 CPU-minutes in all) they alone take 211 CPU-minutes, so 150 cannot be reached without a faster residue deck. The residue deck of commits 8686144 and d5d35b3 needs 66547 and 66225 transient iterations (ngspice `rusage`, tt), while their CPU times side by side read 251 and 313 s in one pair of runs and 327 and 289 s in the next, so the machine's speed, not the circuit, moved the total. |
+| signoff_time | 190.7 CPU-minutes (run H) | The locked rows ask for 35 residue bench runs and 4 model runs. At 5.2 and 7.6 minutes each in run F (3.9 and 6.5 minutes in run C, 245 CPU-minutes in all) they alone take 211 CPU-minutes, so 150 cannot be reached without a faster residue deck. The residue deck of commits 8686144 and d5d35b3 needs 66547 and 66225 transient iterations (ngspice `rusage`, tt), while their CPU times side by side read 251 and 313 s in one pair of runs and 327 and 289 s in the next, so the machine's speed, not the circuit, moved the total. |
 
 ## Phases
 
