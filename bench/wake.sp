@@ -43,34 +43,27 @@ XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
 .control
 * The error is the difference of two residues that carry the same integration error. Against
-* this deck at reltol 1e-4, these tolerances moved the error from 0.0151 to 0.0160% at tt and
-* from 0.0248 to 0.0249% at sf_cold in a fifth of the iterations (scratch runs, extracted core).
+* this deck at reltol 1e-4, these tolerances move the error from 0.0141 to 0.0144% at tt and
+* from 0.0162 to 0.0156% at sf_cold in a fifth of the iterations (scratch runs, extracted core).
 option reltol=2e-3 trtol=21
 
 * inputs
-* +-0.49 V give the largest residues (0.48 V), where a line still settling after the wake-up
-* shows most. +0.3 V decides d = +1 with 175 mV to spare on the comparator, so its first
-* residue goes through the decision and the reference switches as well as the gain.
+* +-0.5 V, the ends of the full scale, give the largest residues (0.5 V), where a line still
+* settling after the wake-up shows most. +0.3 V decides d = +1 with 175 mV to spare on the
+* comparator, so its first residue goes through the decision and the reference switches as
+* well as the gain.
 let cm = 0.4
 let inputs = vector(3)
-let inputs[0] = 0.49
+let inputs[0] = 0.5
 let inputs[1] = 0.3
-let inputs[2] = -0.49
+let inputs[2] = -0.5
 
-* Run 0 wakes the stage at inputs[0] and reads its first residue at 821 ns. It then holds
-* inputs[0] for five more conversions, and inputs[1] and inputs[2] for five each, so all three
-* steady-state residues come from one run. Each input changes 5 ns after the clock rises,
-* while the sampling units track, and its residue is read at the load's sampling edge after
-* its fifth conversion. XM10's gate line takes about 90 ns to follow the kick of a new
-* residue: after a change from +0.49 to -0.49 V the third conversion read 0.19 mV off, and
-* after one from -0.49 to +0.3 V the fifth within 0.01 mV (scratch run at sf_cold, extracted
-* core), so the order keeps each change small. Runs 1 and 2 wake the stage at inputs[1] and
-* inputs[2] and stop after their first residue.
-let starts = vector(3)
-let starts[0] = 825n
-let starts[1] = 1325n
-let starts[2] = 1825n
-let held = 5
+* Each run wakes the stage at one input, held from the start, and reads its first residue at
+* about 821 ns and its steady-state residue three conversions later. Over the two conversions
+* after that, the residue at +0.5 V moved by 0.006 mV at most at tt and sf_cold (scratch runs,
+* extracted core), a thousandth of the limit.
+let held = 3
+let last = held + 1
 
 let first_mv = vector(3)
 let steady_mv = vector(3)
@@ -85,25 +78,13 @@ let run = 0
 repeat 3
   let p = cm + inputs[run] / 2
   let n = cm - inputs[run] / 2
-  if run eq 0
-    let p1 = cm + inputs[1] / 2
-    let n1 = cm - inputs[1] / 2
-    let p2 = cm + inputs[2] / 2
-    let n2 = cm - inputs[2] / 2
-    let s1 = starts[1]
-    let s2 = starts[2]
-    let e1 = s1 + 1n
-    let e2 = s2 + 1n
-    alter @vinp[pwl] = [ 0 $&p $&s1 $&p $&e1 $&p1 $&s2 $&p1 $&e2 $&p2 ]
-    alter @vinn[pwl] = [ 0 $&n $&s1 $&n $&e1 $&n1 $&s2 $&n1 $&e2 $&n2 ]
-    * A largest step of 1 ns (TSTEP stays 0.5 ns) took a tenth off the run time against 0.5 ns,
-    * and 2 ns moved the residues by 1 mV.
-    tran 0.5n 2.34u 0 1n
-  else
-    alter @vinp[pwl] = [ 0 $&p 1u $&p ]
-    alter @vinn[pwl] = [ 0 $&n 1u $&n ]
-    tran 0.5n 0.85u 0 1n
-  end
+  alter @vinp[pwl] = [ 0 $&p 2u $&p ]
+  alter @vinn[pwl] = [ 0 $&n 2u $&n ]
+  * A largest step of 1 ns (TSTEP stays 0.5 ns) took a tenth off the run time against 0.5 ns,
+  * and 2 ns moved the residues by 1 mV. Against 0.1 ns it moves the error from 0.0054 to
+  * 0.0067% at ss, 1.35 V, 0 C and from 0.0140 to 0.0156% at sf_cold (scratch runs, extracted
+  * core). The run ends at least 3.5 ns after the load samples the steady-state residue.
+  tran 0.5n 1.125u 0 1n
 
   * A failed measure keeps the value it had, so each one starts from -1 and is checked.
   let t_enable = -1
@@ -128,10 +109,6 @@ repeat 3
         meas tran t_first when v(lph1)=v(vmid) fall=1 td=$&t_start
         if t_first < 0
           echo "Error: the load never sampled the first residue"
-          let valid = 0
-        end
-        if t_first > starts[0]
-          echo "Error: the first residue came after the steady-state schedule began"
           let valid = 0
         end
       end
@@ -160,37 +137,34 @@ repeat 3
     let first_all[run] = (t_first - t_enable) * 1e9
   end
 
-  * steady-state residues of all three inputs, from run 0
-  if valid > 0 & run eq 0
-    let index = 0
-    repeat 3
-      let from = starts[index]
-      let t_steady = -1
-      meas tran t_steady when v(lph1)=v(vmid) fall=$&held td=$&from
-      if t_steady < 0
-        echo "Error: the load never sampled a steady-state residue"
+  * steady-state residue of this run's input, on the same checks
+  if valid > 0
+    let t_steady = -1
+    meas tran t_steady when v(lph1)=v(vmid) fall=$&last td=$&t_start
+    if t_steady < 0
+      echo "Error: the load never sampled the steady-state residue"
+      let valid = 0
+    else
+      let read = t_steady - 1n
+      meas tran ph2_steady find v(ph2) at=$&read
+      meas tran steady_p find v(voutp) at=$&read
+      meas tran steady_n find v(voutn) at=$&read
+      meas tran dhi_steady find v(dhi) at=$&read
+      meas tran dlo_steady find v(dlo) at=$&read
+      meas tran in_p find v(vinp) at=$&read
+      meas tran in_n find v(vinn) at=$&read
+      meas tran vref_steady find v(vref) at=$&read
+      if ph2_steady < mid
+        echo "Error: ph2 fell before the load sampled the steady-state residue"
         let valid = 0
-      else
-        let read = t_steady - 1n
-        meas tran ph2_steady find v(ph2) at=$&read
-        meas tran steady_p find v(voutp) at=$&read
-        meas tran steady_n find v(voutn) at=$&read
-        meas tran dhi_steady find v(dhi) at=$&read
-        meas tran dlo_steady find v(dlo) at=$&read
-        meas tran in_p find v(vinp) at=$&read
-        meas tran in_n find v(vinn) at=$&read
-        meas tran vref_steady find v(vref) at=$&read
-        if ph2_steady < mid
-          echo "Error: ph2 fell before the load sampled a steady-state residue"
-          let valid = 0
-        end
-        let steady_mv[index] = (steady_p - steady_n) * 1e3
-        let d_steady[index] = (dhi_steady gt mid) - (dlo_steady gt mid) * (dhi_steady lt mid)
-        let ideal_mv[index] = (2 * (in_p - in_n) - d_steady[index] * vref_steady) * 1e3
       end
-      let index = index + 1
+      let steady_mv[run] = (steady_p - steady_n) * 1e3
+      let d_steady[run] = (dhi_steady gt mid) - (dlo_steady gt mid) * (dhi_steady lt mid)
+      let ideal_mv[run] = (2 * (in_p - in_n) - d_steady[run] * vref_steady) * 1e3
     end
+  end
 
+  if valid > 0 & run eq 0
     * waveforms for the datasheet's wake-up plot
     set wr_singlescale
     set wr_vecnames

@@ -122,7 +122,7 @@ def plot_wake(wake, path):
         axis.axvline(first, color="black", linestyle=":", linewidth=0.8)
         axis.grid(True, alpha=0.3)
     axes[2].text(ready, 0.5 * supply, f"ready {ready:.0f} ns ", ha="right", va="center", fontsize=9)
-    figure.suptitle("Wake-up at the typical corner, constant input x = +0.49 V")
+    figure.suptitle("Wake-up at the typical corner, constant input x = +0.5 V")
     figure.tight_layout()
     save(figure, path)
 
