@@ -43,8 +43,8 @@ XLOAD vdd_load 0 vref_load clk voutp voutn lph1 load_ph2 ldhi ldlo next_stage
 
 .control
 * The error is the difference of two residues that carry the same integration error. Against
-* this deck at reltol 1e-4, these tolerances move the error from 0.0141 to 0.0144% at tt and
-* from 0.0162 to 0.0156% at sf_cold in a fifth of the iterations (scratch runs, extracted core).
+* this deck at reltol 1e-4, these tolerances move the error from 0.0129 to 0.0133% at tt and
+* from 0.0152 to 0.0146% at sf_cold in a fifth of the iterations (scratch runs, extracted core).
 option reltol=2e-3 trtol=21
 
 * inputs
@@ -59,10 +59,10 @@ let inputs[1] = 0.3
 let inputs[2] = -0.5
 
 * Each run wakes the stage at one input, held from the start, and reads its first residue at
-* about 821 ns and its steady-state residue three conversions later. Over the two conversions
-* after that, the residue at +0.5 V moved by 0.006 mV at most at tt and sf_cold (scratch runs,
-* extracted core), a thousandth of the limit.
-let held = 3
+* about 821 ns and its steady-state residue two conversions later. Over the three conversions
+* after that, the residue at +0.5 V moved by 0.018 mV at most at tt and sf_cold (scratch runs,
+* extracted core), under a two-hundredth of the limit.
+let held = 2
 let last = held + 1
 
 let first_mv = vector(3)
@@ -81,10 +81,10 @@ repeat 3
   alter @vinp[pwl] = [ 0 $&p 2u $&p ]
   alter @vinn[pwl] = [ 0 $&n 2u $&n ]
   * A largest step of 1 ns (TSTEP stays 0.5 ns) took a tenth off the run time against 0.5 ns,
-  * and 2 ns moved the residues by 1 mV. Against 0.1 ns it moves the error from 0.0054 to
-  * 0.0067% at ss, 1.35 V, 0 C and from 0.0140 to 0.0156% at sf_cold (scratch runs, extracted
+  * and 2 ns moved the residues by 1 mV. Against 0.1 ns it moves the error from 0.0050 to
+  * 0.0063% at ss, 1.35 V, 0 C and from 0.0130 to 0.0146% at sf_cold (scratch runs, extracted
   * core). The run ends at least 3.5 ns after the load samples the steady-state residue.
-  tran 0.5n 1.125u 0 1n
+  tran 0.5n 1.025u 0 1n
 
   * A failed measure keeps the value it had, so each one starts from -1 and is checked.
   let t_enable = -1
