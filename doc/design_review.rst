@@ -209,6 +209,6 @@ The plan of the residue stage was read against the specification by reviewers wh
      - Bench model_short, the model bench on its first six conversions with no noise run and no pipeline, at tt without mismatch, since signoff takes samples only from 2 up. Closed, but one run takes 319 s of CPU against 472 s for a model bench run at tt, side by side on commit b6e90df, most of it in the wake-up before the first conversion (design notes, "Short model row and the fault aimed at it").
    * - R40
      - high
-     - A full-scale first residue after wake-up read 0.65% off at sf_cold, since XM10's gate line still settled through XRPB.
-     - XRPB is bypassed until ready rises.
-     - Wake bench at +0.49, +0.3 and -0.49 V, every corner. Closed.
+     - A full-scale first residue after wake-up read 0.76% off at ss, 1.35 V, 0 C: XM10's gate line still settled through XRPB.
+     - XRPB bypassed until ready rises.
+     - Wake bench at ±0.5 and +0.3 V, every corner, and row wake_error_slow_cold. Closed.

@@ -33,7 +33,7 @@ Every block is a hand-written SPICE subcircuit, and the wake-up sequencer is syn
 
 ## Results
 
-Run H is `.ci/run` on a clean clone of commit a79f6dc with an empty HOME: `signoff run` whole on signoff/residue_stage.toml and then on signoff/core.toml, 8 runs at a time on 8 cores. It exited 0, with SIGNOFF OPEN for the stage (every failed item stands on signoff/pending) and SIGNOFF PASS for the core. Each figure is the worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, over 6 mismatch draws a corner. The core (both amplifiers, the capacitor array and its switches) is simulated from its extracted layout with the fingers merged (column Netlist: extracted); the other blocks from their schematics. The comparator, decision, start-up, amplifier and noise benches hold no extracted core (the noise bench builds the core from its schematics and adds the drawn core's wire capacitance on vg and the outputs), so their rows are from schematics, the logic rows run in Icarus and the flow rows time the routed sequencer with the flow's own extraction on the ss_n40C_1v35 and ff_n40C_1v65 libraries.
+Run L is `.ci/run` on a clean clone of commit 5179595 with an empty HOME: `signoff run` whole on signoff/residue_stage.toml and then on signoff/core.toml, 8 runs at a time on 8 cores. It exited 0, with SIGNOFF OPEN for the stage (every failed item stands on signoff/pending) and SIGNOFF PASS for the core. Each figure is the worst over the corners tt, ss_hot, sf_cold, fs_cold and ff_hot and, where the row has them, over 6 mismatch draws a corner. The core (both amplifiers, the capacitor array and its switches) is simulated from its extracted layout with the fingers merged (column Netlist: extracted); the other blocks from their schematics. The comparator, decision, start-up, amplifier and noise benches hold no extracted core (the noise bench builds the core from its schematics and adds the drawn core's wire capacitance on vg and the outputs), so their rows are from schematics, the logic rows run in Icarus and the flow rows time the routed sequencer with the flow's own extraction on the ss_n40C_1v35 and ff_n40C_1v65 libraries.
 
 The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left out of error_pct), +0.2, +0.3, -0.3, +0.05 and -0.05 V after ready, so its rows judge residues of 0.1 V right after residues of 0.48 V and after the over-range input. On those inputs the extracted core keeps too much of the previous residue on the virtual grounds at the slow-PMOS corners, and the residue rows miss there (see doc/design_notes.md, "Reset memory on the drawn core with the new inputs" and "Floor of the reset after the over-range input").
 
@@ -46,7 +46,8 @@ The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left ou
 | Comparator threshold error, at an input common mode of 0.4 V | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | met |
 | Threshold error plus offset (goal), at an input common mode of 0.4 V | ≤ 110 mV | 44.2 mV | | | met |
 | Common-mode gain | 0.8 to 1.2 | 0.996 to 0.998 | ff_hot | extracted | met |
-| Wake error, inputs +0.49, +0.3 and -0.49 V | ≤ 0.5% | 0.016% | sf_cold | extracted | met |
+| Wake error, inputs +0.5, +0.3 and -0.5 V | ≤ 0.5% | 0.0146% | sf_cold | extracted | met |
+| Wake error at ss, 1.35 V, 0 C, passives high (own row wake_error_slow_cold) | ≤ 0.5% | 0.0063% | ss_hot at 0 C | extracted | met |
 | Wake time | ≤ 1000 ns | 800 ns | ss_hot | extracted | met |
 | Active power | ≤ 2.4 mW | 2.03 mW | tt | extracted | met |
 | Amplifier current (own row) | ≤ 700 uA | 656 uA | tt | schematic | met |
@@ -77,27 +78,27 @@ The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left ou
 | Model against transistors, first six conversions, tt (own row model_short_agreement) | ≤ 1 mV rms | 0.164 mV | tt | model and extracted | met |
 | Ten-bit pipeline of model stages, ss_hot with mismatch (pipeline_sndr, stretch) | ≥ 52 dB | 56.18 dB | ss_hot, draw 2 | model | met |
 
-The three planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 504%, and cr_switched_in_amplification, a Cr switch driven by an inverter in place of its buffer, by the short model row at 148 mV rms), and both of the core by LVS. The core's DRC found no violation and LVS matched 126 devices and 24 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The noise bench adds the drawn core's wire capacitance, read from the extraction when it runs, to its schematic core, and counts the switches at full kT/C; its own first-order floor is 258 to 340 uV (Design notes, "Noise on the drawn core's wire, and its floor by corner"). The residue bench's main pass now runs at TRTOL 21, which overstates error_pct at sf_cold by about 0.035% against the default and moves the other corners by under 0.003% (Design notes, "Residue bench CPU time against the sign-off budget"), and the kick bench's held run keeps reltol 1e-4. The wake bench wakes the stage at +0.49, +0.3 and -0.49 V and reports the worst first residue, and XM10's gate line is bypassed until ready rises, since it was still settling at the first residue (Design notes, "First residue after a wake-up at full scale"). The residue row's figure went from 2.81% in run G to 3.90% because the fixed seed's draws now fall on other devices of the larger netlist, while the mean over 18 draws at sf_cold stayed at 2.25% (same entry). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
+The three planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 504%, and cr_switched_in_amplification, a Cr switch driven by an inverter in place of its buffer, by the short model row at 148 mV rms), and both of the core by LVS. The core's DRC found no violation and LVS matched 126 devices and 24 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The noise bench adds the drawn core's wire capacitance, read from the extraction when it runs, to its schematic core, and counts the switches at full kT/C; its own first-order floor is 258 to 340 uV (Design notes, "Noise on the drawn core's wire, and its floor by corner"). The residue bench's main pass now runs at TRTOL 21, which overstates error_pct at sf_cold by about 0.035% against the default and moves the other corners by under 0.003% (Design notes, "Residue bench CPU time against the sign-off budget"), and the kick bench's held run keeps reltol 1e-4. The wake bench wakes the stage at +0.5, +0.3 and -0.5 V and reports the worst first residue, an own row judges it at ss, 1.35 V, 0 C as well, and XM10's gate line is bypassed until ready rises, since it was still settling at the first residue (Design notes, "First residue after a wake-up at full scale"). The residue row's figure went from 2.81% in run G to 3.90% because the fixed seed's draws now fall on other devices of the larger netlist, while the mean over 18 draws at sf_cold stayed at 2.25% (same entry). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
 
-Run H took 28.2 minutes of wall time for its two sign-off runs and 190.7 CPU-minutes in all (179.6 for the stage, 11.1 for the core), with no other simulation on the machine. That is under 200 CPU-minutes but over the budget of 150 (pending row signoff_time), and about 100 minutes on a 2-core machine. Run G, on commit 35eac1b, took 194.3 and run F, on commit d5d35b3, 286.8. The wake bench's three wake-ups take the transient iterations of its old single one (Design notes, "First residue after a wake-up at full scale"), and side by side the core's eight new devices left the residue bench's time as it was and added about 5% to the core bench's. This machine's speed moves by up to a quarter within the hour, so CPU times here compare only runs made side by side. The time of one run of each bench at tt in run H, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time and their sum reads a little over it.
+Run L took 20.7 minutes of wall time for its two sign-off runs and 139.4 CPU-minutes in all (134.1 for the stage, 5.3 for the core), with no other simulation on the machine. That is under the budget of 150 and about 70 minutes on a 2-core machine, but the budget does not hold on every run: run K, the clean-clone CI run of commit ed14ccd, whose wake deck read each steady-state residue one conversion later and is otherwise the same work, took 254.1 (247.0 and 7.1), with every bench 1.3 to 2.2 times as long as in run L, so signoff_time stays on the pending list. Run G, on commit 35eac1b, took 194.3 and run F, on commit d5d35b3, 286.8. The wake bench's six runs take 0.93 of the transient iterations of the five runs of its one-input deck (Design notes, "First residue after a wake-up at full scale"), and side by side the core's eight new devices left the residue bench's time as it was and added about 5% to the core bench's. This machine's speed moves by up to a factor of two between runs, so CPU times here compare only runs made side by side. The time of one run of each bench at tt in run L, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time and their sum reads a little over it.
 
 | Bench | One run at tt | Runs | Minutes, all runs |
 |---|---|---|---|
-| residue | 3.9 min | 35 (5 corners, 6 draws at each) | 112.1 |
-| model | 3.6 min | 4 (tt and ss_hot, 2 draws at each) | 14.3 |
-| comparator | 19 s | 30 | 9.7 |
-| decision | 1.9 min | 5 | 8.7 |
-| kick | 2.1 min | 5 | 9.8 |
-| powerdown | 1.6 min | 5 | 7.4 |
-| wake | 1.5 min | 5 | 7.9 |
-| model_short | 2.1 min | 1 | 2.1 |
-| noise | 12 s | 5 | 1.0 |
-| startup | 6 s | 5 | 0.6 |
-| loop | 6 s | 5 | 0.6 |
+| residue | 2.1 min | 35 (5 corners, 6 draws at each) | 76.2 |
+| model | 2.8 min | 4 (tt and ss_hot, 2 draws at each) | 10.4 |
+| comparator | 18 s | 30 | 9.0 |
+| decision | 1.5 min | 5 | 7.7 |
+| kick | 1.8 min | 5 | 7.5 |
+| powerdown | 1.3 min | 5 | 6.8 |
+| wake | 1.0 min | 6 (5 corners and ss at 0 C) | 6.6 |
+| model_short | 1.9 min | 1 | 1.9 |
+| noise | 11 s | 5 | 1.0 |
+| startup | 7 s | 5 | 0.6 |
+| loop | 6 s | 5 | 0.5 |
 | ota | under 1 s | 5 | 0.1 |
 | flow, logic | about 1 min | 1 | about 1 |
 
-The three planted faults of the stage rerun the logic bench, one residue bench run at tt and one short model run (135 s of wall time in all in run H).
+The three planted faults of the stage rerun the logic bench, one residue bench run at tt and one short model run (124 s of wall time in all in run L).
 
 ## Set-up and use
 

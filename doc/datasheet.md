@@ -58,7 +58,7 @@ In phase 1 (clk high) both amplifiers are unity-gain buffers that hold their vir
 
 | Mode | en | Clock | Current sources | Outputs | Consumption |
 |---|---|---|---|---|---|
-| Power-down | low | stopped by the clock gate | off (Vgs = 0) | voutp, voutn pulled to vss; dhi, dlo, ready low | 0.55 uA at most (1.65 V, 70 C, fs_cold, clock running, run H) |
+| Power-down | low | stopped by the clock gate | off (Vgs = 0) | voutp, voutn pulled to vss; dhi, dlo, ready low | 0.55 uA at most (1.65 V, 70 C, fs_cold, clock running, run L) |
 | Waking | high | running | bias from the first clock, amplifiers from the third | not valid until ready | |
 | Active | high, ready high | running | on | residue each period | 2.02 mW from vdd and vref at 1.5 V, 27 C, tt |
 
@@ -71,55 +71,56 @@ In phase 1 (clk high) both amplifiers are unity-gain buffers that hold their vir
 | 7 | ready |
 | 8 | first residue with ready high, about 800 ns after en |
 
-en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. en must be low while vdd comes up, since en low is the sequencer's only reset. The first residue with ready high lies within 0.016% of full scale of its steady-state value at every corner, for inputs of +0.49, +0.3 and -0.49 V (wake row, run H).
+en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. en must be low while vdd comes up, since en low is the sequencer's only reset. The first residue with ready high lies within 0.015% of full scale of its steady-state value at every corner and at ss, 1.35 V, 0 C, for inputs of +0.5, +0.3 and -0.5 V (wake rows, run L).
 
-The plot is the wake bench's first run at tt in run H, which wakes the stage at x = +0.49 V, with the extracted core.
+The plot is the wake bench's first run at tt in run L, which wakes the stage at x = +0.5 V, with the extracted core.
 
 ![Wake-up at the typical corner](wake_up.png)
 
 ## Performance
 
-Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run H is `.ci/run` on a clean clone of commit a79f6dc, the whole `signoff run` of signoff/residue_stage.toml and signoff/core.toml.
+Every row of the specification and every own row, with its limit and its worst figure over the corners and, where the row has them, over the fixed-seed mismatch draws. The column Source says where the figure comes from: the extracted core (the core from its layout with the fingers merged, every other block from its schematic), the schematic, the Python model, Icarus or the OpenROAD flow. Run L is `.ci/run` on a clean clone of commit 5179595, the whole `signoff run` of signoff/residue_stage.toml and signoff/core.toml.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| Residue error, typical corner | ≤ 0.5% | 0.268% | tt | extracted | H | met |
-| Residue error, every corner | ≤ 0.5% | 1.92% | sf_cold | extracted | H | missed at sf_cold, ss_hot (0.66%), fs_cold (0.54%) |
-| Residue error with mismatch | ≤ 0.5% | 3.90% | sf_cold, draw 2 | extracted | H | missed (14 of 30 draws, none at tt or ff_hot) |
-| Output offset, untrimmed | ≤ 110 mV | 3.28 mV | fs_cold, draw 1 | extracted | H | met |
-| Comparator threshold error, untrimmed, at an input common mode of 0.4 V | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | H | met |
-| Threshold error plus offset, at an input common mode of 0.4 V | ≤ 110 mV | 44.2 mV | | | H | met |
-| Common-mode gain | 0.8 to 1.2 | 0.996 to 0.998 | ff_hot | extracted | H | met |
-| First residue after enable against steady state, inputs +0.49, +0.3 and -0.49 V | ≤ 0.5% | 0.016% | sf_cold | extracted | H | met |
-| Time from enable to the first residue with ready | ≤ 1000 ns | 800 ns | ss_hot | extracted | H | met |
-| Active power, 1.5 V, 27 C, tt | ≤ 2.4 mW | 2.03 mW | tt | extracted | H | met |
-| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.55 uA | fs_cold | extracted | H | met |
-| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 514 uV | fs_cold | schematic with the drawn wire | H | missed |
-| Phase margin, differential loop | ≥ 60 deg | 69.8 deg | ff_hot | extracted | H | met |
-| Phase margin, common-mode loop | ≥ 45 deg | 55.4 deg | ff_hot | extracted | H | met |
-| Phase margin, reset | ≥ 45 deg | 56.4 deg | ff_hot | extracted | H | met |
-| Bias start-up to 1% | ≤ 200 ns | 111.5 ns | fs_cold | schematic | H | met |
-| Model against transistors, slow ramp | ≤ 1 mV rms | 0.664 mV | ss_hot, draw 2 | model and extracted | H | met |
-| Model against transistors, first six conversions (own row) | ≤ 1 mV rms | 0.164 mV | tt | model and extracted | H | met |
-| Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | 56.18 dB | ss_hot, draw 2 | model | H | met |
-| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | Icarus | H | met |
-| Router violations | 0 | 0 | | flow | H | met |
-| Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.93 ns | fast, recovery of en | flow | H | met |
-| Hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.26 ns | fast | flow | H | met |
-| Amplifier supply current, tt (own row) | ≤ 700 uA | 656 uA | tt | schematic | H | met |
-| Power-down current, clock running less stopped (own row) | ≤ 0.2 uA | 0.083 uA | tt | extracted | H | met |
-| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.004 mV | fs_cold | extracted | H | met |
-| Noise known answer, one unit between two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | H | missed |
-| Noise known answer, one unit between two resistors (own row) | 0.9 to 1.1 | 0.991 | fs_cold | schematic | H | met |
-| Next-stage wrong decisions (own row) | 0 | 0 | | extracted | H | met |
-| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.19 ns | ss_hot | extracted | H | met |
-| Reset error left on vg (own row) | ≤ 0.05% | 0.112% | sf_cold | extracted | H | missed at sf_cold and fs_cold |
-| Tail bias lines' difference at the sampling instants (own row) | ≤ 0.1 mV | 0.019 mV | sf_cold | extracted | H | met |
-| Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | H | met |
-| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.0045% | sf_cold | extracted | H | met |
-| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 59.9 mV | fs_cold | schematic | H | met |
-| Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | H | met |
-| Core alone, residue error | ≤ 0.5% | 0.153% | fs_cold | extracted | H | met |
+| Residue error, typical corner | ≤ 0.5% | 0.268% | tt | extracted | L | met |
+| Residue error, every corner | ≤ 0.5% | 1.92% | sf_cold | extracted | L | missed at sf_cold, ss_hot (0.66%), fs_cold (0.54%) |
+| Residue error with mismatch | ≤ 0.5% | 3.90% | sf_cold, draw 2 | extracted | L | missed (14 of 30 draws, none at tt or ff_hot) |
+| Output offset, untrimmed | ≤ 110 mV | 3.28 mV | fs_cold, draw 1 | extracted | L | met |
+| Comparator threshold error, untrimmed, at an input common mode of 0.4 V | ≤ 110 mV | 40.9 mV | ff_hot, draw 6 | schematic | L | met |
+| Threshold error plus offset, at an input common mode of 0.4 V | ≤ 110 mV | 44.2 mV | | | L | met |
+| Common-mode gain | 0.8 to 1.2 | 0.996 to 0.998 | ff_hot | extracted | L | met |
+| First residue after enable against steady state, inputs +0.5, +0.3 and -0.5 V | ≤ 0.5% | 0.0146% | sf_cold | extracted | L | met |
+| The same at ss, 1.35 V, 0 C, passives high (own row) | ≤ 0.5% | 0.0063% | ss_hot at 0 C | extracted | L | met |
+| Time from enable to the first residue with ready | ≤ 1000 ns | 800 ns | ss_hot | extracted | L | met |
+| Active power, 1.5 V, 27 C, tt | ≤ 2.4 mW | 2.03 mW | tt | extracted | L | met |
+| Power-down current, 1.65 V, 70 C | ≤ 2 uA | 0.55 uA | fs_cold | extracted | L | met |
+| Input-referred noise, 70 C (estimate) | ≤ 200 uV | 514 uV | fs_cold | schematic with the drawn wire | L | missed |
+| Phase margin, differential loop | ≥ 60 deg | 69.8 deg | ff_hot | extracted | L | met |
+| Phase margin, common-mode loop | ≥ 45 deg | 55.4 deg | ff_hot | extracted | L | met |
+| Phase margin, reset | ≥ 45 deg | 56.4 deg | ff_hot | extracted | L | met |
+| Bias start-up to 1% | ≤ 200 ns | 111.5 ns | fs_cold | schematic | L | met |
+| Model against transistors, slow ramp | ≤ 1 mV rms | 0.664 mV | ss_hot, draw 2 | model and extracted | L | met |
+| Model against transistors, first six conversions (own row) | ≤ 1 mV rms | 0.164 mV | tt | model and extracted | L | met |
+| Ten-bit pipeline SNDR, ss_hot with mismatch (stretch) | ≥ 52 dB | 56.18 dB | ss_hot, draw 2 | model | L | met |
+| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | Icarus | L | met |
+| Router violations | 0 | 0 | | flow | L | met |
+| Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.93 ns | fast, recovery of en | flow | L | met |
+| Hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.26 ns | fast | flow | L | met |
+| Amplifier supply current, tt (own row) | ≤ 700 uA | 656 uA | tt | schematic | L | met |
+| Power-down current, clock running less stopped (own row) | ≤ 0.2 uA | 0.083 uA | tt | extracted | L | met |
+| dhi and dlo in power-down (own row) | ≤ 100 mV | 0.004 mV | fs_cold | extracted | L | met |
+| Noise known answer, one unit between two switches (own row) | 0.9 to 1.1 | 0.826 | ff_hot | schematic | L | missed |
+| Noise known answer, one unit between two resistors (own row) | 0.9 to 1.1 | 0.991 | fs_cold | schematic | L | met |
+| Next-stage wrong decisions (own row) | 0 | 0 | | extracted | L | met |
+| Amplification time to the next stage's sample (own row) | ≤ 40.5 ns | 40.19 ns | ss_hot | extracted | L | met |
+| Reset error left on vg (own row) | ≤ 0.05% | 0.112% | sf_cold | extracted | L | missed at sf_cold and fs_cold |
+| Tail bias lines' difference at the sampling instants (own row) | ≤ 0.1 mV | 0.019 mV | sf_cold | extracted | L | met |
+| Phase-2 timeout (own row) | ≤ 10 ns | 9.41 ns | sf_cold | schematic | L | met |
+| Sampled comparator kick at x = ±0.49 V (own row) | ≤ 0.1% | 0.0045% | sf_cold | extracted | L | met |
+| Amplifier headroom, output at vx (own row) | ≥ 50 mV | 59.9 mV | fs_cold | schematic | L | met |
+| Amplifier DC gain, output at vx (own row) | ≥ 80 dB | 81.5 dB | fs_cold | schematic | L | met |
+| Core alone, residue error | ≤ 0.5% | 0.153% | fs_cold | extracted | L | met |
 
 The missed rows stand on the project's pending list with their best figures. The residue rows are judged on residues of 0.1 V that follow residues of 0.48 V and an over-range input of -0.6 V, and they miss at the slow-PMOS corners, where the reset leaves up to 0.8 mV of the previous residue on the virtual grounds (reset error row). The reset's time constant Cr,tot/gm1 is 4.9 ns at sf_cold, where about 3.7 ns would be needed, and the drawn core's couplings around the amplifiers add to it. The noise row misses at every corner, and the bench's own first-order floor (258 to 340 uV, see Noise) already lies above the limit, because the unity-gain reset stores the amplifier's noise on the virtual grounds.
 

@@ -167,9 +167,11 @@ The new devices move the amplifiers' drawing, and the reset memory at the slow-P
 
 The kept placement holds reset_settling at ss_hot with the margin that it had and moves the function figure at sf_cold by 3%. The core gains the port ready and one channel track, and grows from 1334.5 by 145 um to 1410.0 by 146 um.
 
-The wake bench now wakes the stage at +0.49, +0.3 and -0.49 V and reports the worst. The first run also holds each input for five conversions and reads all three steady-state residues, and the other two stop after their first residue. At the old tolerances that deck still took 2.2 times the old deck's transient iterations, so it runs at reltol 2e-3 and trtol 21. At that tolerance a residue read on the load's sampling edge moved by up to 0.25 mV with where the time points fell, since the load's switches kick the outputs there, so every residue is read 1 ns ahead of the edge. At tt and sf_cold the deck then takes 64557 transient iterations against 65266 for the old one-input deck (ngspice `rusage`), and its error figure is 0.0160% and 0.0249% against 0.0151% and 0.0248% for the same deck at reltol 1e-4 (scratch runs on the first placement below). Over the five corners the new deck gives 0.0025 to 0.65% on commit 2597fd0 (0.16% at ss_hot, 0.65% at sf_cold) and 0.0050 to 0.0157% with the kept bypass (bench runs uncommitted on top of it, extracted core).
+The wake bench first woke the stage at +0.49, +0.3 and -0.49 V and reported the worst. Its first run held each input in turn for five conversions and read all three steady-state residues, and the other two stopped after their first residue. At the old tolerances that deck took 2.2 times the old deck's transient iterations, so it runs at reltol 2e-3 and trtol 21. At that tolerance a residue read on the load's sampling edge moved by up to 0.25 mV with where the time points fell, since the load's switches kick the outputs there, so every residue is read 1 ns ahead of the edge. Over the five corners that deck gave 0.0025 to 0.65% on commit 2597fd0 (0.16% at ss_hot, 0.65% at sf_cold) and 0.0050 to 0.0157% with the kept bypass (bench runs uncommitted on top of it, extracted core).
 
-In run H, the clean-clone CI run of commit a79f6dc, the function row reads 1.92% at sf_cold against 1.86% in run G, but the residue row with mismatch 3.90% against 2.81%. The extraction has eight more devices, and ngspice draws the mismatch in the order in which the netlist expands, so each sample of the fixed seed now falls on other devices. The residue bench at sf_cold with six draws for each of seeds 1 to 3 (`signoff sim signoff/residue_stage.toml residue --corner sf_cold --samples 6 --seed N`) gives a worst draw of 2.81, 5.21 and 4.51% on commit 2597fd0 and 3.90, 3.58 and 2.70% on commit a79f6dc, and a mean over the 18 draws of 2.25% on both. The residue bench at tt took 154 s and 151 s run side by side on the two commits, the core bench 80 s and 84 s. The power-down bench reads 0.55 uA at fs_cold against 0.50 uA, while an operating point of the whole macro in power-down (fs, 1.65 V, 70 C) gives 0.4846 uA on both, so the difference is settling that the bench's window still holds 1.3 us after en falls.
+The wake row holds at every corner of the specification's ranges, and the sign-off corners meet slow transistors at 1.35 V only at 70 C. At ss, 1.35 V, 0 C with the passives high, the stage of commit 2597fd0 read 0.77% at -0.5 V against 0.29% at ss_hot, and the first three-input deck with its inputs at ±0.5 V still read 0.64% there with a largest step of 0.1 ns. The bench now wakes the stage at the ends of the full scale, +0.5 and -0.5 V, and at +0.3 V, each in its own run, which reads its steady-state residue two conversions after the first at the same input. Over the three conversions after that the residue at +0.5 V moved by 0.018 mV at most at tt and sf_cold. The stage's configuration holds the same figure to 0.5% at that crossing (own row wake_error_slow_cold, ss_hot taken to 0 C). On commit 2597fd0 this deck gives 0.0018, 0.017, 0.29, 0.65 and 0.011% at ff_hot, tt, ss_hot, sf_cold and fs_cold and 0.77% at the crossing, and on commit 5179595 0.0039 to 0.0146% over the five corners (sf_cold worst) and 0.0063% at the crossing (bench runs, extracted core). Against a largest step of 0.1 ns the deck's 1 ns moves the error from 0.0050 to 0.0063% at the crossing and from 0.0130 to 0.0146% at sf_cold, and against reltol 1e-4 its tolerances move it from 0.0129 to 0.0133% at tt and from 0.0152 to 0.0146% at sf_cold (scratch runs of the deck of commit 5179595). A first version read the steady-state residue three conversions after the first, and its six runs took 1.3% more transient iterations than the five of the deck before. Read two conversions after the first, the six runs take 141657 iterations over the five corners and the crossing, against 153746 for the five runs of the deck of commit 5b7ff75 and 151812 for the one-input deck of commit 2597fd0 (ngspice `rusage`, on the circuit of commit 5b7ff75), 0.92 and 0.93 of them.
+
+In run L, the clean-clone CI run of commit 5179595, the function row reads 1.92% at sf_cold against 1.86% in run G, but the residue row with mismatch 3.90% against 2.81%. The extraction has eight more devices, and ngspice draws the mismatch in the order in which the netlist expands, so each sample of the fixed seed now falls on other devices. The residue bench at sf_cold with six draws for each of seeds 1 to 3 (`signoff sim signoff/residue_stage.toml residue --corner sf_cold --samples 6 --seed N`) gives a worst draw of 2.81, 5.21 and 4.51% on commit 2597fd0 and 3.90, 3.58 and 2.70% on the circuit and layout of commit 5b7ff75, and a mean over the 18 draws of 2.25% on both. The residue bench at tt took 154 s and 151 s run side by side on the two commits, the core bench 80 s and 84 s. The power-down bench reads 0.55 uA at fs_cold against 0.50 uA, while an operating point of the whole macro in power-down (fs, 1.65 V, 70 C) gives 0.4846 uA on both, so the difference is settling that the bench's window still holds 1.3 us after en falls.
 
 **Floor of the reset after the over-range input.** The residue of 0.1 V that follows the over-range input may carry at most about 0.3 mV of reset memory once gain, mismatch and charge injection have their 0.2%. What vg keeps reaches the output about 3.7 times larger, so the reset must leave under about 80 uV of a differential vg that starts at up to 0.44 V, which is 8.6 time constants. At sf_cold about 10 ns of the 42 ns from ph1 rising to the sampling instant go to slewing, so the linear part needs Cr,tot/gm1 under about 3.7 ns there. The ota bench gives 4.93 ns (Cr,tot 7.2 pF with the MIM high, gm1 1.45 mS), which leaves e^-6.5 of 0.44 V, about 0.66 mV, close to the 0.8 mV the stage leaves now. Reaching 3.7 ns asks for gm1 near 1.95 mS at sf_cold, a third more than now, which in moderate inversion costs about 80% more tail current and breaks the 700 uA row at tt and the 59 mV top margin at sf_cold, or for Cr near 2.5 pF, which the second pole (XM9's gate on o1) cannot carry (Cr = 3.4 pF gave 0.306% of reset error, above). At tt (3.64 ns) and ff_hot (2.70 ns) the same estimate stays under the limit, as the bench shows. The slow-PMOS corners stay on the pending list with this floor. The layout lever (couplings of the amplifiers' inner nodes, above) is the next work.
 
@@ -203,12 +205,12 @@ Each row that stays on the pending list is set against what the design's own fig
 
 | Row | Best figure | What sets it, and whether the limit can be reached |
 |---|---|---|
-| residue, function, reset_settling, crossing_residue | 3.90%, 1.92%, 0.112% (run H, commit a79f6dc; the residue row's draws moved with the netlist, see "First residue after a wake-up at full scale") | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
-| noise | 514 uV at fs_cold (run H, drawn wire, switches at full kT/C) | The bench prints its own floor beside each term (see "Noise on the drawn core's wire, and its floor by corner"). The first stage and the switches alone give 258 to 340 uV, highest at fs_cold, where the phase-1 term (222 uV with F = 2.20, Cr,tot = 6.0 pF and alpha = 3.96) leads, and the switches take 154 uV. Even alpha = 0 leaves 206 uV at fs_cold, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF leaves 222 uV, while raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. The three levers that need no more current (a bleed, a wider pair, an output band limit in phase 1) gave 500 to 581 uV at fs_cold or broke a margin or the reset (see "Amplifier noise, levers that keep the reset"). |
-| noise_known_answer | 0.826 (run H) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
+| residue, function, reset_settling, crossing_residue | 3.90%, 1.92%, 0.112% (run L, commit 5179595; the residue row's draws moved with the netlist, see "First residue after a wake-up at full scale") | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
+| noise | 514 uV at fs_cold (run L, drawn wire, switches at full kT/C) | The bench prints its own floor beside each term (see "Noise on the drawn core's wire, and its floor by corner"). The first stage and the switches alone give 258 to 340 uV, highest at fs_cold, where the phase-1 term (222 uV with F = 2.20, Cr,tot = 6.0 pF and alpha = 3.96) leads, and the switches take 154 uV. Even alpha = 0 leaves 206 uV at fs_cold, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF leaves 222 uV, while raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. The three levers that need no more current (a bleed, a wider pair, an output band limit in phase 1) gave 500 to 581 uV at fs_cold or broke a margin or the reset (see "Amplifier noise, levers that keep the reset"). |
+| noise_known_answer | 0.826 (run L) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
 | crossing_fs_hot | -20.2 mV, 68.7 dB | At fs, 1.35 V and 70 C the pair's Vsg falls more than x and o1, so the first stage's window is about 70 mV short. It needs a cascode bias that follows the pair's Vsg with temperature, not yet tried. |
 | crossing_ff_hot_low_supply | 42.4 mV, 79.2 dB | The same window at ff, 1.35 V and 70 C, 8 mV short of the 50 mV margin. |
-| signoff_time | 190.7 CPU-minutes (run H) | The locked rows ask for 35 residue bench runs and 4 model runs. At 5.2 and 7.6 minutes each in run F (3.9 and 6.5 minutes in run C, 245 CPU-minutes in all) they alone take 211 CPU-minutes, so 150 cannot be reached without a faster residue deck. The residue deck of commits 8686144 and d5d35b3 needs 66547 and 66225 transient iterations (ngspice `rusage`, tt), while their CPU times side by side read 251 and 313 s in one pair of runs and 327 and 289 s in the next, so the machine's speed, not the circuit, moved the total. |
+| signoff_time | 139.4 CPU-minutes (run L), and 254.1 in run K, whose wake deck ran one conversion longer, while the machine ran 1.3 to 2.2 times slower | The locked rows ask for 35 residue bench runs and 4 model runs. At 5.2 and 7.6 minutes each in run F (3.9 and 6.5 minutes in run C, 245 CPU-minutes in all) they alone took 211 CPU-minutes, so 150 could not be reached with that residue deck. With the present decks the same rows took 87 CPU-minutes in run L and 166 in run K, so the machine's speed decides whether 150 holds. The residue deck of commits 8686144 and d5d35b3 needs 66547 and 66225 transient iterations (ngspice `rusage`, tt), while their CPU times side by side read 251 and 313 s in one pair of runs and 327 and 289 s in the next, so the machine's speed, not the circuit, moved the total. |
 
 ## Phases
 
