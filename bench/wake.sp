@@ -22,8 +22,8 @@ VCLK clk_src 0 PULSE(0 {vdd} 20n 0.3n 0.3n 49.7n 100n)
 VEN en_src 0 PWL(0 0 21n 0 21.3n {vdd})
 
 * input, set by the control section before each run
-VINP inp_src 0 PWL(0 0 1u 0)
-VINN inn_src 0 PWL(0 0 1u 0)
+VINP inp_src 0 DC 0
+VINN inn_src 0 DC 0
 
 * sources through real impedances
 RCLK clk_src clk 50
@@ -78,8 +78,8 @@ let run = 0
 repeat 3
   let p = cm + inputs[run] / 2
   let n = cm - inputs[run] / 2
-  alter @vinp[pwl] = [ 0 $&p 2u $&p ]
-  alter @vinn[pwl] = [ 0 $&n 2u $&n ]
+  alter vinp dc = $&p
+  alter vinn dc = $&n
   * A largest step of 1 ns (TSTEP stays 0.5 ns) took a tenth off the run time against 0.5 ns,
   * and 2 ns moved the residues by 1 mV. Against 0.1 ns it moves the error from 0.0050 to
   * 0.0063% at ss, 1.35 V, 0 C and from 0.0130 to 0.0146% at sf_cold (scratch runs, extracted

@@ -33,9 +33,9 @@ XMPB2OFF pb2 en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 
 * reset settled. Much above 40 kohm the line is not up by the end of the wake-up.
 XRPB pb2 pbf vss sky130_fd_pr__res_high_po W=0.35 L=42
 * XRPB is bypassed until ready rises. pb2 starts from vdd, and through XRPB alone pbf is still
-* 7 to 8 mV high at the first residue with ready high, 0.6% of full scale on a residue of
-* 0.48 V at sf_cold. pbf sits 0.59 V above vss at sf_cold and 0.83 V at fs_cold, so the bypass
-* needs both devices.
+* 7 to 8 mV high at the first residue with ready high, up to 0.77% of full scale on a residue
+* of 0.5 V at ss, 1.35 V, 0 C. pbf sits 0.59 V above vss at sf_cold and 0.83 V at fs_cold, so
+* the bypass needs both devices.
 XMRDYP readyb ready vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRDYN readyb ready vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBYPP pbf ready pb2 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

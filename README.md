@@ -80,7 +80,7 @@ The residue bench converts 0, +0.49, -0.2, -0.6 (over range, printed and left ou
 
 The three planted faults of the stage were caught (sequencer_ready_sixth_clock by logic_bench with 18 failures, gte_decoded_without_inversion by function_tt at 504%, and cr_switched_in_amplification, a Cr switch driven by an inverter in place of its buffer, by the short model row at 148 mV rms), and both of the core by LVS. The core's DRC found no violation and LVS matched 126 devices and 24 ports. The noise figure is an estimate from .noise in each phase plus the charge left on the virtual grounds, since ngspice has no periodic noise analysis. The noise bench adds the drawn core's wire capacitance, read from the extraction when it runs, to its schematic core, and counts the switches at full kT/C; its own first-order floor is 258 to 340 uV (Design notes, "Noise on the drawn core's wire, and its floor by corner"). The residue bench's main pass now runs at TRTOL 21, which overstates error_pct at sf_cold by about 0.035% against the default and moves the other corners by under 0.003% (Design notes, "Residue bench CPU time against the sign-off budget"), and the kick bench's held run keeps reltol 1e-4. The wake bench wakes the stage at +0.5, +0.3 and -0.5 V and reports the worst first residue, an own row judges it at ss, 1.35 V, 0 C as well, and XM10's gate line is bypassed until ready rises, since it was still settling at the first residue (Design notes, "First residue after a wake-up at full scale"). The residue row's figure went from 2.81% in run G to 3.90% because the fixed seed's draws now fall on other devices of the larger netlist, while the mean over 18 draws at sf_cold stayed at 2.25% (same entry). doc/datasheet.md gives every row with its source and run, the power modes, the wake-up sequence and the main curves. signoff/pending lists every missed row with its reason, and doc/design_notes.md the attempts, the floors and the residue bench at the twelve crossings of the specification's ranges.
 
-Run L took 20.7 minutes of wall time for its two sign-off runs and 139.4 CPU-minutes in all (134.1 for the stage, 5.3 for the core), with no other simulation on the machine. That is under the budget of 150 and about 70 minutes on a 2-core machine, but the budget does not hold on every run: run K, the clean-clone CI run of commit ed14ccd, whose wake deck read each steady-state residue one conversion later and is otherwise the same work, took 254.1 (247.0 and 7.1), with every bench 1.3 to 2.2 times as long as in run L, so signoff_time stays on the pending list. Run G, on commit 35eac1b, took 194.3 and run F, on commit d5d35b3, 286.8. The wake bench's six runs take 0.93 of the transient iterations of the five runs of its one-input deck (Design notes, "First residue after a wake-up at full scale"), and side by side the core's eight new devices left the residue bench's time as it was and added about 5% to the core bench's. This machine's speed moves by up to a factor of two between runs, so CPU times here compare only runs made side by side. The time of one run of each bench at tt in run L, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time and their sum reads a little over it.
+Run L took 20.7 minutes of wall time for its two sign-off runs and 139.4 CPU-minutes in all (134.1 for the stage, 5.3 for the core), with no other simulation on the machine. That is under the budget of 150 and about 70 minutes on a 2-core machine, but the budget does not hold on every run: run K, the clean-clone CI run of commit ed14ccd, whose wake deck read each steady-state residue one conversion later and is otherwise the same work, took 254.1 (247.0 and 7.1), with every bench 1.3 to 2.2 times as long as in run L, and run M, of commit 4c90c6a (documents only on top of commit 5179595), took 170.2 (163.5 and 6.7). The budget is 150 CPU-minutes so that CI also finishes inside its 120 minutes on a 2-core machine, and the row stands pending up to 200, which run K passed, so signoff_time stays on the pending list. Run G, on commit 35eac1b, took 194.3 and run F, on commit d5d35b3, 286.8. The wake bench's six runs take 0.93 of the transient iterations of the five runs of its one-input deck (Design notes, "First residue after a wake-up at full scale"), and side by side the core's eight new devices left the residue bench's time as it was and added about 5% to the core bench's. This machine's speed moves by up to a factor of two between runs, so CPU times here compare only runs made side by side. The time of one run of each bench at tt in run L, taken from its run folders, and how many runs each bench makes, is below. Each run is one ngspice thread, and 8 runs shared the 8 cores, so these wall times stand for CPU time and their sum reads a little over it.
 
 | Bench | One run at tt | Runs | Minutes, all runs |
 |---|---|---|---|

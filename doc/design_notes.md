@@ -208,8 +208,8 @@ Each row that stays on the pending list is set against what the design's own fig
 | residue, function, reset_settling, crossing_residue | 3.90%, 1.92%, 0.112% (run L, commit 5179595; the residue row's draws moved with the netlist, see "First residue after a wake-up at full scale") | The reset after the over-range input at sf_cold, see "Floor of the reset after the over-range input". It needs Cr,tot/gm1 under about 3.7 ns where the ota bench gives 4.93 ns, which costs about 80% more tail current (over the 700 uA row and the 59 mV top margin at sf_cold) or a Cr that the second pole cannot carry. Not reachable with this amplifier. The drawn core's couplings around the amplifiers add to it, which a redrawn amplifier may remove. |
 | noise | 514 uV at fs_cold (run L, drawn wire, switches at full kT/C) | The bench prints its own floor beside each term (see "Noise on the drawn core's wire, and its floor by corner"). The first stage and the switches alone give 258 to 340 uV, highest at fs_cold, where the phase-1 term (222 uV with F = 2.20, Cr,tot = 6.0 pF and alpha = 3.96) leads, and the switches take 154 uV. Even alpha = 0 leaves 206 uV at fs_cold, and alpha = 1 with Cc = 3 pF and Cr,tot = 8 pF leaves 222 uV, while raising Cc and Cr,tot needs gm1 of about 2.3 mS (1 + alpha) at sf_cold to keep the settling, over 700 uA of tail. Not reachable with a unity-gain reset in this power. The three levers that need no more current (a bleed, a wider pair, an output band limit in phase 1) gave 500 to 581 uV at fs_cold or broke a margin or the reset (see "Amplifier noise, levers that keep the reset"). |
 | noise_known_answer | 0.826 (run L) | The kit's noise model of an on-switch at Vds = 0, which gives 0.82 to 0.87 of kT/C where the same unit between resistors gives 0.99. No design change moves it. |
-| crossing_fs_hot | -20.2 mV, 68.7 dB | At fs, 1.35 V and 70 C the pair's Vsg falls more than x and o1, so the first stage's window is about 70 mV short. It needs a cascode bias that follows the pair's Vsg with temperature, not yet tried. |
-| crossing_ff_hot_low_supply | 42.4 mV, 79.2 dB | The same window at ff, 1.35 V and 70 C, 8 mV short of the 50 mV margin. |
+| crossing_fs_hot | -20.2 mV, 68.7 dB (ota bench at the crossing, commit 1744258; commit c8cb94d within 0.2 mV) | At fs, 1.35 V and 70 C the pair's Vsg falls more than x and o1, so the first stage's window is about 70 mV short. It needs a cascode bias that follows the pair's Vsg with temperature, not yet tried. |
+| crossing_ff_hot_low_supply | 42.4 mV, 79.2 dB (same runs) | The same window at ff, 1.35 V and 70 C, 8 mV short of the 50 mV margin. |
 | signoff_time | 139.4 CPU-minutes (run L), and 254.1 in run K, whose wake deck ran one conversion longer, while the machine ran 1.3 to 2.2 times slower | The locked rows ask for 35 residue bench runs and 4 model runs. At 5.2 and 7.6 minutes each in run F (3.9 and 6.5 minutes in run C, 245 CPU-minutes in all) they alone took 211 CPU-minutes, so 150 could not be reached with that residue deck. With the present decks the same rows took 87 CPU-minutes in run L and 166 in run K, so the machine's speed decides whether 150 holds. The residue deck of commits 8686144 and d5d35b3 needs 66547 and 66225 transient iterations (ngspice `rusage`, tt), while their CPU times side by side read 251 and 313 s in one pair of runs and 327 and 289 s in the next, so the machine's speed, not the circuit, moved the total. |
 
 ## Phases
