@@ -71,7 +71,7 @@ In phase 1 (clk high) both amplifiers are unity-gain buffers that hold their vir
 | 7 | ready |
 | 8 | first residue with ready high, about 800 ns after en |
 
-en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. en must be low while vdd comes up, since en low is the sequencer's only reset. The first residue with ready high lies within 0.015% of full scale of its steady-state value at every corner and at ss, 1.35 V, 0 C, for inputs of +0.5, +0.3 and -0.5 V (wake rows, run L).
+en must rise at least 1 ns before the clock edge that is to count as the first, and stay low for at least 50 ns once it falls. en must be low while vdd comes up, since en low is the sequencer's only reset. With the next stage's input network as the load (its feedback plates held at its vx from its ladder), the first residue with ready high lies within 0.015% of full scale of its steady-state value at every corner and at ss, 1.35 V, 0 C, for inputs of +0.5, +0.3 and -0.5 V (wake rows, run L). At sf_cold, with a residue stage of this design as the next stage, the first residue near +0.5 V is not within 0.5% (measured with that load outside the project's benches).
 
 The plot is the wake bench's first run at tt in run L, which wakes the stage at x = +0.5 V, with the extracted core.
 
